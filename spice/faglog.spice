@@ -14,7 +14,7 @@ xch     vdd vss inp inn out env itune ibias dyn la la hold hold vrs vrs  faglog_
 .subckt faglog_loops vdd vss inp inn out env itune ibias dyn
 + la_a la_b hold_a hold_b vrs_a vrs_b
 xtune   vdd vss itune pb nc vrr vcas lref vrs_a               faglog_tune
-xcore   vdd vss inp inn la_b lb outa outb lref vrs_b nc pb    faglog_core
+xcore   vdd vss inp inn la_b lb outa outb lref vrs_b nc vrr   faglog_core
 xina    vdd vss inp la_a lref cpa cla vrr itune               faglog_input
 xinb    vdd vss inn lb lref cpb clb vrr itune                 faglog_input
 xdet    vdd vss cpa cpb cla clb det hold_a hold_b itune pb    faglog_detector

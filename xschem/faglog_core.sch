@@ -18,15 +18,15 @@ C {devices/opin.sym} -600 20 0 0 {name=p8 lab=outb}
 C {devices/opin.sym} -600 60 0 0 {name=p9 lab=lref}
 C {devices/ipin.sym} -600 100 0 0 {name=p10 lab=vrs}
 C {devices/ipin.sym} -600 140 0 0 {name=p11 lab=nc}
-C {devices/ipin.sym} -600 180 0 0 {name=p12 lab=pb}
+C {devices/ipin.sym} -600 180 0 0 {name=p12 lab=vrr}
 T {half A} -40 -130 0 0 0.8 0.8 {layer=8}
 T {input pair and expander} -60 0 0 0 0.5 0.5 {layer=8}
 L 4 -60 32 760 32 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MINa
 W=16
-L=2
+L=4
 nf=1
-mult=8
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -48,9 +48,9 @@ T {compressor, 8 units of the 16/2 SD device
 weak inversion up to the 3 uA crest} -60 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=N1INa
 W=16
-L=2
+L=4
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -72,9 +72,9 @@ T {2 SD units, ratio 2:8 with the expander
 sets the ladder input gain of 2} 240 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=Ea
 W=16
-L=2
+L=4
 nf=1
-mult=8
+mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -97,10 +97,10 @@ weak inversion up to the 3 uA crest} 540 466 0 0 0.22 0.22 {}
 T {node 1} 920 0 0 0 0.5 0.5 {layer=8}
 L 4 920 32 1440 32 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 150 0 0 {name=P1a
-W=2
-L=8
+W=24
+L=20
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -116,16 +116,16 @@ N 1000 180 1000 200 {lab=g1a}
 C {devices/lab_pin.sym} 1000 200 0 1 {name=l14 sig_type=std_logic lab=g1a}
 N 1000 150 1110 150 {lab=vdd}
 C {devices/lab_pin.sym} 1110 150 2 0 {name=l15 sig_type=std_logic lab=vdd}
-N 960 150 940 150 {lab=pb}
-C {devices/lab_pin.sym} 940 150 0 0 {name=l16 sig_type=std_logic lab=pb}
+N 960 150 940 150 {lab=pt}
+C {devices/lab_pin.sym} 940 150 0 0 {name=l16 sig_type=std_logic lab=pt}
 T {one pfet bias unit, 20 nA at 27 C
 tuning current into the node diode,
 set for 6 kHz with 21 pF} 920 216 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 400 0 0 {name=D1a
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -149,9 +149,9 @@ SD devices share one geometry,
 pair ratios set by count} 920 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=N12a
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -172,10 +172,10 @@ C {devices/lab_pin.sym} 1240 400 0 0 {name=l23 sig_type=std_logic lab=g2a}
 T {coupling, one 16/2 SD unit
 ratio to the node diode set by count} 1220 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 650 0 0 {name=S1a
-W=2
-L=8
+W=12
+L=20
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -195,7 +195,7 @@ N 960 650 940 650 {lab=nc}
 C {devices/lab_pin.sym} 940 650 0 0 {name=l27 sig_type=std_logic lab=nc}
 T {two nfet units
 damping plus diode current} 920 716 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 650 0 0 {name=C1a model=cap_mim_m3_1 W=102 L=102 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 650 0 0 {name=C1a model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 1300 620 1300 600 {lab=c1a}
 C {devices/lab_pin.sym} 1300 600 0 1 {name=l28 sig_type=std_logic lab=c1a}
 N 1300 680 1300 700 {lab=vss}
@@ -203,18 +203,18 @@ C {devices/lab_pin.sym} 1300 700 0 1 {name=l29 sig_type=std_logic lab=vss}
 T {one 102 x 102 um MIM unit, 21 pF} 1240 716 0 0 0.22 0.22 {}
 T {sign inversion 2 to 1} 1600 0 0 0 0.5 0.5 {layer=8}
 L 4 1600 32 2120 32 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 150 0 0 {name=PA12a
-W=4
-L=4
+C {sky130_fd_pr/pfet_01v8.sym} 1660 150 0 0 {name=PA12a
+W=8
+L=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 1680 120 1680 100 {lab=vdd}
@@ -228,18 +228,18 @@ N 1620 150 1620 200 {lab=a12a}
 N 1620 200 1680 200 {lab=a12a}
 T {lvt mirror input, 1:2
 sign inversion of the coupling} 1600 216 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 150 0 0 {name=PB12a
-W=4
-L=4
+C {sky130_fd_pr/pfet_01v8.sym} 1960 150 0 0 {name=PB12a
+W=8
+L=8
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 1980 120 1980 100 {lab=vdd}
@@ -253,10 +253,10 @@ C {devices/lab_pin.sym} 1920 150 0 0 {name=l36 sig_type=std_logic lab=a12a}
 T {lvt mirror output, 2 units
 twice the coupling current} 1900 216 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 650 0 0 {name=NC12a
-W=4
-L=4
+W=8
+L=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -277,10 +277,10 @@ N 1620 650 1620 600 {lab=b12a}
 N 1620 600 1680 600 {lab=b12a}
 T {nfet mirror input, 1:1} 1600 716 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 650 0 0 {name=ND12a
-W=4
-L=4
+W=8
+L=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -303,10 +303,10 @@ net coupling current is negative} 1900 716 0 0 0.22 0.22 {}
 T {node 2} 2280 0 0 0 0.5 0.5 {layer=8}
 L 4 2280 32 3100 32 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 150 0 0 {name=P2a
-W=2
-L=8
+W=24
+L=20
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -322,16 +322,16 @@ N 2360 180 2360 200 {lab=g2a}
 C {devices/lab_pin.sym} 2360 200 0 1 {name=l45 sig_type=std_logic lab=g2a}
 N 2360 150 2470 150 {lab=vdd}
 C {devices/lab_pin.sym} 2470 150 2 0 {name=l46 sig_type=std_logic lab=vdd}
-N 2320 150 2300 150 {lab=pb}
-C {devices/lab_pin.sym} 2300 150 0 0 {name=l47 sig_type=std_logic lab=pb}
+N 2320 150 2300 150 {lab=pt}
+C {devices/lab_pin.sym} 2300 150 0 0 {name=l47 sig_type=std_logic lab=pt}
 T {one pfet bias unit, 20 nA at 27 C
 tuning current into the node diode,
 set for 6 kHz with 21 pF} 2280 216 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 400 0 0 {name=D2a
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -355,9 +355,9 @@ SD devices share one geometry,
 pair ratios set by count} 2280 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2640 400 0 0 {name=N21a
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -379,9 +379,9 @@ T {coupling, one 16/2 SD unit
 ratio to the node diode set by count} 2580 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 400 0 0 {name=N23a
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -402,10 +402,10 @@ C {devices/lab_pin.sym} 2900 400 0 0 {name=l58 sig_type=std_logic lab=g3a}
 T {coupling, one 16/2 SD unit
 ratio to the node diode set by count} 2880 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 650 0 0 {name=S2a
-W=2
-L=8
+W=12
+L=20
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -425,13 +425,13 @@ N 2320 650 2300 650 {lab=nc}
 C {devices/lab_pin.sym} 2300 650 0 0 {name=l62 sig_type=std_logic lab=nc}
 T {one nfet unit
 diode current only, lossless node} 2280 716 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2660 650 0 0 {name=C2La model=cap_mim_m3_1 W=102 L=102 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2660 650 0 0 {name=C2La model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 2660 620 2660 600 {lab=c2a}
 C {devices/lab_pin.sym} 2660 600 0 1 {name=l63 sig_type=std_logic lab=c2a}
 N 2660 680 2660 700 {lab=vss}
 C {devices/lab_pin.sym} 2660 700 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {C2 is two 102 x 102 um units, 42 pF} 2600 716 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 650 0 0 {name=C2Ra model=cap_mim_m3_1 W=102 L=102 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 650 0 0 {name=C2Ra model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 2960 620 2960 600 {lab=c2a}
 C {devices/lab_pin.sym} 2960 600 0 1 {name=l65 sig_type=std_logic lab=c2a}
 N 2960 680 2960 700 {lab=vss}
@@ -439,18 +439,18 @@ C {devices/lab_pin.sym} 2960 700 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {C2 is two 102 x 102 um units, 42 pF} 2900 716 0 0 0.22 0.22 {}
 T {sign inversion 3 to 2} 3260 0 0 0 0.5 0.5 {layer=8}
 L 4 3260 32 3780 32 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 150 0 0 {name=PA23a
-W=4
-L=4
+C {sky130_fd_pr/pfet_01v8.sym} 3320 150 0 0 {name=PA23a
+W=8
+L=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 3340 120 3340 100 {lab=vdd}
@@ -464,18 +464,18 @@ N 3280 150 3280 200 {lab=a23a}
 N 3280 200 3340 200 {lab=a23a}
 T {lvt mirror input, 1:2
 sign inversion of the coupling} 3260 216 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3620 150 0 0 {name=PB23a
-W=4
-L=4
+C {sky130_fd_pr/pfet_01v8.sym} 3620 150 0 0 {name=PB23a
+W=8
+L=8
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 3640 120 3640 100 {lab=vdd}
@@ -489,10 +489,10 @@ C {devices/lab_pin.sym} 3580 150 0 0 {name=l73 sig_type=std_logic lab=a23a}
 T {lvt mirror output, 2 units
 twice the coupling current} 3560 216 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3320 650 0 0 {name=NC23a
-W=4
-L=4
+W=8
+L=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -513,10 +513,10 @@ N 3280 650 3280 600 {lab=b23a}
 N 3280 600 3340 600 {lab=b23a}
 T {nfet mirror input, 1:1} 3260 716 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3620 650 0 0 {name=ND23a
-W=4
-L=4
+W=8
+L=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -539,10 +539,10 @@ net coupling current is negative} 3560 716 0 0 0.22 0.22 {}
 T {node 3} 3940 0 0 0 0.5 0.5 {layer=8}
 L 4 3940 32 4460 32 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 150 0 0 {name=P3a
-W=2
-L=8
+W=24
+L=20
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -558,16 +558,16 @@ N 4020 180 4020 200 {lab=g3a}
 C {devices/lab_pin.sym} 4020 200 0 1 {name=l82 sig_type=std_logic lab=g3a}
 N 4020 150 4130 150 {lab=vdd}
 C {devices/lab_pin.sym} 4130 150 2 0 {name=l83 sig_type=std_logic lab=vdd}
-N 3980 150 3960 150 {lab=pb}
-C {devices/lab_pin.sym} 3960 150 0 0 {name=l84 sig_type=std_logic lab=pb}
+N 3980 150 3960 150 {lab=pt}
+C {devices/lab_pin.sym} 3960 150 0 0 {name=l84 sig_type=std_logic lab=pt}
 T {one pfet bias unit, 20 nA at 27 C
 tuning current into the node diode,
 set for 6 kHz with 21 pF} 3940 216 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=D3a
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -591,9 +591,9 @@ SD devices share one geometry,
 pair ratios set by count} 3940 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 400 0 0 {name=N32a
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -614,10 +614,10 @@ C {devices/lab_pin.sym} 4260 400 0 0 {name=l91 sig_type=std_logic lab=g2a}
 T {coupling, one 16/2 SD unit
 ratio to the node diode set by count} 4240 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 650 0 0 {name=S3a
-W=2
-L=8
+W=12
+L=20
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -637,7 +637,7 @@ N 3980 650 3960 650 {lab=nc}
 C {devices/lab_pin.sym} 3960 650 0 0 {name=l95 sig_type=std_logic lab=nc}
 T {two nfet units
 damping plus diode current} 3940 716 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 650 0 0 {name=C3a model=cap_mim_m3_1 W=102 L=102 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 650 0 0 {name=C3a model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 4320 620 4320 600 {lab=c3a}
 C {devices/lab_pin.sym} 4320 600 0 1 {name=l96 sig_type=std_logic lab=c3a}
 N 4320 680 4320 700 {lab=vss}
@@ -648,9 +648,9 @@ T {input pair and expander} -60 1100 0 0 0.5 0.5 {layer=8}
 L 4 -60 1132 760 1132 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MINb
 W=16
-L=2
+L=4
 nf=1
-mult=8
+mult=16
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -672,9 +672,9 @@ T {compressor, 8 units of the 16/2 SD device
 weak inversion up to the 3 uA crest} -60 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=N1INb
 W=16
-L=2
+L=4
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -696,9 +696,9 @@ T {2 SD units, ratio 2:8 with the expander
 sets the ladder input gain of 2} 240 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=Eb
 W=16
-L=2
+L=4
 nf=1
-mult=8
+mult=13
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -721,10 +721,10 @@ weak inversion up to the 3 uA crest} 540 1566 0 0 0.22 0.22 {}
 T {node 1} 920 1100 0 0 0.5 0.5 {layer=8}
 L 4 920 1132 1440 1132 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 1250 0 0 {name=P1b
-W=2
-L=8
+W=24
+L=20
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -740,16 +740,16 @@ N 1000 1280 1000 1300 {lab=g1b}
 C {devices/lab_pin.sym} 1000 1300 0 1 {name=l111 sig_type=std_logic lab=g1b}
 N 1000 1250 1110 1250 {lab=vdd}
 C {devices/lab_pin.sym} 1110 1250 2 0 {name=l112 sig_type=std_logic lab=vdd}
-N 960 1250 940 1250 {lab=pb}
-C {devices/lab_pin.sym} 940 1250 0 0 {name=l113 sig_type=std_logic lab=pb}
+N 960 1250 940 1250 {lab=pt}
+C {devices/lab_pin.sym} 940 1250 0 0 {name=l113 sig_type=std_logic lab=pt}
 T {one pfet bias unit, 20 nA at 27 C
 tuning current into the node diode,
 set for 6 kHz with 21 pF} 920 1316 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1500 0 0 {name=D1b
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -773,9 +773,9 @@ SD devices share one geometry,
 pair ratios set by count} 920 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1500 0 0 {name=N12b
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -796,10 +796,10 @@ C {devices/lab_pin.sym} 1240 1500 0 0 {name=l120 sig_type=std_logic lab=g2b}
 T {coupling, one 16/2 SD unit
 ratio to the node diode set by count} 1220 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1750 0 0 {name=S1b
-W=2
-L=8
+W=12
+L=20
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -819,7 +819,7 @@ N 960 1750 940 1750 {lab=nc}
 C {devices/lab_pin.sym} 940 1750 0 0 {name=l124 sig_type=std_logic lab=nc}
 T {two nfet units
 damping plus diode current} 920 1816 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1750 0 0 {name=C1b model=cap_mim_m3_1 W=102 L=102 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1750 0 0 {name=C1b model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 1300 1720 1300 1700 {lab=c1b}
 C {devices/lab_pin.sym} 1300 1700 0 1 {name=l125 sig_type=std_logic lab=c1b}
 N 1300 1780 1300 1800 {lab=vss}
@@ -827,18 +827,18 @@ C {devices/lab_pin.sym} 1300 1800 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {one 102 x 102 um MIM unit, 21 pF} 1240 1816 0 0 0.22 0.22 {}
 T {sign inversion 2 to 1} 1600 1100 0 0 0.5 0.5 {layer=8}
 L 4 1600 1132 2120 1132 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1660 1250 0 0 {name=PA12b
-W=4
-L=4
+C {sky130_fd_pr/pfet_01v8.sym} 1660 1250 0 0 {name=PA12b
+W=8
+L=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 1680 1220 1680 1200 {lab=vdd}
@@ -852,18 +852,18 @@ N 1620 1250 1620 1300 {lab=a12b}
 N 1620 1300 1680 1300 {lab=a12b}
 T {lvt mirror input, 1:2
 sign inversion of the coupling} 1600 1316 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 1250 0 0 {name=PB12b
-W=4
-L=4
+C {sky130_fd_pr/pfet_01v8.sym} 1960 1250 0 0 {name=PB12b
+W=8
+L=8
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 1980 1220 1980 1200 {lab=vdd}
@@ -877,10 +877,10 @@ C {devices/lab_pin.sym} 1920 1250 0 0 {name=l133 sig_type=std_logic lab=a12b}
 T {lvt mirror output, 2 units
 twice the coupling current} 1900 1316 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 1750 0 0 {name=NC12b
-W=4
-L=4
+W=8
+L=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -901,10 +901,10 @@ N 1620 1750 1620 1700 {lab=b12b}
 N 1620 1700 1680 1700 {lab=b12b}
 T {nfet mirror input, 1:1} 1600 1816 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 1750 0 0 {name=ND12b
-W=4
-L=4
+W=8
+L=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -927,10 +927,10 @@ net coupling current is negative} 1900 1816 0 0 0.22 0.22 {}
 T {node 2} 2280 1100 0 0 0.5 0.5 {layer=8}
 L 4 2280 1132 3100 1132 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2340 1250 0 0 {name=P2b
-W=2
-L=8
+W=24
+L=20
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -946,16 +946,16 @@ N 2360 1280 2360 1300 {lab=g2b}
 C {devices/lab_pin.sym} 2360 1300 0 1 {name=l142 sig_type=std_logic lab=g2b}
 N 2360 1250 2470 1250 {lab=vdd}
 C {devices/lab_pin.sym} 2470 1250 2 0 {name=l143 sig_type=std_logic lab=vdd}
-N 2320 1250 2300 1250 {lab=pb}
-C {devices/lab_pin.sym} 2300 1250 0 0 {name=l144 sig_type=std_logic lab=pb}
+N 2320 1250 2300 1250 {lab=pt}
+C {devices/lab_pin.sym} 2300 1250 0 0 {name=l144 sig_type=std_logic lab=pt}
 T {one pfet bias unit, 20 nA at 27 C
 tuning current into the node diode,
 set for 6 kHz with 21 pF} 2280 1316 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 1500 0 0 {name=D2b
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -979,9 +979,9 @@ SD devices share one geometry,
 pair ratios set by count} 2280 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2640 1500 0 0 {name=N21b
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1003,9 +1003,9 @@ T {coupling, one 16/2 SD unit
 ratio to the node diode set by count} 2580 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 1500 0 0 {name=N23b
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1026,10 +1026,10 @@ C {devices/lab_pin.sym} 2900 1500 0 0 {name=l155 sig_type=std_logic lab=g3b}
 T {coupling, one 16/2 SD unit
 ratio to the node diode set by count} 2880 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 1750 0 0 {name=S2b
-W=2
-L=8
+W=12
+L=20
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1049,13 +1049,13 @@ N 2320 1750 2300 1750 {lab=nc}
 C {devices/lab_pin.sym} 2300 1750 0 0 {name=l159 sig_type=std_logic lab=nc}
 T {one nfet unit
 diode current only, lossless node} 2280 1816 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2660 1750 0 0 {name=C2Lb model=cap_mim_m3_1 W=102 L=102 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2660 1750 0 0 {name=C2Lb model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 2660 1720 2660 1700 {lab=c2b}
 C {devices/lab_pin.sym} 2660 1700 0 1 {name=l160 sig_type=std_logic lab=c2b}
 N 2660 1780 2660 1800 {lab=vss}
 C {devices/lab_pin.sym} 2660 1800 0 1 {name=l161 sig_type=std_logic lab=vss}
 T {C2 is two 102 x 102 um units, 42 pF} 2600 1816 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 1750 0 0 {name=C2Rb model=cap_mim_m3_1 W=102 L=102 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 1750 0 0 {name=C2Rb model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 2960 1720 2960 1700 {lab=c2b}
 C {devices/lab_pin.sym} 2960 1700 0 1 {name=l162 sig_type=std_logic lab=c2b}
 N 2960 1780 2960 1800 {lab=vss}
@@ -1063,18 +1063,18 @@ C {devices/lab_pin.sym} 2960 1800 0 1 {name=l163 sig_type=std_logic lab=vss}
 T {C2 is two 102 x 102 um units, 42 pF} 2900 1816 0 0 0.22 0.22 {}
 T {sign inversion 3 to 2} 3260 1100 0 0 0.5 0.5 {layer=8}
 L 4 3260 1132 3780 1132 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3320 1250 0 0 {name=PA23b
-W=4
-L=4
+C {sky130_fd_pr/pfet_01v8.sym} 3320 1250 0 0 {name=PA23b
+W=8
+L=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 3340 1220 3340 1200 {lab=vdd}
@@ -1088,18 +1088,18 @@ N 3280 1250 3280 1300 {lab=a23b}
 N 3280 1300 3340 1300 {lab=a23b}
 T {lvt mirror input, 1:2
 sign inversion of the coupling} 3260 1316 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3620 1250 0 0 {name=PB23b
-W=4
-L=4
+C {sky130_fd_pr/pfet_01v8.sym} 3620 1250 0 0 {name=PB23b
+W=8
+L=8
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
+model=pfet_01v8
 spiceprefix=X
 }
 N 3640 1220 3640 1200 {lab=vdd}
@@ -1113,10 +1113,10 @@ C {devices/lab_pin.sym} 3580 1250 0 0 {name=l170 sig_type=std_logic lab=a23b}
 T {lvt mirror output, 2 units
 twice the coupling current} 3560 1316 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3320 1750 0 0 {name=NC23b
-W=4
-L=4
+W=8
+L=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1137,10 +1137,10 @@ N 3280 1750 3280 1700 {lab=b23b}
 N 3280 1700 3340 1700 {lab=b23b}
 T {nfet mirror input, 1:1} 3260 1816 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3620 1750 0 0 {name=ND23b
-W=4
-L=4
+W=8
+L=8
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1163,10 +1163,10 @@ net coupling current is negative} 3560 1816 0 0 0.22 0.22 {}
 T {node 3} 3940 1100 0 0 0.5 0.5 {layer=8}
 L 4 3940 1132 4460 1132 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4000 1250 0 0 {name=P3b
-W=2
-L=8
+W=24
+L=20
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1182,16 +1182,16 @@ N 4020 1280 4020 1300 {lab=g3b}
 C {devices/lab_pin.sym} 4020 1300 0 1 {name=l179 sig_type=std_logic lab=g3b}
 N 4020 1250 4130 1250 {lab=vdd}
 C {devices/lab_pin.sym} 4130 1250 2 0 {name=l180 sig_type=std_logic lab=vdd}
-N 3980 1250 3960 1250 {lab=pb}
-C {devices/lab_pin.sym} 3960 1250 0 0 {name=l181 sig_type=std_logic lab=pb}
+N 3980 1250 3960 1250 {lab=pt}
+C {devices/lab_pin.sym} 3960 1250 0 0 {name=l181 sig_type=std_logic lab=pt}
 T {one pfet bias unit, 20 nA at 27 C
 tuning current into the node diode,
 set for 6 kHz with 21 pF} 3940 1316 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 1500 0 0 {name=D3b
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1215,9 +1215,9 @@ SD devices share one geometry,
 pair ratios set by count} 3940 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 1500 0 0 {name=N32b
 W=16
-L=2
+L=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1238,10 +1238,10 @@ C {devices/lab_pin.sym} 4260 1500 0 0 {name=l188 sig_type=std_logic lab=g2b}
 T {coupling, one 16/2 SD unit
 ratio to the node diode set by count} 4240 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 1750 0 0 {name=S3b
-W=2
-L=8
+W=12
+L=20
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -1261,7 +1261,7 @@ N 3980 1750 3960 1750 {lab=nc}
 C {devices/lab_pin.sym} 3960 1750 0 0 {name=l192 sig_type=std_logic lab=nc}
 T {two nfet units
 damping plus diode current} 3940 1816 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 1750 0 0 {name=C3b model=cap_mim_m3_1 W=102 L=102 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 1750 0 0 {name=C3b model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 4320 1720 4320 1700 {lab=c3b}
 C {devices/lab_pin.sym} 4320 1700 0 1 {name=l193 sig_type=std_logic lab=c3b}
 N 4320 1780 4320 1800 {lab=vss}
@@ -1293,3 +1293,77 @@ N -720 1250 -740 1250 {lab=vrs}
 C {devices/lab_pin.sym} -740 1250 0 0 {name=l206 sig_type=std_logic lab=vrs}
 T {follower sink, takes all compressor and
 expander current, gate from the tuning cell} -760 1316 0 0 0.22 0.22 {}
+T {core tuning line} -1260 0 0 0 0.5 0.5 {layer=8}
+L 4 -1260 32 -900 32 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 150 0 0 {name=PT
+W=24
+L=20
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N -1180 120 -1180 100 {lab=vdd}
+C {devices/lab_pin.sym} -1180 100 0 1 {name=lPTt sig_type=std_logic lab=vdd}
+N -1180 180 -1180 200 {lab=pt}
+C {devices/lab_pin.sym} -1180 200 0 1 {name=lPTb sig_type=std_logic lab=pt}
+N -1180 150 -1070 150 {lab=vdd}
+C {devices/lab_pin.sym} -1070 150 2 0 {name=lPTw sig_type=std_logic lab=vdd}
+N -1220 150 -1240 150 {lab=pt}
+C {devices/lab_pin.sym} -1240 150 0 0 {name=lPTg sig_type=std_logic lab=pt}
+T {diode of the node sources,
+one 16/32 pfet unit} -1260 216 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 400 0 0 {name=ST
+W=12
+L=20
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -1180 370 -1180 350 {lab=ptr}
+C {devices/lab_pin.sym} -1180 350 0 1 {name=lSTt sig_type=std_logic lab=ptr}
+N -1180 430 -1180 450 {lab=vss}
+C {devices/lab_pin.sym} -1180 450 0 1 {name=lSTb sig_type=std_logic lab=vss}
+N -1180 400 -1070 400 {lab=vss}
+C {devices/lab_pin.sym} -1070 400 2 0 {name=lSTw sig_type=std_logic lab=vss}
+N -1220 400 -1240 400 {lab=nc}
+C {devices/lab_pin.sym} -1240 400 0 0 {name=lSTg sig_type=std_logic lab=nc}
+T {one sink unit sets the
+tuning current of every node} -1260 466 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} -900 400 0 0 {name=SR
+W=16
+L=4
+nf=1
+mult=2
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N -880 370 -880 350 {lab=pt}
+C {devices/lab_pin.sym} -880 350 0 1 {name=lSRt sig_type=std_logic lab=pt}
+N -880 430 -880 450 {lab=ptr}
+C {devices/lab_pin.sym} -880 450 0 1 {name=lSRb sig_type=std_logic lab=ptr}
+N -880 400 -770 400 {lab=vss}
+C {devices/lab_pin.sym} -770 400 2 0 {name=lSRw sig_type=std_logic lab=vss}
+N -920 400 -940 400 {lab=vrr}
+C {devices/lab_pin.sym} -940 400 0 0 {name=lSRg sig_type=std_logic lab=vrr}
+T {cascode from vrr, one SD unit a node unit,
+holds the sink's drain at the level of the nodes} -960 466 0 0 0.22 0.22 {}

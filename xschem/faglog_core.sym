@@ -45,8 +45,8 @@ T {vrs} -95 34 0 0 0.2 0.2 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=nc dir=in}
 L 7 -120 60 -100 60 {}
 T {nc} -95 54 0 0 0.2 0.2 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=pb dir=in}
+B 5 -122.5 77.5 -117.5 82.5 {name=vrr dir=in}
 L 7 -120 80 -100 80 {}
-T {pb} -95 74 0 0 0.2 0.2 {}
+T {vrr} -95 74 0 0 0.2 0.2 {}
 T {@symname} -60 -126 0 0 0.3 0.3 {}
 T {@name} 105 -122 0 0 0.2 0.2 {}

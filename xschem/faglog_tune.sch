@@ -117,8 +117,8 @@ C {devices/lab_pin.sym} 840 -300 0 0 {name=l14 sig_type=std_logic lab=pb}
 T {nc derived from pb, so the core
 sinks track its pfet sources} 820 -234 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -50 0 0 {name=TCN
-W=2
-L=8
+W=12
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
