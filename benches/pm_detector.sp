@@ -4,7 +4,7 @@
 .include $ROOT/benches/env.inc
 
 * Loop opened between the hold node (a) and the hold device gates (b).
-xdut    vdd 0 inp inn out env itune ibias dyn la la hold_a hold_b vrs vrs  faglog_loops
+xdut    vdd 0 inp inn out env itune ibias dyn inp hold_a hold_b vrs vrs  faglog_loops
 vprobe  hold_b hold_a dc 0 ac 1
 iprobe  0      hold_b dc 0 ac 0
 

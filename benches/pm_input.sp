@@ -1,12 +1,12 @@
-* pm_input: input loop gain of half A at four constant biases, pin headroom
+* pm_input: input loop gain of half A over the constant bias range, pin headroom
 
 .include $ROOT/spice/faglog.spice
 .include $ROOT/benches/env.inc
 
-* Loop opened on la between the follower (a) and the core (b).
-xdut    vdd 0 inp inn out env itune ibias dyn la_a la_b hold hold vrs vrs  faglog_loops
-vprobe  la_b   la_a   dc 0 ac 1
-iprobe  0      la_b   dc 0 ac 0
+* Loop opened at the pin between the compressor drain (a) and the pin (b).
+xdut    vdd 0 inp inn out env itune ibias dyn ina hold hold vrs vrs  faglog_loops
+vprobe  inp    ina    dc 0 ac 1
+iprobe  0      inp    dc 0 ac 0
 
 vdd     vdd    0      {vdd}
 vdynsrc dynsrc 0      0
@@ -19,7 +19,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let headroom = 10
-foreach tag 20n 100n 1u 4u
+
+* ten biases a decade from 20 nA to 4 uA
+foreach tag 20n 25n 32n 40n 50n 63n 79n 100n 126n 158n 200n 251n 316n 398n 501n 631n 794n 1000n 1259n 1585n 1995n 2512n 3162n 4000n
   alter iibias dc = $tag
   alter vprobe acmag = 1
   alter iprobe acmag = 0
@@ -29,8 +31,8 @@ foreach tag 20n 100n 1u 4u
     let headroom = room
   end
   ac dec 40 100 1g
-  let va = v(la_a)
-  let vb = v(la_b)
+  let va = v(ina)
+  let vb = v(inp)
   wrdata pmin_{$tag}_v.txt va vb
   alter vprobe acmag = 0
   alter iprobe acmag = 1
@@ -38,6 +40,7 @@ foreach tag 20n 100n 1u 4u
   let ia = i(vprobe)
   wrdata pmin_{$tag}_i.txt ia
 end
+
 let headroom_mv = 1000*headroom
 echo "headroom_mv = $&headroom_mv"
 .endc

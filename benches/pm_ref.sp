@@ -4,7 +4,7 @@
 .include $ROOT/benches/env.inc
 
 * Loop opened on vrs between the tuning cell (a) and the reference sink (b).
-xdut    vdd 0 inp inn out env itune ibias dyn la la hold hold vrs_a vrs_b  faglog_loops
+xdut    vdd 0 inp inn out env itune ibias dyn inp hold hold vrs_a vrs_b  faglog_loops
 vprobe  vrs_b  vrs_a  dc 0 ac 1
 iprobe  0      vrs_b  dc 0 ac 0
 

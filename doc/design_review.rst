@@ -45,8 +45,9 @@ finding is closed only when its testbench meets its row at every corner.
      - medium
      - At ff, 70 C, low supply and a trough near 10 nA the compressor had
        about 0.1 V of drain-source voltage.
-     - The compressor's source is the reference node, about 0.35 V below
-       the log gate line, and a native follower keeps the pin near that line.
+     - The compressor's source is the reference node, at least 0.3 V below
+       the log gate line, and a thick-oxide native follower (nfet_05v0_nvt)
+       keeps the pin within 0.25 V of that line.
      - pm_input bench, figure headroom_mv, own row headroom, at every corner.
    * - R5
      - high

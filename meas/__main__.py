@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from .reader import MeasError, read
-from .signals import (cutoff, fundamental, loop_gain, noise_rms, phase_margin,
-                      settle_time, step_response, thd_db, time_mean, window)
+from .signals import (cutoff, fundamental, inband_margin, loop_gain, noise_rms,
+                      phase_margin, settle_time, step_response, thd_db, time_mean,
+                      window)
 
 
 # =============================================================================
@@ -91,27 +92,40 @@ def idle(args, folder):
     return {"idd_ua": 1e6 * time_mean(t, np.abs(ivdd), t[-1] - args.last, t[-1])}
 
 
-def phase_margins(prefix):
+def phase_margins(prefix, inband=False):
     def bench(args, folder):
         if not args.tags:
             raise MeasError("--tags is empty")
-        figures = {}
+        crossover = {}
+        lowest = {}
         undecided = []
         for tag in args.tags:
             f, (va, vb) = read(folder / f"{prefix}_{tag}_v.txt", [args.va, args.vb], kind="complex")
             fi, (ia,) = read(folder / f"{prefix}_{tag}_i.txt", [args.ia], kind="complex")
             if len(f) != len(fi) or not np.allclose(f, fi, rtol=1e-6, atol=0):
                 raise MeasError(f"{prefix}_{tag}: the two runs have different frequencies")
+            gain = loop_gain(va, vb, ia)
             try:
-                figures[f"pm_{tag}_deg"] = phase_margin(f, loop_gain(va, vb, ia))
+                crossover[tag] = phase_margin(f, gain)
+                if inband:
+                    lowest[tag] = inband_margin(f, gain)
             except MeasError as error:
                 undecided.append(f"{prefix}_{tag}: {error}")
+
+        figures = {f"pm_{tag}_deg": margin for tag, margin in crossover.items()}
+        figures.update({f"inband_{tag}_deg": margin for tag, margin in lowest.items()})
 
         # An undecided bias point leaves pm_min_deg missing, so its row fails.
         for reason in undecided:
             print(f"meas {args.bench}: {reason}", file=sys.stderr)
-        if not undecided:
-            figures["pm_min_deg"] = min(figures.values())
+        if undecided:
+            return figures
+        if inband:
+            figures["pm_crossover_deg"] = min(crossover.values())
+            figures["pm_inband_deg"] = min(lowest.values())
+            figures["pm_min_deg"] = min(figures["pm_crossover_deg"], figures["pm_inband_deg"])
+        else:
+            figures["pm_min_deg"] = min(crossover.values())
         return figures
     return bench
 
@@ -132,6 +146,9 @@ def words(text):
     return [item for item in text.split(",") if item]
 
 
+INPUT_BIASES = words("20n,25n,32n,40n,50n,63n,79n,100n,126n,158n,200n,251n,316n,398n,"
+                     "501n,631n,794n,1000n,1259n,1585n,1995n,2512n,3162n,4000n")
+
 BENCHES = {
     "channel":     (channel,                [("--iout", str, "iout"), ("--freq", float, 1e3),
                                              ("--amp", float, 200e-9), ("--periods", int, 5)]),
@@ -151,8 +168,9 @@ BENCHES = {
     "startup":     (startup,                [("--ienv", str, "ienv"), ("--ramp", floats, [10e-6, 1e-3]),
                                              ("--tref", float, 20e-3), ("--tol", float, 0.1)]),
     "idle":        (idle,                   [("--ivdd", str, "ivdd"), ("--last", float, 0.5e-3)]),
-    "pm_input":    (phase_margins("pmin"),  [("--va", str, "va"), ("--vb", str, "vb"), ("--ia", str, "ia"),
-                                             ("--tags", words, ["20n", "100n", "1u", "4u"])]),
+    "pm_input":    (phase_margins("pmin", inband=True),
+                                            [("--va", str, "va"), ("--vb", str, "vb"), ("--ia", str, "ia"),
+                                             ("--tags", words, INPUT_BIASES)]),
     "pm_detector": (phase_margins("pmdet"), [("--va", str, "va"), ("--vb", str, "vb"), ("--ia", str, "ia"),
                                              ("--tags", words, ["p50n", "n50n", "p2u", "n2u"])]),
     "pm_ref":      (phase_margins("pmref"), [("--va", str, "va"), ("--vb", str, "vb"), ("--ia", str, "ia"),

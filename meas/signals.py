@@ -183,3 +183,26 @@ def phase_margin(f, gain):
     if not -180 <= margin <= 180:
         raise MeasError(f"phase at the crossover ({margin - 180:.0f} deg) is outside one half turn")
     return margin
+
+
+def inband_margin(f, gain):
+    """Least 180 deg plus the phase of gain wherever |gain| >= 1.
+
+    The ends of each span with |gain| >= 1 are interpolated, so the figure is
+    never above the margin at the crossover. It catches a phase dip well inside
+    the band that a lead near the crossover would hide.
+    """
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= 90:
+        raise MeasError(f"loop gain at {f[0]:g} Hz has phase {phase[0]:.0f} deg, so the feedback is not negative")
+    above = magnitude >= 1
+    if not np.any(above):
+        raise MeasError(f"|T| stays below 1 between {f[0]:g} and {f[-1]:g} Hz")
+
+    margins = list(180 + phase[above])
+    log_magnitude = np.log(magnitude)
+    for i in np.flatnonzero(above[:-1] != above[1:]):
+        fraction = log_magnitude[i] / (log_magnitude[i] - log_magnitude[i + 1])
+        margins.append(180 + phase[i] + fraction * (phase[i + 1] - phase[i]))
+    return min(margins)

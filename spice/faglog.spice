@@ -3,19 +3,23 @@
 * ----------------------------------------------------------------------------
 
 .subckt faglog vdd vss inp inn out env itune ibias dyn
-xch     vdd vss inp inn out env itune ibias dyn la la hold hold vrs vrs  faglog_loops
+xch     vdd vss inp inn out env itune ibias dyn inp hold hold vrs vrs  faglog_loops
 .ends faglog
 
 * ------------------------------------------------------------ channel with its loops brought out
 * Each loop of the channel crosses a cell boundary on one net, brought out
 * here as a driving side (_a) and a driven side (_b) so that a testbench can
-* open it: la (input loop, half A), hold (detector) and vrs (reference node).
+* open it: hold (detector) and vrs (reference node). The input loop of half A
+* opens at its pin, with the compressor drain ina as the driving side and the
+* pin inp itself as the driven side. A break on la would leave the gate of
+* the detector copy on the other side from the compressor, and the two would
+* close a second loop through lref in the opened circuit.
 
 .subckt faglog_loops vdd vss inp inn out env itune ibias dyn
-+ la_a la_b hold_a hold_b vrs_a vrs_b
++ ina hold_a hold_b vrs_a vrs_b
 xtune   vdd vss itune pb nc vrr vcas lref vrs_a               faglog_tune
-xcore   vdd vss inp inn la_b lb outa outb lref vrs_b nc pb    faglog_core
-xina    vdd vss inp la_a lref cpa cla vrr itune               faglog_input
+xcore   vdd vss ina inn la lb outa outb lref vrs_b nc pb      faglog_core
+xina    vdd vss inp la lref cpa cla vrr itune                 faglog_input
 xinb    vdd vss inn lb lref cpb clb vrr itune                 faglog_input
 xdet    vdd vss cpa cpb cla clb det hold_a hold_b itune pb    faglog_detector
 xbias   vdd vss det ibias dyn inp inn env itune pb            faglog_biasmirror
@@ -26,7 +30,7 @@ xout    vdd vss outa outb out vcas                            faglog_output
 * are short; pins and bias lines run across the block.
 cw_inp   inp    vss  60f
 cw_inn   inn    vss  60f
-cw_la    la_b   vss  20f
+cw_la    la     vss  20f
 cw_lb    lb     vss  20f
 cw_lref  lref   vss  80f
 cw_vrs   vrs_b  vss  20f

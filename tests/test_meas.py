@@ -93,6 +93,20 @@ def two_pole(f, dc_gain, pole1, pole2):
     return dc_gain / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2))
 
 
+def lag_lead(f, dc_gain, pole1, pole2, zero):
+    return dc_gain * (1 + 1j * f / zero) / ((1 + 1j * f / pole1) * (1 + 1j * f / pole2))
+
+
+def lag_lead_margins(dc_gain, pole1, pole2, zero):
+    """Crossover margin and least 180 deg plus phase with |T| >= 1, by brute force."""
+    f = np.logspace(-1, 8, 2_000_001)
+    magnitude = dc_gain * np.sqrt((1 + (f / zero) ** 2) / ((1 + (f / pole1) ** 2) * (1 + (f / pole2) ** 2)))
+    phase = np.degrees(np.arctan(f / zero) - np.arctan(f / pole1) - np.arctan(f / pole2))
+    above = magnitude >= 1
+    crossing = np.flatnonzero(above)[-1]
+    return 180 + phase[crossing], np.min(180 + phase[above])
+
+
 def two_pole_margin(dc_gain, pole1, pole2):
     # |T| = 1 is a quadratic in f^2
     a, b, c = 1 / (pole1 * pole2) ** 2, 1 / pole1 ** 2 + 1 / pole2 ** 2, 1 - dc_gain ** 2
@@ -471,3 +485,62 @@ def test_phase_margin_rejects_phase_beyond_half_turn():
         signals.phase_margin(f, turning)
     lagging = 100 / (1 + s / 1e3) / (1 + s / 1e7)
     assert signals.phase_margin(f, lagging) == pytest.approx(90.0, abs=0.2)
+
+
+# A lag-lead loop whose phase dips to about -154 deg at |T| near 45 and
+# recovers to a 71 deg margin at the crossover, and a plain two-pole loop
+# with a 52 deg margin.
+DIP = (1e4, 10.0, 100.0, 2e3)
+LAG = (1e3, 100.0, 1e5)
+
+
+@pytest.mark.parametrize("order", ["dip,lag", "lag,dip"])
+def test_inband_dip_below_crossover(tmp_path, capsys, order):
+    f = np.logspace(0, 8, 321)
+    probe_files(tmp_path, "pmin_dip", f, lag_lead(f, *DIP))
+    probe_files(tmp_path, "pmin_lag", f, two_pole(f, *LAG))
+
+    status, figures = measure(capsys, "pm_input", tmp_path, "--tags", order)
+    assert status == 0
+    dip_crossover, dip_lowest = lag_lead_margins(*DIP)
+    lag_margin = two_pole_margin(*LAG)
+    assert dip_crossover == pytest.approx(70.6, abs=0.1) and dip_lowest == pytest.approx(26.5, abs=0.1)
+    assert figures["pm_dip_deg"] == pytest.approx(dip_crossover, abs=0.05)
+    assert figures["inband_dip_deg"] == pytest.approx(dip_lowest, abs=0.05)
+    assert figures["inband_lag_deg"] == pytest.approx(lag_margin, abs=0.05)
+    assert figures["pm_crossover_deg"] == pytest.approx(lag_margin, abs=0.05)
+    assert figures["pm_inband_deg"] == pytest.approx(dip_lowest, abs=0.05)
+    assert figures["pm_min_deg"] == pytest.approx(dip_lowest, abs=0.05)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_inband_bad_file_fails(tmp_path, capsys, damage):
+    f = np.logspace(0, 8, 321)
+    probe_files(tmp_path, "pmin_dip", f, lag_lead(f, *DIP))
+    probe_files(tmp_path, "pmin_lag", f, two_pole(f, *LAG))
+    if damage == "missing":
+        (tmp_path / "pmin_lag_i.txt").unlink()
+    else:
+        shutil.copy(CASES / "garbled.txt", tmp_path / "pmin_lag_i.txt")
+    for order in ("dip,lag", "lag,dip"):
+        status, figures = measure(capsys, "pm_input", tmp_path, "--tags", order)
+        assert status == 2 and figures == {}
+
+
+def test_inband_positive_feedback_fails(tmp_path, capsys):
+    f = np.logspace(0, 8, 321)
+    probe_files(tmp_path, "pmin_dip", f, lag_lead(f, *DIP))
+    probe_files(tmp_path, "pmin_flip", f, -two_pole(f, *LAG))
+    status, figures = measure(capsys, "pm_input", tmp_path, "--tags", "dip,flip")
+    assert status == 0
+    assert "inband_flip_deg" not in figures and "pm_min_deg" not in figures
+    assert "pm_inband_deg" not in figures and "pm_crossover_deg" not in figures
+
+
+def test_inband_interpolates_the_crossover():
+    f = np.logspace(2, 8, 25)
+    gain = two_pole(f, 300, 1e3, 2e5)
+    assert signals.inband_margin(f, gain) == pytest.approx(signals.phase_margin(f, gain), abs=1e-9)
+    assert signals.inband_margin(f, gain) == pytest.approx(two_pole_margin(300, 1e3, 2e5), abs=1.0)
+    with pytest.raises(MeasError):
+        signals.inband_margin(f, two_pole(f, 0.5, 1e3, 2e5))

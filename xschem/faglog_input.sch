@@ -18,7 +18,7 @@ C {devices/ipin.sym} -140 -140 0 0 {name=p8 lab=vcl}
 C {devices/ipin.sym} -140 -100 0 0 {name=p9 lab=nb}
 T {log line follower} 140 -460 0 0 0.5 0.5 {layer=8}
 L 4 140 -428 660 -428 {}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 200 -300 0 0 {name=SF
+C {sky130_fd_pr/nfet_05v0_nvt.sym} 200 -300 0 0 {name=SF
 W=10
 L=0.9
 nf=1
@@ -29,7 +29,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_03v3_nvt
+model=nfet_05v0_nvt
 spiceprefix=X
 }
 N 220 -330 220 -350 {lab=vdd}
@@ -40,9 +40,9 @@ N 220 -300 330 -300 {lab=vss}
 C {devices/lab_pin.sym} 330 -300 2 0 {name=l3 sig_type=std_logic lab=vss}
 N 180 -300 160 -300 {lab=in}
 C {devices/lab_pin.sym} 160 -300 0 0 {name=l4 sig_type=std_logic lab=in}
-T {native follower, nfet_03v3_nvt
-pin within about 0.1 V of log,
-saves 0.4 V against nfet_01v8} 140 -234 0 0 0.22 0.22 {}
+T {thick-oxide native follower, pin within
+0.25 V of log, leaves 0.2 V on the compressor
+at ff, 70 C and on the pfet copy at ss, 0 C} 140 -234 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -50 0 0 {name=SB
 W=2
 L=8
@@ -67,13 +67,13 @@ N 180 -50 160 -50 {lab=nb}
 C {devices/lab_pin.sym} 160 -50 0 0 {name=l8 sig_type=std_logic lab=nb}
 T {three nb units
 60 nA follower bias} 140 16 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -300 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -300 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=3 spiceprefix=X}
 N 520 -330 520 -350 {lab=in}
 C {devices/lab_pin.sym} 520 -350 0 1 {name=l9 sig_type=std_logic lab=in}
 N 520 -270 520 -250 {lab=log}
 C {devices/lab_pin.sym} 520 -250 0 1 {name=l10 sig_type=std_logic lab=log}
-T {about 1 pF from pin to log line
-feed-forward input loop compensation} 460 -234 0 0 0.22 0.22 {}
+T {three 22 x 22 um units, about 3 pF,
+feed-forward lead for the input loop} 460 -234 0 0 0.22 0.22 {}
 T {detector copy} 740 -460 0 0 0.5 0.5 {layer=8}
 L 4 740 -428 1000 -428 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=CP

@@ -1,0 +1,101 @@
+=============================================
+Input headroom and loop gain at ff and 70 C
+=============================================
+
+1. Failure
+==========
+
+With the 3.3 V native follower (nfet_03v3_nvt, W/L = 10/0.9) the least
+pin-to-reference voltage over constant biases of 20 nA to 4 uA was 328 mV at
+tt and 477 mV at ss_cold but 133 mV at ff_hot, against the 200 mV of the
+headroom row. At ff_hot and 20 nA the DC loop gain of the input loop was only
+4 (70 at tt), so the pin current was not fully forced into the compressor,
+and the SNR at 10 nA fell to 37.9 dB. All figures are from the schematic
+(``signoff sim`` of pm_input and snr10n).
+
+2. Cause
+========
+
+The pin sits one follower gate-source voltage from the log gate line. The
+3.3 V native device reads -56 mV at tt but -167 mV at ff, 70 C, so the pin
+dropped to 420 mV with the reference node at 288 mV. The pin clamp takes its
+gate from vrr, which stayed 388 mV above the pin, and the clamp conducted
+5.0 nA at rest. Its transconductance (123 nS) loaded the pin against the
+700 nS of the compressor, which set the loop gain of 4 and took part of the
+signal current. The low compressor drain voltage also raised its output
+conductance.
+
+3. Fix
+======
+
+The follower is now the thick-oxide native nfet_05v0_nvt at W/L = 10/0.9 on
+the same 60 nA bias. Its gate-source voltage is about 0.15 V higher at every
+corner, and its spread over the corners is about the same. The operating
+points at the two ends of the bias range are listed below (schematic,
+scratch operating points with the input cell of this revision).
+
+.. list-table:: Input operating points
+   :header-rows: 1
+
+   * - Corner and bias
+     - Follower V_GS (mV)
+     - Pin to reference (mV)
+     - vdd to pin (mV)
+     - Clamp current at rest
+   * - tt, 20 nA
+     - 96
+     - 478
+     - 969
+     - 10 fA
+   * - ss_cold, 4 uA
+     - 218
+     - 844
+     - 374
+     - below 1 fA
+   * - ff_hot, 20 nA
+     - -27
+     - 262
+     - 1430
+     - 92 pA
+   * - ff, 70 C, 1.62 V, 20 nA
+     - -20
+     - 268
+     - 1067
+     - 72 pA
+
+At ss_cold and 4 uA the pfet copy of the bias mirror keeps 374 mV against a
+saturation voltage of 191 mV. The DC loop gain at 20 nA is now 45 at ff_hot.
+
+The larger pin voltage did not by itself move the phase margin (46.7 deg at
+ff_hot in a scratch run of the pm_input deck), because the worst bias is where the crossover meets the pole of the
+follower and the zero of the compensation capacitor, and their spacing is set
+by the ratio of the log-line capacitance to the compensation capacitor. The
+capacitor went from one to three 22 x 22 um MIM units, which closes that
+spacing. The results of the input loop testbench are listed below
+(schematic, ``signoff sim`` of pm_input).
+
+.. list-table:: Input loop results
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pm_min_deg, three units (deg)
+     - 64.6
+     - 65.9
+     - 63.4
+   * - pm_min_deg, no capacitor (deg)
+     - 23.5
+     - 26.3
+     - 21.4
+   * - headroom_mv (mV)
+     - 478
+     - 632
+     - 263
+
+The clamp now opens after a larger fall of the pin at tt and ss_cold (its
+gate sits 103 mV above the pin at rest at tt, where it sat 253 mV above
+before). The attack bench did not move: t90 is 0.24, 0.36 and 0.21 ms and
+the overshoot 1.4, 6.3 and 1.6 % at tt, ss_cold and ff_hot (schematic,
+``signoff sim`` of attack).

@@ -29,7 +29,7 @@ The pins of the channel are listed below.
 | Pin | Kind | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | |
-| inp, inn | current in | 0.5 to 1.1 V | ±A/2 from the source |
+| inp, inn | current in | 0.5 to 1.25 V | ±A/2 from the source |
 | out | current out | held at vdd/2 by the next stage | y_A − y_B |
 | env | current out | held at vdd/2 by the next stage | copy of I_b |
 | itune | current in | sunk by the channel | 100 nA at 27 °C, proportional to absolute temperature |
@@ -38,28 +38,28 @@ The pins of the channel are listed below.
 
 ## 3. Results
 
-The figures below come from the schematic netlists (xschem leaf cells, hand-written top level with estimated wire loads), each from one `signoff sim signoff/faglog.toml BENCH --corner CORNER` run of this revision, and the feedthrough figures from the `signoff run` of CI. The input loop figures at ss_cold and ff_hot are taken from the CI run. None comes from an extracted layout or from a model. Rows marked open are listed with their reason in `signoff/pending`.
+The figures below come from the schematic netlists (xschem leaf cells, hand-written top level with estimated wire loads), each from one `signoff sim signoff/faglog.toml BENCH --corner CORNER` run of this revision. The feedthrough figures come from the `signoff run` of CI on the revision before the input cell was changed and have not been rerun since. None comes from an extracted layout or from a model. Rows marked open are listed with their reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | 0.57 | 0.42 | 0.75 | met |
-| cutoff (Hz) | 5100 to 6900 | 6437 | 5058 | 7921 | open |
-| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 41.4 | 42.4 | 37.9 | open |
-| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 50.8 | 51.2 | 50.8 | met |
-| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −58.0 | −59.4 | −57.3 | met |
-| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −56.5 | −58.2 | −54.7 | met |
+| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | 0.35 | 0.18 | 0.55 | met |
+| cutoff (Hz) | 5100 to 6900 | 6430 | 5059 | 7907 | open |
+| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 41.5 | 42.5 | 40.5 | met |
+| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 51.0 | 51.5 | 51.0 | met |
+| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −57.5 | −58.7 | −56.9 | met |
+| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −55.9 | −57.3 | −54.2 | met |
 | feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 45.0 | 42.7 | 48.9 | open |
-| attack t90 (ms) | ≤ 1 | 0.24 | 0.37 | 0.21 | met |
-| attack overshoot (%) | ≤ 20 | 1.3 | 6.6 | 1.6 | met |
-| start-up settling (ms) | ≤ 2 | 0.46 | 0.74 | 0.28 | met |
-| quiescent current (µA) | ≤ 4 at tt | 1.15 | 1.00 | 1.43 | met |
-| input loop phase margin (deg) | ≥ 45 | not read at 1 µA and 4 µA; 48.2 at 100 nA | not read | not read | open |
-| detector loop phase margin (deg) | ≥ 45 | 85.4 | 84.2 | 87.1 | met |
-| reference loop phase margin (deg) | ≥ 45 | 65.4 | 64.0 | 66.9 | met |
-| pin headroom (mV) | ≥ 200 | 328 | 477 | 133 | open |
-| SNR at 5 nA (dB, stretch) | ≥ 40 | 35.4 | 36.4 | 31.9 | stretch, missed |
+| attack t90 (ms) | ≤ 1 | 0.24 | 0.36 | 0.21 | met |
+| attack overshoot (%) | ≤ 20 | 1.4 | 6.3 | 1.6 | met |
+| start-up settling (ms) | ≤ 2 | 0.46 | 0.64 | 0.28 | met |
+| quiescent current (µA) | ≤ 4 at tt | 1.15 | 0.99 | 1.39 | met |
+| input loop phase margin, 20 nA to 4 µA (deg) | ≥ 45 | 64.6 | 65.9 | 63.4 | met |
+| detector loop phase margin (deg) | ≥ 45 | 84.8 | 83.6 | 86.0 | met |
+| reference loop phase margin (deg) | ≥ 45 | 70.8 | 69.7 | 72.7 | met |
+| pin headroom (mV) | ≥ 200 | 478 | 632 | 263 | met |
+| SNR at 5 nA (dB, stretch) | ≥ 40 | 35.5 | 36.5 | 34.5 | stretch, missed |
 
-The span of the SNR over 10 nA to 2 µA and the agreement of the model with the transistors wait for the error-and-noise model. The core layout and the three planned faults are not made yet.
+The span of the SNR over 10 nA to 2 µA and the agreement of the model with the transistors wait for the error-and-noise model. The core layout and two of the three planned faults (a coefficient sink at a quarter of its length, and a slip in one MIM unit of half B) are not made yet. The third, an input cell without its compensation capacitor, is planted by `signoff` and caught by the input loop row (23.5, 26.3 and 21.4 deg at tt, ss_cold and ff_hot).
 
 ## 4. Use
 
