@@ -1,6 +1,6 @@
-=====================================
+========================================
 Input loop opened on the log gate line
-=====================================
+========================================
 
 1. Failure
 ==========
