@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 from .reader import MeasError, read
-from .signals import (cutoff, fundamental, loop_gain, noise_rms, phase_margin,
-                      settle_time, step_response, thd_db, time_mean, window)
+from .signals import (cutoff, fundamental, loop_gain, magnitude_at, noise_rms,
+                      phase_margin, settle_time, step_response, thd_db, time_mean,
+                      window)
 
 
 # =============================================================================
@@ -30,6 +31,17 @@ def ac(args, folder):
         f, (iout,) = read(folder / f"ac_{case}.txt", [args.iout], kind="complex")
         figures[f"fc_{case}_hz"] = cutoff(f, iout)
     figures["fc_hz"] = max(figures.values(), key=lambda fc: abs(fc - args.target))
+    return figures
+
+
+def gain(args, folder):
+    if not args.tags:
+        raise MeasError("--tags is empty")
+    figures = {}
+    for tag in args.tags:
+        f, (iout,) = read(folder / f"gain_{tag}.txt", [args.iout], kind="complex")
+        figures[f"gain_{tag}_db"] = 20 * np.log10(magnitude_at(f, iout, args.freq))
+    figures["gain_spread_db"] = max(figures.values()) - min(figures.values())
     return figures
 
 
@@ -136,6 +148,8 @@ BENCHES = {
     "channel":     (channel,                [("--iout", str, "iout"), ("--freq", float, 1e3),
                                              ("--amp", float, 200e-9), ("--periods", int, 5)]),
     "ac":          (ac,                     [("--iout", str, "iout"), ("--target", float, 6e3)]),
+    "gain":        (gain,                   [("--iout", str, "iout"), ("--freq", float, 1e3),
+                                             ("--tags", words, ["20n", "50n", "100n", "300n", "1u", "2u", "4u"])]),
     "snr":         (snr,                    [("--iout", str, "iout"), ("--noise", str, "onoise_spectrum"),
                                              ("--freq", float, 1e3), ("--amp", float, 10e-9),
                                              ("--periods", int, 5), ("--flo", float, 100.0),

@@ -85,6 +85,16 @@ def cutoff(f, h):
     return np.exp(np.log(f[i - 1]) + fraction * (np.log(f[i]) - np.log(f[i - 1])))
 
 
+def magnitude_at(f, h, freq):
+    """|h| at freq, interpolated in log frequency and log magnitude."""
+    if not f[0] <= freq <= f[-1]:
+        raise MeasError(f"{freq:g} Hz lies outside the data {f[0]:g}..{f[-1]:g} Hz")
+    magnitude = np.abs(h)
+    if np.any(magnitude <= 0):
+        raise MeasError("zero response in the data")
+    return np.exp(np.interp(np.log(freq), np.log(f), np.log(magnitude)))
+
+
 def noise_rms(f, density, flo, fhi):
     """sqrt of the integral of density^2 from flo to fhi."""
     fs, psd = window(f, np.abs(density) ** 2, flo, fhi)

@@ -247,6 +247,48 @@ def test_ac_without_crossing_fails(tmp_path, capsys):
 
 
 # =============================================================================
+# Gain over bias
+# =============================================================================
+
+GAIN_TAGS = ("20n", "50n", "100n", "300n", "1u", "2u", "4u")
+
+
+def gain_files(folder, gains_db, tags=GAIN_TAGS, f=np.logspace(2, 4, 41)):
+    """Single-pole responses at 6 kHz whose 1 kHz gain is gains_db."""
+    pole = 1 / (1 + 1j * f / 6e3)
+    at_1k = abs(1 / (1 + 1j * 1e3 / 6e3))
+    for tag, gain_db in zip(tags, gains_db):
+        write(folder / f"gain_{tag}.txt", "frequency", f, iout=10 ** (gain_db / 20) / at_1k * pole)
+
+
+@pytest.mark.parametrize("gains_db", [(0.9, 0.6, 0.4, 0.2, 0.0, -0.1, -0.2),
+                                      (-0.2, -0.1, 0.0, 0.2, 0.4, 0.6, 0.9),
+                                      (0.1, 0.0, -6.0, 0.2, 0.3, 0.2, 0.1)])
+def test_gain_spread(tmp_path, capsys, gains_db):
+    gain_files(tmp_path, gains_db, f=np.logspace(2, 4, 37))
+    status, figures = measure(capsys, "gain", tmp_path)
+    assert status == 0
+    for tag, gain_db in zip(GAIN_TAGS, gains_db):
+        assert figures[f"gain_{tag}_db"] == pytest.approx(gain_db, abs=2e-3)
+    assert figures["gain_spread_db"] == pytest.approx(max(gains_db) - min(gains_db), abs=3e-3)
+
+
+def test_gain_missing_or_short_fails(tmp_path, capsys):
+    gain_files(tmp_path, [0.0] * 6, tags=GAIN_TAGS[:-1])
+    status, figures = measure(capsys, "gain", tmp_path)
+    assert status == 2 and figures == {}
+
+    gain_files(tmp_path, [0.0] * 7, f=np.logspace(3.2, 4, 41))
+    status, figures = measure(capsys, "gain", tmp_path)
+    assert status == 2 and figures == {}
+
+    gain_files(tmp_path, [0.0] * 7)
+    shutil.copy(CASES / "garbled.txt", tmp_path / "gain_1u.txt")
+    status, figures = measure(capsys, "gain", tmp_path)
+    assert status == 2 and figures == {}
+
+
+# =============================================================================
 # Noise
 # =============================================================================
 

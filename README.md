@@ -42,17 +42,19 @@ The figures below come from the schematic netlists (xschem leaf cells, hand-writ
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | 0.57 | 0.42 | 0.75 | met |
-| cutoff (Hz) | 5100 to 6900 | 6437 | 5058 | 7921 | open |
-| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 41.4 | 42.4 | 37.9 | open |
+| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | 0.31 | 0.31 | 0.35 | met |
+| cutoff (Hz) | 5100 to 6900 | 6426 | 5059 | 7903 | open |
+| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 40.9 | 41.9 | 37.5 | open |
 | SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 50.8 | 51.2 | 50.8 | met |
-| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −58.0 | −59.4 | −57.3 | met |
-| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −56.5 | −58.2 | −54.7 | met |
+| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −67.3 | −63.8 | −70.1 | met |
+| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −58.0 | −58.7 | −57.4 | met |
 | feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 45.0 | 42.7 | 48.9 | open |
+| feedthrough with no mismatch (%) | ≤ 2 | 0.62 | 0.28 | 1.03 | met |
+| gain spread over constant biases of 20 nA to 4 µA (dB) | ≤ 0.5 | 1.74 | 1.76 | 1.36 | open |
 | attack t90 (ms) | ≤ 1 | 0.24 | 0.37 | 0.21 | met |
 | attack overshoot (%) | ≤ 20 | 1.3 | 6.6 | 1.6 | met |
 | start-up settling (ms) | ≤ 2 | 0.46 | 0.74 | 0.28 | met |
-| quiescent current (µA) | ≤ 4 at tt | 1.15 | 1.00 | 1.43 | met |
+| quiescent current (µA) | ≤ 4 at tt | 1.32 | not rerun | not rerun | met |
 | input loop phase margin (deg) | ≥ 45 | not read at 1 µA and 4 µA; 48.2 at 100 nA | not read | not read | open |
 | detector loop phase margin (deg) | ≥ 45 | 85.4 | 84.2 | 87.1 | met |
 | reference loop phase margin (deg) | ≥ 45 | 65.4 | 64.0 | 66.9 | met |
