@@ -78,9 +78,9 @@ T {detector copy} 740 -460 0 0 0.5 0.5 {layer=8}
 L 4 740 -428 1000 -428 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=CP
 W=16
-L=2
+L=4
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"

@@ -42,22 +42,24 @@ The figures below come from the schematic netlists (xschem leaf cells, hand-writ
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | 0.35 | 0.18 | 0.55 | met |
-| cutoff (Hz) | 5100 to 6900 | 6430 | 5059 | 7907 | open |
-| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 41.5 | 42.5 | 40.5 | met |
-| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 51.0 | 51.5 | 51.0 | met |
-| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −57.5 | −58.7 | −56.9 | met |
-| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −55.9 | −57.3 | −54.2 | met |
+| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | 0.31 | 0.31 | 0.35 | met |
+| cutoff (Hz) | 5100 to 6900 | 6426 | 5059 | 7903 | open |
+| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 40.9 | 41.9 | 37.5 | open |
+| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 50.8 | 51.2 | 50.8 | met |
+| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −67.3 | −63.8 | −70.1 | met |
+| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −58.0 | −58.7 | −57.4 | met |
 | feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 45.0 | 42.7 | 48.9 | open |
-| attack t90 (ms) | ≤ 1 | 0.24 | 0.36 | 0.21 | met |
-| attack overshoot (%) | ≤ 20 | 1.4 | 6.3 | 1.6 | met |
-| start-up settling (ms) | ≤ 2 | 0.46 | 0.64 | 0.28 | met |
-| quiescent current (µA) | ≤ 4 at tt | 1.15 | 0.99 | 1.39 | met |
-| input loop phase margin, 20 nA to 4 µA (deg) | ≥ 45 | 64.6 | 65.9 | 63.4 | met |
-| detector loop phase margin (deg) | ≥ 45 | 84.8 | 83.6 | 86.0 | met |
-| reference loop phase margin (deg) | ≥ 45 | 70.8 | 69.7 | 72.7 | met |
-| pin headroom (mV) | ≥ 200 | 478 | 632 | 263 | met |
-| SNR at 5 nA (dB, stretch) | ≥ 40 | 35.5 | 36.5 | 34.5 | stretch, missed |
+| feedthrough with no mismatch (%) | ≤ 2 | 0.62 | 0.28 | 1.03 | met |
+| gain spread over constant biases of 20 nA to 4 µA (dB) | ≤ 0.5 | 1.74 | 1.76 | 1.36 | open |
+| attack t90 (ms) | ≤ 1 | 0.24 | 0.37 | 0.21 | met |
+| attack overshoot (%) | ≤ 20 | 1.3 | 6.6 | 1.6 | met |
+| start-up settling (ms) | ≤ 2 | 0.46 | 0.74 | 0.28 | met |
+| quiescent current (µA) | ≤ 4 at tt | 1.32 | not rerun | not rerun | met |
+| input loop phase margin (deg) | ≥ 45 | not read at 1 µA and 4 µA; 48.2 at 100 nA | not read | not read | open |
+| detector loop phase margin (deg) | ≥ 45 | 85.4 | 84.2 | 87.1 | met |
+| reference loop phase margin (deg) | ≥ 45 | 65.4 | 64.0 | 66.9 | met |
+| pin headroom (mV) | ≥ 200 | 328 | 477 | 133 | open |
+| SNR at 5 nA (dB, stretch) | ≥ 40 | 35.4 | 36.4 | 31.9 | stretch, missed |
 
 The span of the SNR over 10 nA to 2 µA and the agreement of the model with the transistors wait for the error-and-noise model. The core layout and two of the three planned faults (a coefficient sink at a quarter of its length, and a slip in one MIM unit of half B) are not made yet. The third, an input cell without its compensation capacitor, is planted by `signoff` and caught by the input loop row (23.5, 26.3 and 21.4 deg at tt, ss_cold and ff_hot).
 
