@@ -3,7 +3,10 @@
 * ----------------------------------------------------------------------------
 
 * ------------------------------------------------------------ rails
-vmid    mid    0      {vdd/2}
+* The next stage runs from the same supply, so its input level follows vdd
+* wherever vdd ramps. The controlled source draws nothing from vdd, which
+* keeps the supply current the channel's own.
+emid    mid    0      vdd 0 0.5
 
 * ------------------------------------------------------------ tuning and bias sources
 * Both hang from vdd, so their currents count in the supply current.

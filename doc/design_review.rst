@@ -39,8 +39,10 @@ finding is closed only when its testbench meets its row at every corner.
      - The hold node has no defined power-up state and could hold a high
        bias for seconds.
      - Hold capacitor referred to vss, so power-up starts below the floor
-       and the floor comparator charges it to the floor.
-     - startup bench (10 us and 1 ms ramps), row startup, and idle bench.
+       and the floor comparator charges it to the floor. A power-on reset
+       holds the peak comparators low for ramps up to 0.5 ms.
+     - startup bench (10 us, 100 us and 1 ms ramps, the value at 20 ms
+       held to the quiet floor), row startup, and idle bench.
    * - R4
      - medium
      - At ff, 70 C, low supply and a trough near 10 nA the compressor had

@@ -11,7 +11,8 @@ import numpy as np
 
 from .reader import MeasError, read
 from .signals import (cutoff, fundamental, loop_gain, noise_rms, phase_margin,
-                      settle_time, step_response, thd_db, time_mean, window)
+                      settle_time, settled_value, step_response, thd_db, time_mean,
+                      window)
 
 
 # =============================================================================
@@ -75,14 +76,28 @@ def attack(args, folder):
 
 
 def startup(args, folder):
-    cases = ("fast", "slow")
-    if len(args.ramp) != len(cases):
-        raise MeasError(f"--ramp needs {len(cases)} ramp end times")
-    figures = {}
+    cases = args.cases
+    if not cases or len(args.ramp) != len(cases):
+        raise MeasError(f"--ramp needs one ramp end time for each of the {len(cases)} cases")
+    t, (ienv,) = read(folder / "startup_floor.txt", [args.ienv])
+    floor = settled_value(t, ienv, args.span, args.drift)
+    figures = {"floor_na": 1e9 * floor}
+
+    off_floor = []
     for case, ramp_end in zip(cases, args.ramp):
         t, (ienv,) = read(folder / f"startup_{case}.txt", [args.ienv])
         figures[f"settle_{case}_ms"] = 1e3 * settle_time(t, ienv, ramp_end, args.tref, args.tol)
-    figures["settle_ms"] = max(figures.values())
+        reference = np.interp(args.tref, t, ienv)
+        figures[f"env_{case}_na"] = 1e9 * reference
+        figures[f"ratio_{case}"] = reference / floor
+        if abs(reference / floor - 1) > args.tol:
+            off_floor.append(f"{case} ramp: env at {args.tref:g} s is {reference / floor:.3g} times the floor")
+
+    # A bias that settles away from the floor leaves settle_ms missing, so its row fails.
+    for reason in off_floor:
+        print(f"meas {args.bench}: {reason}", file=sys.stderr)
+    if not off_floor:
+        figures["settle_ms"] = max(figures[f"settle_{case}_ms"] for case in cases)
     return figures
 
 
@@ -148,8 +163,10 @@ BENCHES = {
                                              ("--before", float, 0.1e-3)]),
     "attack":      (attack,                 [("--ienv", str, "ienv"), ("--tstep", float, 2e-3),
                                              ("--final", float, 3e-3), ("--steps", integers, [1, 2])]),
-    "startup":     (startup,                [("--ienv", str, "ienv"), ("--ramp", floats, [10e-6, 1e-3]),
-                                             ("--tref", float, 20e-3), ("--tol", float, 0.1)]),
+    "startup":     (startup,                [("--ienv", str, "ienv"), ("--cases", words, ["fast", "slow"]),
+                                             ("--ramp", floats, [10e-6, 1e-3]),
+                                             ("--tref", float, 20e-3), ("--tol", float, 0.1),
+                                             ("--span", float, 1e-3), ("--drift", float, 0.01)]),
     "idle":        (idle,                   [("--ivdd", str, "ivdd"), ("--last", float, 0.5e-3)]),
     "pm_input":    (phase_margins("pmin"),  [("--va", str, "va"), ("--vb", str, "vb"), ("--ia", str, "ia"),
                                              ("--tags", words, ["20n", "100n", "1u", "4u"])]),

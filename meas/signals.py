@@ -145,6 +145,21 @@ def settle_time(t, y, ramp_end, tref, tol):
     return ts[i] + fraction * (ts[i + 1] - ts[i]) - ramp_end
 
 
+def settled_value(t, y, span, drift):
+    """Mean of y over the last span, checked against the span before it.
+
+    The two means may differ by at most drift times the last one, and the
+    last one must be positive.
+    """
+    last = time_mean(t, y, t[-1] - span, t[-1])
+    before = time_mean(t, y, t[-1] - 2 * span, t[-1] - span)
+    if last <= 0:
+        raise MeasError(f"settled value {last:g} is not positive")
+    if abs(last - before) > drift * last:
+        raise MeasError(f"not settled: {before:g} then {last:g} over the last two spans of {span:g} s")
+    return last
+
+
 # =============================================================================
 # Loop gain
 # =============================================================================

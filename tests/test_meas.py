@@ -316,6 +316,18 @@ def test_feedthrough(tmp_path, capsys):
     assert figures["peak_pct"] == pytest.approx(3.0, abs=1e-3)
 
 
+def test_feedthrough_negative_transient(tmp_path, capsys):
+    rng = np.random.default_rng(15)
+    corners = [0, 0.95e-3, 1.0e-3, 1.1e-3, 1.15e-3, 1.4e-3, 1.5e-3, 1.6e-3, 2.2e-3, 3.3e-3, 3.4e-3, 3.5e-3, 4e-3]
+    values = [3e-8, 3e-8, 3e-8, 3e-8, -4.2e-8, 3e-8, 3e-8, 5.5e-8, 3e-8, 3e-8, -6e-8, 3e-8, 3e-8]
+    t = uneven(4e-3, 2e-6, rng, marks=corners)
+    write(tmp_path / "feed.txt", "time", t, iout=np.interp(t, corners, values))
+
+    status, figures = measure(capsys, "feedthrough", tmp_path)
+    assert status == 0
+    assert figures["peak_pct"] == pytest.approx(7.2, abs=1e-3)
+
+
 def test_idle(tmp_path, capsys):
     rng = np.random.default_rng(8)
     dense = np.sort(rng.uniform(1.5e-3, 1.75e-3, 900))
@@ -371,14 +383,20 @@ def test_attack_short_file_fails(tmp_path, capsys):
     assert status == 2 and figures == {}
 
 
-def startup_file(path, ramp_end, tau, start, rng):
-    """ienv relaxing from start to 1 uA after the ramp; returns the settle time."""
+def startup_file(path, ramp_end, tau, start, rng, final=1.0):
+    """ienv relaxing from start to final uA after the ramp; returns the settle time."""
     t = uneven(25e-3, 10e-6, rng, marks=[ramp_end])
-    ienv = np.where(t < ramp_end, 0.0, 1e-6 * (1 + (start - 1) * np.exp(-(t - ramp_end) / tau)))
+    ienv = np.where(t < ramp_end, 0.0, 1e-6 * (final + (start - final) * np.exp(-(t - ramp_end) / tau)))
     write(path, "time", t, ienv=ienv)
-    reference = 1 + (start - 1) * math.exp(-(20e-3 - ramp_end) / tau)
-    edge = reference * (0.9 if start < 1 else 1.1)
-    return 1e3 * tau * math.log((start - 1) / (edge - 1))
+    reference = final + (start - final) * math.exp(-(20e-3 - ramp_end) / tau)
+    edge = reference * (0.9 if start < final else 1.1)
+    return 1e3 * tau * math.log((start - final) / (edge - final))
+
+
+def floor_file(path, rng, level=1e-6, slope=0.0):
+    """Quiet operating point run, ienv = level at 6 ms, with an optional drift per second."""
+    t = uneven(6e-3, 10e-6, rng)
+    write(path, "time", t, ienv=level * (1 + slope * (t - 6e-3)))
 
 
 @pytest.mark.parametrize("fast, slow", [((1e-3, 0.0), (2e-3, 1.5)), ((2e-3, 0.0), (1e-3, 0.5))])
@@ -386,22 +404,82 @@ def test_startup(tmp_path, capsys, fast, slow):
     rng = np.random.default_rng(11)
     expected = [startup_file(tmp_path / "startup_fast.txt", 10e-6, *fast, rng),
                 startup_file(tmp_path / "startup_slow.txt", 1e-3, *slow, rng)]
+    floor_file(tmp_path / "startup_floor.txt", rng, level=1.05e-6)
 
     status, figures = measure(capsys, "startup", tmp_path)
     assert status == 0
     assert figures["settle_fast_ms"] == pytest.approx(expected[0], rel=5e-3)
     assert figures["settle_slow_ms"] == pytest.approx(expected[1], rel=5e-3)
     assert figures["settle_ms"] == pytest.approx(max(expected), rel=5e-3)
+    assert figures["floor_na"] == pytest.approx(1050, rel=1e-6)
+    assert figures["env_fast_na"] == pytest.approx(1000, rel=1e-4)
+    assert figures["ratio_slow"] == pytest.approx(1 / 1.05, rel=1e-4)
 
 
 def test_startup_inside_and_short(tmp_path, capsys):
     rng = np.random.default_rng(12)
     startup_file(tmp_path / "startup_fast.txt", 10e-6, 1e-3, 1.05, rng)
     startup_file(tmp_path / "startup_slow.txt", 1e-3, 1e-3, 0.95, rng)
+    floor_file(tmp_path / "startup_floor.txt", rng)
     status, figures = measure(capsys, "startup", tmp_path)
     assert status == 0 and figures["settle_ms"] == 0.0
 
     status, figures = measure(capsys, "startup", tmp_path, "--tref", "30e-3")
+    assert status == 2 and figures == {}
+
+
+@pytest.mark.parametrize("finals", [(1.3, 1.0), (1.0, 0.8)])
+def test_startup_off_floor_fails(tmp_path, capsys, finals):
+    rng = np.random.default_rng(13)
+    expected = [startup_file(tmp_path / "startup_fast.txt", 10e-6, 1e-3, 0.0, rng, final=finals[0]),
+                startup_file(tmp_path / "startup_slow.txt", 1e-3, 1e-3, 0.0, rng, final=finals[1])]
+    floor_file(tmp_path / "startup_floor.txt", rng)
+
+    status, figures = measure(capsys, "startup", tmp_path)
+    assert status == 0
+    assert "settle_ms" not in figures
+    assert figures["settle_fast_ms"] == pytest.approx(expected[0], rel=5e-3)
+    assert figures["settle_slow_ms"] == pytest.approx(expected[1], rel=5e-3)
+    assert figures["ratio_fast"] == pytest.approx(finals[0], rel=1e-3)
+    assert figures["ratio_slow"] == pytest.approx(finals[1], rel=1e-3)
+    assert figures["env_fast_na"] == pytest.approx(1000 * finals[0], rel=1e-3)
+
+
+@pytest.mark.parametrize("taus", [(0.5e-3, 1.5e-3, 1e-3), (1.5e-3, 0.5e-3, 1e-3), (0.5e-3, 1e-3, 1.5e-3)])
+def test_startup_three_ramps(tmp_path, capsys, taus):
+    rng = np.random.default_rng(16)
+    ramps = (10e-6, 100e-6, 1e-3)
+    expected = [startup_file(tmp_path / f"startup_{case}.txt", ramp, tau, 0.0, rng)
+                for case, ramp, tau in zip(("fast", "mid", "slow"), ramps, taus)]
+    floor_file(tmp_path / "startup_floor.txt", rng)
+    options = ("--cases", "fast,mid,slow", "--ramp", "10e-6,100e-6,1e-3")
+
+    status, figures = measure(capsys, "startup", tmp_path, *options)
+    assert status == 0
+    assert figures["settle_mid_ms"] == pytest.approx(expected[1], rel=5e-3)
+    assert figures["settle_ms"] == pytest.approx(max(expected), rel=5e-3)
+
+    startup_file(tmp_path / "startup_mid.txt", 100e-6, 1e-3, 0.0, rng, final=1.2)
+    status, figures = measure(capsys, "startup", tmp_path, *options)
+    assert status == 0
+    assert "settle_ms" not in figures
+    assert figures["ratio_mid"] == pytest.approx(1.2, rel=1e-3)
+
+    status, figures = measure(capsys, "startup", tmp_path, "--cases", "fast,mid,slow")
+    assert status == 2 and figures == {}
+
+
+@pytest.mark.parametrize("floor", ["missing", "drifting", "negative"])
+def test_startup_bad_floor_fails(tmp_path, capsys, floor):
+    rng = np.random.default_rng(14)
+    startup_file(tmp_path / "startup_fast.txt", 10e-6, 1e-3, 0.0, rng)
+    startup_file(tmp_path / "startup_slow.txt", 1e-3, 1e-3, 0.0, rng)
+    if floor == "drifting":
+        floor_file(tmp_path / "startup_floor.txt", rng, slope=20.0)
+    elif floor == "negative":
+        floor_file(tmp_path / "startup_floor.txt", rng, level=-1e-6)
+
+    status, figures = measure(capsys, "startup", tmp_path)
     assert status == 2 and figures == {}
 
 

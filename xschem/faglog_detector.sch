@@ -809,13 +809,13 @@ C {devices/lab_pin.sym} 2320 1360 0 1 {name=l137 sig_type=std_logic lab=vss}
 N 2320 1300 2400 1300 {lab=vss}
 C {devices/lab_pin.sym} 2400 1300 0 1 {name=l138 sig_type=std_logic lab=vss}
 T {long stack sets the pA ratio} 2200 1375 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1560 0 0 {name=CPR model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1560 0 0 {name=CPR model=cap_mim_m3_1 W=20 L=20 MF=4 spiceprefix=X
 }
 N 200 1530 200 1500 {lab=vdd}
 C {devices/lab_pin.sym} 200 1500 0 1 {name=l139 sig_type=std_logic lab=vdd}
 N 200 1590 200 1620 {lab=por}
 C {devices/lab_pin.sym} 200 1620 0 1 {name=l140 sig_type=std_logic lab=por}
-T {lifts por on a fast supply ramp} 100 1635 0 0 0.2 0.2 {}
+T {4 units, lifts por on ramps up to about 0.5 ms} 100 1635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 620 1560 0 0 {name=MPR
 W=2
 L=8
@@ -834,11 +834,11 @@ N 640 1530 640 1500 {lab=por}
 C {devices/lab_pin.sym} 640 1500 0 1 {name=l141 sig_type=std_logic lab=por}
 N 600 1560 560 1560 {lab=nb}
 C {devices/lab_pin.sym} 560 1560 0 0 {name=l142 sig_type=std_logic lab=nb}
-N 640 1590 640 1620 {lab=vss}
-C {devices/lab_pin.sym} 640 1620 0 1 {name=l143 sig_type=std_logic lab=vss}
+N 640 1590 640 1620 {lab=pr1}
+C {devices/lab_pin.sym} 640 1620 0 1 {name=l143 sig_type=std_logic lab=pr1}
 N 640 1560 720 1560 {lab=vss}
 C {devices/lab_pin.sym} 720 1560 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {one nb unit, ends the reset after about 50 us} 520 1635 0 0 0.2 0.2 {}
+T {top of four nb units in series} 520 1635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1560 0 0 {name=MRA
 W=1
 L=1
@@ -885,6 +885,75 @@ C {devices/lab_pin.sym} 1480 1620 0 1 {name=l151 sig_type=std_logic lab=vss}
 N 1480 1560 1560 1560 {lab=vss}
 C {devices/lab_pin.sym} 1560 1560 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {holds comparator B low during reset} 1360 1635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1560 0 0 {name=MPR1
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1900 1530 1900 1500 {lab=pr1}
+C {devices/lab_pin.sym} 1900 1500 0 1 {name=l153 sig_type=std_logic lab=pr1}
+N 1860 1560 1820 1560 {lab=nb}
+C {devices/lab_pin.sym} 1820 1560 0 0 {name=l154 sig_type=std_logic lab=nb}
+N 1900 1590 1900 1620 {lab=pr2}
+C {devices/lab_pin.sym} 1900 1620 0 1 {name=l155 sig_type=std_logic lab=pr2}
+N 1900 1560 1980 1560 {lab=vss}
+C {devices/lab_pin.sym} 1980 1560 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {nb unit of the reset sink stack} 1780 1635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1560 0 0 {name=MPR2
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2320 1530 2320 1500 {lab=pr2}
+C {devices/lab_pin.sym} 2320 1500 0 1 {name=l157 sig_type=std_logic lab=pr2}
+N 2280 1560 2240 1560 {lab=nb}
+C {devices/lab_pin.sym} 2240 1560 0 0 {name=l158 sig_type=std_logic lab=nb}
+N 2320 1590 2320 1620 {lab=pr3}
+C {devices/lab_pin.sym} 2320 1620 0 1 {name=l159 sig_type=std_logic lab=pr3}
+N 2320 1560 2400 1560 {lab=vss}
+C {devices/lab_pin.sym} 2400 1560 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {nb unit of the reset sink stack} 2200 1635 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2720 1560 0 0 {name=MPR3
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2740 1530 2740 1500 {lab=pr3}
+C {devices/lab_pin.sym} 2740 1500 0 1 {name=l161 sig_type=std_logic lab=pr3}
+N 2700 1560 2660 1560 {lab=nb}
+C {devices/lab_pin.sym} 2660 1560 0 0 {name=l162 sig_type=std_logic lab=nb}
+N 2740 1590 2740 1620 {lab=vss}
+C {devices/lab_pin.sym} 2740 1620 0 1 {name=l163 sig_type=std_logic lab=vss}
+N 2740 1560 2820 1560 {lab=vss}
+C {devices/lab_pin.sym} 2820 1560 0 1 {name=l164 sig_type=std_logic lab=vss}
+T {nb unit, ends the reset near 0.8 ms} 2620 1635 0 0 0.2 0.2 {}
 T {Input diodes and copies} 160 -110 0 0 0.4 0.4 {}
 L 4 160 -82 1360 -82 {}
 T {Clamp inputs at one quarter} 160 150 0 0 0.4 0.4 {}

@@ -51,7 +51,7 @@ The figures below come from the schematic netlists (xschem leaf cells, hand-writ
 | feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 45.0 | 42.7 | 48.9 | open |
 | attack t90 (ms) | ≤ 1 | 0.24 | 0.37 | 0.21 | met |
 | attack overshoot (%) | ≤ 20 | 1.3 | 6.6 | 1.6 | met |
-| start-up settling (ms) | ≤ 2 | 0.46 | 0.74 | 0.28 | met |
+| start-up settling (ms) | ≤ 2 | 0.46 | 0.75 | 0.28 | met |
 | quiescent current (µA) | ≤ 4 at tt | 1.15 | 1.00 | 1.43 | met |
 | input loop phase margin (deg) | ≥ 45 | not read at 1 µA and 4 µA; 48.2 at 100 nA | not read | not read | open |
 | detector loop phase margin (deg) | ≥ 45 | 85.4 | 84.2 | 87.1 | met |
