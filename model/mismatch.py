@@ -26,6 +26,7 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined
 AVT = {"nfet_01v8":     3.356,
        "nfet_01v8_lvt": 5.456,
        "nfet_03v3_nvt": 6.0,
+       "nfet_05v0_nvt": 6.0,
        "pfet_01v8":     5.856,
        "pfet_01v8_lvt": 10.89}
 

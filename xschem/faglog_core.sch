@@ -74,7 +74,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=Ea
 W=16
 L=4
 nf=1
-mult=13
+mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -698,7 +698,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=Eb
 W=16
 L=4
 nf=1
-mult=13
+mult=14
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
