@@ -163,15 +163,36 @@ def table(corner, nominal, rows, keep):
     return "\n".join(lines)
 
 
+def rst(corner, nominal, rows, keep):
+    total = math.sqrt(sum(row[-1] ** 2 for row in rows))
+    header = ("Device", "Type", "W x L x m (um2)", "sigma VT (mV)", "F per mV (%)", "sigma F (%)", "Share")
+    body = [(path, kind, f"{w:g} x {l:g} x {mult}", f"{sigma_mv:.3f}", f"{sensitivity:+.3f}",
+             f"{part:.3f}", f"{100 * part ** 2 / total ** 2:.1f} %")
+            for path, kind, w, l, mult, sigma_mv, sensitivity, part in rows[:keep]]
+    rest = math.sqrt(sum(row[-1] ** 2 for row in rows[keep:]))
+    body.append((f"{len(rows) - keep} others", "", "", "", "", f"{rest:.3f}",
+                 f"{100 * rest ** 2 / total ** 2:.1f} %"))
+    body.append(("all devices", "", "", "", "", f"{total:.3f}", "100 %"))
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *body)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [f"Corner {corner}: static feedthrough without mismatch {nominal:.3f} %, "
+             f"sigma {total:.3f} %, three sigma {3 * total:.2f} %.", "", rule,
+             "  ".join(cell.ljust(width) for cell, width in zip(header, widths)), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)) for row in body]
+    lines.append(rule)
+    return "\n".join(line.rstrip() for line in lines)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--low", type=float, default=100e-9)
     parser.add_argument("--high", type=float, default=1e-6)
     parser.add_argument("--keep", type=int, default=40, help="rows printed")
+    parser.add_argument("--rst", action="store_true", help="print a reStructuredText table")
     args = parser.parse_args(argv)
     nominal, rows = run(args.corner, args.low, args.high)
-    print(table(args.corner, nominal, rows, args.keep))
+    print((rst if args.rst else table)(args.corner, nominal, rows, args.keep))
 
 
 if __name__ == "__main__":
