@@ -67,13 +67,13 @@ N 180 -50 160 -50 {lab=nb}
 C {devices/lab_pin.sym} 160 -50 0 0 {name=l8 sig_type=std_logic lab=nb}
 T {three nb units
 60 nA follower bias} 140 16 0 0 0.22 0.22 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -300 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=3 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 -300 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=10 spiceprefix=X}
 N 520 -330 520 -350 {lab=in}
 C {devices/lab_pin.sym} 520 -350 0 1 {name=l9 sig_type=std_logic lab=in}
 N 520 -270 520 -250 {lab=log}
 C {devices/lab_pin.sym} 520 -250 0 1 {name=l10 sig_type=std_logic lab=log}
-T {three 22 x 22 um units, about 3 pF,
-feed-forward lead for the input loop} 460 -234 0 0 0.22 0.22 {}
+T {ten 22 x 22 um units, about 10 pF against
+about 4 pF of gates on log, lead for the input loop} 460 -234 0 0 0.22 0.22 {}
 T {detector copy} 740 -460 0 0 0.5 0.5 {layer=8}
 L 4 740 -428 1000 -428 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=CP
@@ -98,8 +98,8 @@ N 820 -300 930 -300 {lab=vss}
 C {devices/lab_pin.sym} 930 -300 2 0 {name=l13 sig_type=std_logic lab=vss}
 N 780 -300 760 -300 {lab=log}
 C {devices/lab_pin.sym} 760 -300 0 0 {name=l14 sig_type=std_logic lab=log}
-T {two SD units, input current
-divided by 4 for the detector} 740 -234 0 0 0.22 0.22 {}
+T {four SD units against the 16 of the
+compressor, input current divided by 4} 740 -234 0 0 0.22 0.22 {}
 T {input clamp} 1080 -460 0 0 0.5 0.5 {layer=8}
 L 4 1080 -428 1340 -428 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1140 -300 0 0 {name=CL

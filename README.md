@@ -55,13 +55,13 @@ The figures below come from the schematic netlists (xschem leaf cells, hand-writ
 | attack overshoot (%) | ≤ 20 | 1.3 | 6.6 | 1.6 | met |
 | start-up settling (ms) | ≤ 2 | 0.46 | 0.74 | 0.28 | met |
 | quiescent current (µA) | ≤ 4 at tt | 1.32 | not rerun | not rerun | met |
-| input loop phase margin (deg) | ≥ 45 | not read at 1 µA and 4 µA; 48.2 at 100 nA | not read | not read | open |
+| input loop phase margin (deg) | ≥ 45 | 62.0 | 63.3 | 61.0 | met |
 | detector loop phase margin (deg) | ≥ 45 | 85.4 | 84.2 | 87.1 | met |
 | reference loop phase margin (deg) | ≥ 45 | 65.4 | 64.0 | 66.9 | met |
-| pin headroom (mV) | ≥ 200 | 328 | 477 | 133 | open |
+| pin headroom (mV) | ≥ 200 | 466 | 619 | 252 | met |
 | SNR at 5 nA (dB, stretch) | ≥ 40 | 35.4 | 36.4 | 31.9 | stretch, missed |
 
-The span of the SNR over 10 nA to 2 µA and the agreement of the model with the transistors wait for the error-and-noise model. The core layout and two of the three planned faults (a coefficient sink at a quarter of its length, and a slip in one MIM unit of half B) are not made yet. The third, an input cell without its compensation capacitor, is planted by `signoff` and caught by the input loop row (23.5, 26.3 and 21.4 deg at tt, ss_cold and ff_hot).
+The span of the SNR over 10 nA to 2 µA and the agreement of the model with the transistors wait for the error-and-noise model. The core layout and two of the three planned faults (a coefficient sink at a quarter of its length, and a slip in one MIM unit of half B) are not made yet. The third, an input cell without its compensation capacitor, is planted by `signoff` and caught by the input loop row (crossover margins of −37.8 and −26.1 deg at tt and ss_cold, and no figure at ff_hot, where one bias has no readable margin).
 
 ## 4. Use
 
