@@ -8,7 +8,7 @@ CONFIG   := signoff/faglog.toml
 BENCH    ?= channel
 CORNER   ?= tt
 
-.PHONY: netlist sim test signoff clean
+.PHONY: netlist sim noise test signoff clean
 
 # ---------------------------------------------------------------- netlists
 
@@ -25,6 +25,9 @@ build/xschem/%.spice: xschem/%.sch
 
 sim: netlist
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+noise: netlist
+	python3 model/noise.py --corner $(CORNER)
 
 test:
 	python3 -m pytest -q tests

@@ -75,6 +75,10 @@ Run the tests, build the netlists and run the whole sign-off on a fresh machine:
 
     bash .ci/run
 
+Print the output noise of every device at the settled 10 nA bias, sorted and grouped by cell:
+
+    make noise CORNER=tt
+
 The test command alone is `make test`. The whole of `.ci/run` took 1 min 37 s on 8 cores (8.3 CPU-minutes), most of it the sign-off run. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
 
 ## 5. Layout of the repository
