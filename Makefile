@@ -29,6 +29,9 @@ sim: netlist
 noise: netlist
 	python3 model/noise.py --corner $(CORNER)
 
+contributions: netlist
+	python3 model/mismatch.py --corner $(CORNER)
+
 test:
 	python3 -m pytest -q tests
 

@@ -165,7 +165,7 @@ def table(corner, nominal, rows, keep):
 
 def rst(corner, nominal, rows, keep):
     total = math.sqrt(sum(row[-1] ** 2 for row in rows))
-    header = ("Device", "Type", "W x L x m (um2)", "sigma VT (mV)", "F per mV (%)", "sigma F (%)", "Share")
+    header = ("Device", "Type", "W x L (um) x m", "sigma VT (mV)", "F per mV (%)", "sigma F (%)", "Share")
     body = [(path, kind, f"{w:g} x {l:g} x {mult}", f"{sigma_mv:.3f}", f"{sensitivity:+.3f}",
              f"{part:.3f}", f"{100 * part ** 2 / total ** 2:.1f} %")
             for path, kind, w, l, mult, sigma_mv, sensitivity, part in rows[:keep]]

@@ -44,7 +44,7 @@ N 20 400 130 400 {lab=vss}
 C {devices/lab_pin.sym} 130 400 2 0 {name=l3 sig_type=std_logic lab=vss}
 N -20 400 -40 400 {lab=la}
 C {devices/lab_pin.sym} -40 400 0 0 {name=l4 sig_type=std_logic lab=la}
-T {compressor, 8 units of the 16/2 SD device
+T {compressor, 16 units of the 16/4 SD device,
 weak inversion up to the 3 uA crest} -60 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=N1INa
 W=16
@@ -68,8 +68,8 @@ N 320 400 430 400 {lab=vss}
 C {devices/lab_pin.sym} 430 400 2 0 {name=l7 sig_type=std_logic lab=vss}
 N 280 400 260 400 {lab=la}
 C {devices/lab_pin.sym} 260 400 0 0 {name=l8 sig_type=std_logic lab=la}
-T {2 SD units, ratio 2:8 with the expander
-sets the ladder input gain of 2} 240 466 0 0 0.22 0.22 {}
+T {input coupling, 4 SD units, 4:16 with the
+compressor, sets the ladder input gain of 2} 240 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=Ea
 W=16
 L=4
@@ -92,8 +92,8 @@ N 620 400 730 400 {lab=vss}
 C {devices/lab_pin.sym} 730 400 2 0 {name=l11 sig_type=std_logic lab=vss}
 N 580 400 560 400 {lab=g3a}
 C {devices/lab_pin.sym} 560 400 0 0 {name=l12 sig_type=std_logic lab=g3a}
-T {expander, 8 units of the 16/2 SD device
-weak inversion up to the 3 uA crest} 540 466 0 0 0.22 0.22 {}
+T {expander, 14 SD units; 14:2 with the node-3
+diode trims the half's gain to unity} 540 466 0 0 0.22 0.22 {}
 T {node 1} 920 0 0 0 0.5 0.5 {layer=8}
 L 4 920 32 1440 32 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 150 0 0 {name=P1a
@@ -118,9 +118,8 @@ N 1000 150 1110 150 {lab=vdd}
 C {devices/lab_pin.sym} 1110 150 2 0 {name=l15 sig_type=std_logic lab=vdd}
 N 960 150 940 150 {lab=pt}
 C {devices/lab_pin.sym} 940 150 0 0 {name=l16 sig_type=std_logic lab=pt}
-T {one pfet bias unit, 20 nA at 27 C
-tuning current into the node diode,
-set for 6 kHz with 21 pF} 920 216 0 0 0.22 0.22 {}
+T {tuning source, 2 units of the 24/20 pfet,
+480 um2 each for matching (1.5 %/mV on F)} 920 216 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 400 0 0 {name=D1a
 W=16
 L=4
@@ -144,9 +143,8 @@ C {devices/lab_pin.sym} 1110 400 2 0 {name=l19 sig_type=std_logic lab=vss}
 N 960 400 940 400 {lab=g1a}
 N 940 400 940 350 {lab=g1a}
 N 940 350 1000 350 {lab=g1a}
-T {node diode, one 16/2 SD unit
-SD devices share one geometry,
-pair ratios set by count} 920 466 0 0 0.22 0.22 {}
+T {node diode, 2 units of the 16/4 SD device;
+every SD device shares it, ratios by count} 920 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 400 0 0 {name=N12a
 W=16
 L=4
@@ -169,8 +167,8 @@ N 1300 400 1410 400 {lab=vss}
 C {devices/lab_pin.sym} 1410 400 2 0 {name=l22 sig_type=std_logic lab=vss}
 N 1260 400 1240 400 {lab=g2a}
 C {devices/lab_pin.sym} 1240 400 0 0 {name=l23 sig_type=std_logic lab=g2a}
-T {coupling, one 16/2 SD unit
-ratio to the node diode set by count} 1220 466 0 0 0.22 0.22 {}
+T {coupling, 2 SD units, drain into the
+sign-inversion mirror} 1220 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 650 0 0 {name=S1a
 W=12
 L=20
@@ -193,14 +191,14 @@ N 1000 650 1110 650 {lab=vss}
 C {devices/lab_pin.sym} 1110 650 2 0 {name=l26 sig_type=std_logic lab=vss}
 N 960 650 940 650 {lab=nc}
 C {devices/lab_pin.sym} 940 650 0 0 {name=l27 sig_type=std_logic lab=nc}
-T {two nfet units
-damping plus diode current} 920 716 0 0 0.22 0.22 {}
+T {4 units of the 12/20 sink, damping plus
+the diode current, 240 um2 a unit} 920 716 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 650 0 0 {name=C1a model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 1300 620 1300 600 {lab=c1a}
 C {devices/lab_pin.sym} 1300 600 0 1 {name=l28 sig_type=std_logic lab=c1a}
 N 1300 680 1300 700 {lab=vss}
 C {devices/lab_pin.sym} 1300 700 0 1 {name=l29 sig_type=std_logic lab=vss}
-T {one 102 x 102 um MIM unit, 21 pF} 1240 716 0 0 0.22 0.22 {}
+T {two 102 x 102 um MIM units, 42 pF} 1240 716 0 0 0.22 0.22 {}
 T {sign inversion 2 to 1} 1600 0 0 0 0.5 0.5 {layer=8}
 L 4 1600 32 2120 32 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 150 0 0 {name=PA12a
@@ -226,8 +224,8 @@ C {devices/lab_pin.sym} 1790 150 2 0 {name=l32 sig_type=std_logic lab=vdd}
 N 1640 150 1620 150 {lab=a12a}
 N 1620 150 1620 200 {lab=a12a}
 N 1620 200 1680 200 {lab=a12a}
-T {lvt mirror input, 1:2
-sign inversion of the coupling} 1600 216 0 0 0.22 0.22 {}
+T {mirror input, 2 units of pfet_01v8 8/8;
+larger would delay the -1 coupling} 1600 216 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 150 0 0 {name=PB12a
 W=8
 L=8
@@ -250,8 +248,8 @@ N 1980 150 2090 150 {lab=vdd}
 C {devices/lab_pin.sym} 2090 150 2 0 {name=l35 sig_type=std_logic lab=vdd}
 N 1940 150 1920 150 {lab=a12a}
 C {devices/lab_pin.sym} 1920 150 0 0 {name=l36 sig_type=std_logic lab=a12a}
-T {lvt mirror output, 2 units
-twice the coupling current} 1900 216 0 0 0.22 0.22 {}
+T {mirror output, 4 units, twice the
+coupling current} 1900 216 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 650 0 0 {name=NC12a
 W=8
 L=8
@@ -275,7 +273,7 @@ C {devices/lab_pin.sym} 1790 650 2 0 {name=l39 sig_type=std_logic lab=vss}
 N 1640 650 1620 650 {lab=b12a}
 N 1620 650 1620 600 {lab=b12a}
 N 1620 600 1680 600 {lab=b12a}
-T {nfet mirror input, 1:1} 1600 716 0 0 0.22 0.22 {}
+T {nfet mirror input, 2 units of 8/8} 1600 716 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 650 0 0 {name=ND12a
 W=8
 L=8
@@ -298,7 +296,7 @@ N 1980 650 2090 650 {lab=vss}
 C {devices/lab_pin.sym} 2090 650 2 0 {name=l42 sig_type=std_logic lab=vss}
 N 1940 650 1920 650 {lab=b12a}
 C {devices/lab_pin.sym} 1920 650 0 0 {name=l43 sig_type=std_logic lab=b12a}
-T {nfet mirror output
+T {nfet mirror output, 2 units;
 net coupling current is negative} 1900 716 0 0 0.22 0.22 {}
 T {node 2} 2280 0 0 0 0.5 0.5 {layer=8}
 L 4 2280 32 3100 32 {}
@@ -324,9 +322,8 @@ N 2360 150 2470 150 {lab=vdd}
 C {devices/lab_pin.sym} 2470 150 2 0 {name=l46 sig_type=std_logic lab=vdd}
 N 2320 150 2300 150 {lab=pt}
 C {devices/lab_pin.sym} 2300 150 0 0 {name=l47 sig_type=std_logic lab=pt}
-T {one pfet bias unit, 20 nA at 27 C
-tuning current into the node diode,
-set for 6 kHz with 21 pF} 2280 216 0 0 0.22 0.22 {}
+T {tuning source, 2 units of the 24/20 pfet,
+480 um2 each for matching} 2280 216 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 400 0 0 {name=D2a
 W=16
 L=4
@@ -350,9 +347,8 @@ C {devices/lab_pin.sym} 2470 400 2 0 {name=l50 sig_type=std_logic lab=vss}
 N 2320 400 2300 400 {lab=g2a}
 N 2300 400 2300 350 {lab=g2a}
 N 2300 350 2360 350 {lab=g2a}
-T {node diode, one 16/2 SD unit
-SD devices share one geometry,
-pair ratios set by count} 2280 466 0 0 0.22 0.22 {}
+T {node diode, 2 units of the 16/4 SD device;
+every SD device shares it, ratios by count} 2280 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2640 400 0 0 {name=N21a
 W=16
 L=4
@@ -375,8 +371,7 @@ N 2660 400 2770 400 {lab=vss}
 C {devices/lab_pin.sym} 2770 400 2 0 {name=l53 sig_type=std_logic lab=vss}
 N 2620 400 2600 400 {lab=g1a}
 C {devices/lab_pin.sym} 2600 400 0 0 {name=l54 sig_type=std_logic lab=g1a}
-T {coupling, one 16/2 SD unit
-ratio to the node diode set by count} 2580 466 0 0 0.22 0.22 {}
+T {coupling, 2 SD units, 1:1 with the node diode} 2580 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 400 0 0 {name=N23a
 W=16
 L=4
@@ -399,8 +394,8 @@ N 2960 400 3070 400 {lab=vss}
 C {devices/lab_pin.sym} 3070 400 2 0 {name=l57 sig_type=std_logic lab=vss}
 N 2920 400 2900 400 {lab=g3a}
 C {devices/lab_pin.sym} 2900 400 0 0 {name=l58 sig_type=std_logic lab=g3a}
-T {coupling, one 16/2 SD unit
-ratio to the node diode set by count} 2880 466 0 0 0.22 0.22 {}
+T {coupling, 2 SD units, drain into the
+sign-inversion mirror} 2880 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 650 0 0 {name=S2a
 W=12
 L=20
@@ -423,20 +418,20 @@ N 2360 650 2470 650 {lab=vss}
 C {devices/lab_pin.sym} 2470 650 2 0 {name=l61 sig_type=std_logic lab=vss}
 N 2320 650 2300 650 {lab=nc}
 C {devices/lab_pin.sym} 2300 650 0 0 {name=l62 sig_type=std_logic lab=nc}
-T {one nfet unit
-diode current only, lossless node} 2280 716 0 0 0.22 0.22 {}
+T {2 units of the 12/20 sink, the diode
+current only, lossless node} 2280 716 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2660 650 0 0 {name=C2La model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 2660 620 2660 600 {lab=c2a}
 C {devices/lab_pin.sym} 2660 600 0 1 {name=l63 sig_type=std_logic lab=c2a}
 N 2660 680 2660 700 {lab=vss}
 C {devices/lab_pin.sym} 2660 700 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {C2 is two 102 x 102 um units, 42 pF} 2600 716 0 0 0.22 0.22 {}
+T {half of C2, two 102 x 102 um units} 2600 716 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 650 0 0 {name=C2Ra model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 2960 620 2960 600 {lab=c2a}
 C {devices/lab_pin.sym} 2960 600 0 1 {name=l65 sig_type=std_logic lab=c2a}
 N 2960 680 2960 700 {lab=vss}
 C {devices/lab_pin.sym} 2960 700 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {C2 is two 102 x 102 um units, 42 pF} 2900 716 0 0 0.22 0.22 {}
+T {half of C2, two 102 x 102 um units} 2900 716 0 0 0.22 0.22 {}
 T {sign inversion 3 to 2} 3260 0 0 0 0.5 0.5 {layer=8}
 L 4 3260 32 3780 32 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3320 150 0 0 {name=PA23a
@@ -462,8 +457,8 @@ C {devices/lab_pin.sym} 3450 150 2 0 {name=l69 sig_type=std_logic lab=vdd}
 N 3300 150 3280 150 {lab=a23a}
 N 3280 150 3280 200 {lab=a23a}
 N 3280 200 3340 200 {lab=a23a}
-T {lvt mirror input, 1:2
-sign inversion of the coupling} 3260 216 0 0 0.22 0.22 {}
+T {mirror input, 2 units of pfet_01v8 8/8;
+larger would delay the -1 coupling} 3260 216 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3620 150 0 0 {name=PB23a
 W=8
 L=8
@@ -486,8 +481,8 @@ N 3640 150 3750 150 {lab=vdd}
 C {devices/lab_pin.sym} 3750 150 2 0 {name=l72 sig_type=std_logic lab=vdd}
 N 3600 150 3580 150 {lab=a23a}
 C {devices/lab_pin.sym} 3580 150 0 0 {name=l73 sig_type=std_logic lab=a23a}
-T {lvt mirror output, 2 units
-twice the coupling current} 3560 216 0 0 0.22 0.22 {}
+T {mirror output, 4 units, twice the
+coupling current} 3560 216 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3320 650 0 0 {name=NC23a
 W=8
 L=8
@@ -511,7 +506,7 @@ C {devices/lab_pin.sym} 3450 650 2 0 {name=l76 sig_type=std_logic lab=vss}
 N 3300 650 3280 650 {lab=b23a}
 N 3280 650 3280 600 {lab=b23a}
 N 3280 600 3340 600 {lab=b23a}
-T {nfet mirror input, 1:1} 3260 716 0 0 0.22 0.22 {}
+T {nfet mirror input, 2 units of 8/8} 3260 716 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3620 650 0 0 {name=ND23a
 W=8
 L=8
@@ -534,7 +529,7 @@ N 3640 650 3750 650 {lab=vss}
 C {devices/lab_pin.sym} 3750 650 2 0 {name=l79 sig_type=std_logic lab=vss}
 N 3600 650 3580 650 {lab=b23a}
 C {devices/lab_pin.sym} 3580 650 0 0 {name=l80 sig_type=std_logic lab=b23a}
-T {nfet mirror output
+T {nfet mirror output, 2 units;
 net coupling current is negative} 3560 716 0 0 0.22 0.22 {}
 T {node 3} 3940 0 0 0 0.5 0.5 {layer=8}
 L 4 3940 32 4460 32 {}
@@ -560,9 +555,8 @@ N 4020 150 4130 150 {lab=vdd}
 C {devices/lab_pin.sym} 4130 150 2 0 {name=l83 sig_type=std_logic lab=vdd}
 N 3980 150 3960 150 {lab=pt}
 C {devices/lab_pin.sym} 3960 150 0 0 {name=l84 sig_type=std_logic lab=pt}
-T {one pfet bias unit, 20 nA at 27 C
-tuning current into the node diode,
-set for 6 kHz with 21 pF} 3940 216 0 0 0.22 0.22 {}
+T {tuning source, 2 units of the 24/20 pfet,
+480 um2 each for matching (1.5 %/mV on F)} 3940 216 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=D3a
 W=16
 L=4
@@ -586,9 +580,8 @@ C {devices/lab_pin.sym} 4130 400 2 0 {name=l87 sig_type=std_logic lab=vss}
 N 3980 400 3960 400 {lab=g3a}
 N 3960 400 3960 350 {lab=g3a}
 N 3960 350 4020 350 {lab=g3a}
-T {node diode, one 16/2 SD unit
-SD devices share one geometry,
-pair ratios set by count} 3940 466 0 0 0.22 0.22 {}
+T {node diode, 2 units of the 16/4 SD device;
+every SD device shares it, ratios by count} 3940 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 400 0 0 {name=N32a
 W=16
 L=4
@@ -611,8 +604,7 @@ N 4320 400 4430 400 {lab=vss}
 C {devices/lab_pin.sym} 4430 400 2 0 {name=l90 sig_type=std_logic lab=vss}
 N 4280 400 4260 400 {lab=g2a}
 C {devices/lab_pin.sym} 4260 400 0 0 {name=l91 sig_type=std_logic lab=g2a}
-T {coupling, one 16/2 SD unit
-ratio to the node diode set by count} 4240 466 0 0 0.22 0.22 {}
+T {coupling, 2 SD units, 1:1 with the node diode} 4240 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 650 0 0 {name=S3a
 W=12
 L=20
@@ -635,14 +627,14 @@ N 4020 650 4130 650 {lab=vss}
 C {devices/lab_pin.sym} 4130 650 2 0 {name=l94 sig_type=std_logic lab=vss}
 N 3980 650 3960 650 {lab=nc}
 C {devices/lab_pin.sym} 3960 650 0 0 {name=l95 sig_type=std_logic lab=nc}
-T {two nfet units
-damping plus diode current} 3940 716 0 0 0.22 0.22 {}
+T {4 units of the 12/20 sink, damping plus
+the diode current, 240 um2 a unit} 3940 716 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 650 0 0 {name=C3a model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 4320 620 4320 600 {lab=c3a}
 C {devices/lab_pin.sym} 4320 600 0 1 {name=l96 sig_type=std_logic lab=c3a}
 N 4320 680 4320 700 {lab=vss}
 C {devices/lab_pin.sym} 4320 700 0 1 {name=l97 sig_type=std_logic lab=vss}
-T {one 102 x 102 um MIM unit, 21 pF} 4260 716 0 0 0.22 0.22 {}
+T {two 102 x 102 um MIM units, 42 pF} 4260 716 0 0 0.22 0.22 {}
 T {half B} -40 970 0 0 0.8 0.8 {layer=8}
 T {input pair and expander} -60 1100 0 0 0.5 0.5 {layer=8}
 L 4 -60 1132 760 1132 {}
@@ -668,7 +660,7 @@ N 20 1500 130 1500 {lab=vss}
 C {devices/lab_pin.sym} 130 1500 2 0 {name=l100 sig_type=std_logic lab=vss}
 N -20 1500 -40 1500 {lab=lb}
 C {devices/lab_pin.sym} -40 1500 0 0 {name=l101 sig_type=std_logic lab=lb}
-T {compressor, 8 units of the 16/2 SD device
+T {compressor, 16 units of the 16/4 SD device,
 weak inversion up to the 3 uA crest} -60 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=N1INb
 W=16
@@ -692,8 +684,8 @@ N 320 1500 430 1500 {lab=vss}
 C {devices/lab_pin.sym} 430 1500 2 0 {name=l104 sig_type=std_logic lab=vss}
 N 280 1500 260 1500 {lab=lb}
 C {devices/lab_pin.sym} 260 1500 0 0 {name=l105 sig_type=std_logic lab=lb}
-T {2 SD units, ratio 2:8 with the expander
-sets the ladder input gain of 2} 240 1566 0 0 0.22 0.22 {}
+T {input coupling, 4 SD units, 4:16 with the
+compressor, sets the ladder input gain of 2} 240 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1500 0 0 {name=Eb
 W=16
 L=4
@@ -716,8 +708,8 @@ N 620 1500 730 1500 {lab=vss}
 C {devices/lab_pin.sym} 730 1500 2 0 {name=l108 sig_type=std_logic lab=vss}
 N 580 1500 560 1500 {lab=g3b}
 C {devices/lab_pin.sym} 560 1500 0 0 {name=l109 sig_type=std_logic lab=g3b}
-T {expander, 8 units of the 16/2 SD device
-weak inversion up to the 3 uA crest} 540 1566 0 0 0.22 0.22 {}
+T {expander, 14 SD units; 14:2 with the node-3
+diode trims the half's gain to unity} 540 1566 0 0 0.22 0.22 {}
 T {node 1} 920 1100 0 0 0.5 0.5 {layer=8}
 L 4 920 1132 1440 1132 {}
 C {sky130_fd_pr/pfet_01v8.sym} 980 1250 0 0 {name=P1b
@@ -742,9 +734,8 @@ N 1000 1250 1110 1250 {lab=vdd}
 C {devices/lab_pin.sym} 1110 1250 2 0 {name=l112 sig_type=std_logic lab=vdd}
 N 960 1250 940 1250 {lab=pt}
 C {devices/lab_pin.sym} 940 1250 0 0 {name=l113 sig_type=std_logic lab=pt}
-T {one pfet bias unit, 20 nA at 27 C
-tuning current into the node diode,
-set for 6 kHz with 21 pF} 920 1316 0 0 0.22 0.22 {}
+T {tuning source, 2 units of the 24/20 pfet,
+480 um2 each for matching (1.5 %/mV on F)} 920 1316 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1500 0 0 {name=D1b
 W=16
 L=4
@@ -768,9 +759,8 @@ C {devices/lab_pin.sym} 1110 1500 2 0 {name=l116 sig_type=std_logic lab=vss}
 N 960 1500 940 1500 {lab=g1b}
 N 940 1500 940 1450 {lab=g1b}
 N 940 1450 1000 1450 {lab=g1b}
-T {node diode, one 16/2 SD unit
-SD devices share one geometry,
-pair ratios set by count} 920 1566 0 0 0.22 0.22 {}
+T {node diode, 2 units of the 16/4 SD device;
+every SD device shares it, ratios by count} 920 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1280 1500 0 0 {name=N12b
 W=16
 L=4
@@ -793,8 +783,8 @@ N 1300 1500 1410 1500 {lab=vss}
 C {devices/lab_pin.sym} 1410 1500 2 0 {name=l119 sig_type=std_logic lab=vss}
 N 1260 1500 1240 1500 {lab=g2b}
 C {devices/lab_pin.sym} 1240 1500 0 0 {name=l120 sig_type=std_logic lab=g2b}
-T {coupling, one 16/2 SD unit
-ratio to the node diode set by count} 1220 1566 0 0 0.22 0.22 {}
+T {coupling, 2 SD units, drain into the
+sign-inversion mirror} 1220 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 1750 0 0 {name=S1b
 W=12
 L=20
@@ -817,14 +807,14 @@ N 1000 1750 1110 1750 {lab=vss}
 C {devices/lab_pin.sym} 1110 1750 2 0 {name=l123 sig_type=std_logic lab=vss}
 N 960 1750 940 1750 {lab=nc}
 C {devices/lab_pin.sym} 940 1750 0 0 {name=l124 sig_type=std_logic lab=nc}
-T {two nfet units
-damping plus diode current} 920 1816 0 0 0.22 0.22 {}
+T {4 units of the 12/20 sink, damping plus
+the diode current, 240 um2 a unit} 920 1816 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 1750 0 0 {name=C1b model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 1300 1720 1300 1700 {lab=c1b}
 C {devices/lab_pin.sym} 1300 1700 0 1 {name=l125 sig_type=std_logic lab=c1b}
 N 1300 1780 1300 1800 {lab=vss}
 C {devices/lab_pin.sym} 1300 1800 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {one 102 x 102 um MIM unit, 21 pF} 1240 1816 0 0 0.22 0.22 {}
+T {two 102 x 102 um MIM units, 42 pF} 1240 1816 0 0 0.22 0.22 {}
 T {sign inversion 2 to 1} 1600 1100 0 0 0.5 0.5 {layer=8}
 L 4 1600 1132 2120 1132 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1660 1250 0 0 {name=PA12b
@@ -850,8 +840,8 @@ C {devices/lab_pin.sym} 1790 1250 2 0 {name=l129 sig_type=std_logic lab=vdd}
 N 1640 1250 1620 1250 {lab=a12b}
 N 1620 1250 1620 1300 {lab=a12b}
 N 1620 1300 1680 1300 {lab=a12b}
-T {lvt mirror input, 1:2
-sign inversion of the coupling} 1600 1316 0 0 0.22 0.22 {}
+T {mirror input, 2 units of pfet_01v8 8/8;
+larger would delay the -1 coupling} 1600 1316 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 1250 0 0 {name=PB12b
 W=8
 L=8
@@ -874,8 +864,8 @@ N 1980 1250 2090 1250 {lab=vdd}
 C {devices/lab_pin.sym} 2090 1250 2 0 {name=l132 sig_type=std_logic lab=vdd}
 N 1940 1250 1920 1250 {lab=a12b}
 C {devices/lab_pin.sym} 1920 1250 0 0 {name=l133 sig_type=std_logic lab=a12b}
-T {lvt mirror output, 2 units
-twice the coupling current} 1900 1316 0 0 0.22 0.22 {}
+T {mirror output, 4 units, twice the
+coupling current} 1900 1316 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1660 1750 0 0 {name=NC12b
 W=8
 L=8
@@ -899,7 +889,7 @@ C {devices/lab_pin.sym} 1790 1750 2 0 {name=l136 sig_type=std_logic lab=vss}
 N 1640 1750 1620 1750 {lab=b12b}
 N 1620 1750 1620 1700 {lab=b12b}
 N 1620 1700 1680 1700 {lab=b12b}
-T {nfet mirror input, 1:1} 1600 1816 0 0 0.22 0.22 {}
+T {nfet mirror input, 2 units of 8/8} 1600 1816 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 1750 0 0 {name=ND12b
 W=8
 L=8
@@ -922,7 +912,7 @@ N 1980 1750 2090 1750 {lab=vss}
 C {devices/lab_pin.sym} 2090 1750 2 0 {name=l139 sig_type=std_logic lab=vss}
 N 1940 1750 1920 1750 {lab=b12b}
 C {devices/lab_pin.sym} 1920 1750 0 0 {name=l140 sig_type=std_logic lab=b12b}
-T {nfet mirror output
+T {nfet mirror output, 2 units;
 net coupling current is negative} 1900 1816 0 0 0.22 0.22 {}
 T {node 2} 2280 1100 0 0 0.5 0.5 {layer=8}
 L 4 2280 1132 3100 1132 {}
@@ -948,9 +938,8 @@ N 2360 1250 2470 1250 {lab=vdd}
 C {devices/lab_pin.sym} 2470 1250 2 0 {name=l143 sig_type=std_logic lab=vdd}
 N 2320 1250 2300 1250 {lab=pt}
 C {devices/lab_pin.sym} 2300 1250 0 0 {name=l144 sig_type=std_logic lab=pt}
-T {one pfet bias unit, 20 nA at 27 C
-tuning current into the node diode,
-set for 6 kHz with 21 pF} 2280 1316 0 0 0.22 0.22 {}
+T {tuning source, 2 units of the 24/20 pfet,
+480 um2 each for matching} 2280 1316 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 1500 0 0 {name=D2b
 W=16
 L=4
@@ -974,9 +963,8 @@ C {devices/lab_pin.sym} 2470 1500 2 0 {name=l147 sig_type=std_logic lab=vss}
 N 2320 1500 2300 1500 {lab=g2b}
 N 2300 1500 2300 1450 {lab=g2b}
 N 2300 1450 2360 1450 {lab=g2b}
-T {node diode, one 16/2 SD unit
-SD devices share one geometry,
-pair ratios set by count} 2280 1566 0 0 0.22 0.22 {}
+T {node diode, 2 units of the 16/4 SD device;
+every SD device shares it, ratios by count} 2280 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2640 1500 0 0 {name=N21b
 W=16
 L=4
@@ -999,8 +987,7 @@ N 2660 1500 2770 1500 {lab=vss}
 C {devices/lab_pin.sym} 2770 1500 2 0 {name=l150 sig_type=std_logic lab=vss}
 N 2620 1500 2600 1500 {lab=g1b}
 C {devices/lab_pin.sym} 2600 1500 0 0 {name=l151 sig_type=std_logic lab=g1b}
-T {coupling, one 16/2 SD unit
-ratio to the node diode set by count} 2580 1566 0 0 0.22 0.22 {}
+T {coupling, 2 SD units, 1:1 with the node diode} 2580 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2940 1500 0 0 {name=N23b
 W=16
 L=4
@@ -1023,8 +1010,8 @@ N 2960 1500 3070 1500 {lab=vss}
 C {devices/lab_pin.sym} 3070 1500 2 0 {name=l154 sig_type=std_logic lab=vss}
 N 2920 1500 2900 1500 {lab=g3b}
 C {devices/lab_pin.sym} 2900 1500 0 0 {name=l155 sig_type=std_logic lab=g3b}
-T {coupling, one 16/2 SD unit
-ratio to the node diode set by count} 2880 1566 0 0 0.22 0.22 {}
+T {coupling, 2 SD units, drain into the
+sign-inversion mirror} 2880 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 1750 0 0 {name=S2b
 W=12
 L=20
@@ -1047,20 +1034,20 @@ N 2360 1750 2470 1750 {lab=vss}
 C {devices/lab_pin.sym} 2470 1750 2 0 {name=l158 sig_type=std_logic lab=vss}
 N 2320 1750 2300 1750 {lab=nc}
 C {devices/lab_pin.sym} 2300 1750 0 0 {name=l159 sig_type=std_logic lab=nc}
-T {one nfet unit
-diode current only, lossless node} 2280 1816 0 0 0.22 0.22 {}
+T {2 units of the 12/20 sink, the diode
+current only, lossless node} 2280 1816 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2660 1750 0 0 {name=C2Lb model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 2660 1720 2660 1700 {lab=c2b}
 C {devices/lab_pin.sym} 2660 1700 0 1 {name=l160 sig_type=std_logic lab=c2b}
 N 2660 1780 2660 1800 {lab=vss}
 C {devices/lab_pin.sym} 2660 1800 0 1 {name=l161 sig_type=std_logic lab=vss}
-T {C2 is two 102 x 102 um units, 42 pF} 2600 1816 0 0 0.22 0.22 {}
+T {half of C2, two 102 x 102 um units} 2600 1816 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2960 1750 0 0 {name=C2Rb model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 2960 1720 2960 1700 {lab=c2b}
 C {devices/lab_pin.sym} 2960 1700 0 1 {name=l162 sig_type=std_logic lab=c2b}
 N 2960 1780 2960 1800 {lab=vss}
 C {devices/lab_pin.sym} 2960 1800 0 1 {name=l163 sig_type=std_logic lab=vss}
-T {C2 is two 102 x 102 um units, 42 pF} 2900 1816 0 0 0.22 0.22 {}
+T {half of C2, two 102 x 102 um units} 2900 1816 0 0 0.22 0.22 {}
 T {sign inversion 3 to 2} 3260 1100 0 0 0.5 0.5 {layer=8}
 L 4 3260 1132 3780 1132 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3320 1250 0 0 {name=PA23b
@@ -1086,8 +1073,8 @@ C {devices/lab_pin.sym} 3450 1250 2 0 {name=l166 sig_type=std_logic lab=vdd}
 N 3300 1250 3280 1250 {lab=a23b}
 N 3280 1250 3280 1300 {lab=a23b}
 N 3280 1300 3340 1300 {lab=a23b}
-T {lvt mirror input, 1:2
-sign inversion of the coupling} 3260 1316 0 0 0.22 0.22 {}
+T {mirror input, 2 units of pfet_01v8 8/8;
+larger would delay the -1 coupling} 3260 1316 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3620 1250 0 0 {name=PB23b
 W=8
 L=8
@@ -1110,8 +1097,8 @@ N 3640 1250 3750 1250 {lab=vdd}
 C {devices/lab_pin.sym} 3750 1250 2 0 {name=l169 sig_type=std_logic lab=vdd}
 N 3600 1250 3580 1250 {lab=a23b}
 C {devices/lab_pin.sym} 3580 1250 0 0 {name=l170 sig_type=std_logic lab=a23b}
-T {lvt mirror output, 2 units
-twice the coupling current} 3560 1316 0 0 0.22 0.22 {}
+T {mirror output, 4 units, twice the
+coupling current} 3560 1316 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3320 1750 0 0 {name=NC23b
 W=8
 L=8
@@ -1135,7 +1122,7 @@ C {devices/lab_pin.sym} 3450 1750 2 0 {name=l173 sig_type=std_logic lab=vss}
 N 3300 1750 3280 1750 {lab=b23b}
 N 3280 1750 3280 1700 {lab=b23b}
 N 3280 1700 3340 1700 {lab=b23b}
-T {nfet mirror input, 1:1} 3260 1816 0 0 0.22 0.22 {}
+T {nfet mirror input, 2 units of 8/8} 3260 1816 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3620 1750 0 0 {name=ND23b
 W=8
 L=8
@@ -1158,7 +1145,7 @@ N 3640 1750 3750 1750 {lab=vss}
 C {devices/lab_pin.sym} 3750 1750 2 0 {name=l176 sig_type=std_logic lab=vss}
 N 3600 1750 3580 1750 {lab=b23b}
 C {devices/lab_pin.sym} 3580 1750 0 0 {name=l177 sig_type=std_logic lab=b23b}
-T {nfet mirror output
+T {nfet mirror output, 2 units;
 net coupling current is negative} 3560 1816 0 0 0.22 0.22 {}
 T {node 3} 3940 1100 0 0 0.5 0.5 {layer=8}
 L 4 3940 1132 4460 1132 {}
@@ -1184,9 +1171,8 @@ N 4020 1250 4130 1250 {lab=vdd}
 C {devices/lab_pin.sym} 4130 1250 2 0 {name=l180 sig_type=std_logic lab=vdd}
 N 3980 1250 3960 1250 {lab=pt}
 C {devices/lab_pin.sym} 3960 1250 0 0 {name=l181 sig_type=std_logic lab=pt}
-T {one pfet bias unit, 20 nA at 27 C
-tuning current into the node diode,
-set for 6 kHz with 21 pF} 3940 1316 0 0 0.22 0.22 {}
+T {tuning source, 2 units of the 24/20 pfet,
+480 um2 each for matching (1.5 %/mV on F)} 3940 1316 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 1500 0 0 {name=D3b
 W=16
 L=4
@@ -1210,9 +1196,8 @@ C {devices/lab_pin.sym} 4130 1500 2 0 {name=l184 sig_type=std_logic lab=vss}
 N 3980 1500 3960 1500 {lab=g3b}
 N 3960 1500 3960 1450 {lab=g3b}
 N 3960 1450 4020 1450 {lab=g3b}
-T {node diode, one 16/2 SD unit
-SD devices share one geometry,
-pair ratios set by count} 3940 1566 0 0 0.22 0.22 {}
+T {node diode, 2 units of the 16/4 SD device;
+every SD device shares it, ratios by count} 3940 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4300 1500 0 0 {name=N32b
 W=16
 L=4
@@ -1235,8 +1220,7 @@ N 4320 1500 4430 1500 {lab=vss}
 C {devices/lab_pin.sym} 4430 1500 2 0 {name=l187 sig_type=std_logic lab=vss}
 N 4280 1500 4260 1500 {lab=g2b}
 C {devices/lab_pin.sym} 4260 1500 0 0 {name=l188 sig_type=std_logic lab=g2b}
-T {coupling, one 16/2 SD unit
-ratio to the node diode set by count} 4240 1566 0 0 0.22 0.22 {}
+T {coupling, 2 SD units, 1:1 with the node diode} 4240 1566 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4000 1750 0 0 {name=S3b
 W=12
 L=20
@@ -1259,14 +1243,14 @@ N 4020 1750 4130 1750 {lab=vss}
 C {devices/lab_pin.sym} 4130 1750 2 0 {name=l191 sig_type=std_logic lab=vss}
 N 3980 1750 3960 1750 {lab=nc}
 C {devices/lab_pin.sym} 3960 1750 0 0 {name=l192 sig_type=std_logic lab=nc}
-T {two nfet units
-damping plus diode current} 3940 1816 0 0 0.22 0.22 {}
+T {4 units of the 12/20 sink, damping plus
+the diode current, 240 um2 a unit} 3940 1816 0 0 0.22 0.22 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 1750 0 0 {name=C3b model=cap_mim_m3_1 W=102 L=102 MF=2 spiceprefix=X}
 N 4320 1720 4320 1700 {lab=c3b}
 C {devices/lab_pin.sym} 4320 1700 0 1 {name=l193 sig_type=std_logic lab=c3b}
 N 4320 1780 4320 1800 {lab=vss}
 C {devices/lab_pin.sym} 4320 1800 0 1 {name=l194 sig_type=std_logic lab=vss}
-T {one 102 x 102 um MIM unit, 21 pF} 4260 1816 0 0 0.22 0.22 {}
+T {two 102 x 102 um MIM units, 42 pF} 4260 1816 0 0 0.22 0.22 {}
 T {reference node sink} -760 600 0 0 0.5 0.5 {layer=8}
 L 4 -760 632 -240 632 {}
 C {sky130_fd_pr/nfet_01v8.sym} -700 1250 0 0 {name=R2
@@ -1318,7 +1302,7 @@ C {devices/lab_pin.sym} -1070 150 2 0 {name=lPTw sig_type=std_logic lab=vdd}
 N -1220 150 -1240 150 {lab=pt}
 C {devices/lab_pin.sym} -1240 150 0 0 {name=lPTg sig_type=std_logic lab=pt}
 T {diode of the node sources,
-one 16/32 pfet unit} -1260 216 0 0 0.22 0.22 {}
+2 units of the 24/20 pfet} -1260 216 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 400 0 0 {name=ST
 W=12
 L=20
@@ -1341,8 +1325,8 @@ N -1180 400 -1070 400 {lab=vss}
 C {devices/lab_pin.sym} -1070 400 2 0 {name=lSTw sig_type=std_logic lab=vss}
 N -1220 400 -1240 400 {lab=nc}
 C {devices/lab_pin.sym} -1240 400 0 0 {name=lSTg sig_type=std_logic lab=nc}
-T {one sink unit sets the
-tuning current of every node} -1260 466 0 0 0.22 0.22 {}
+T {2 sink units set the tuning
+current of every node} -1260 466 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} -900 400 0 0 {name=SR
 W=16
 L=4
@@ -1365,5 +1349,5 @@ N -880 400 -770 400 {lab=vss}
 C {devices/lab_pin.sym} -770 400 2 0 {name=lSRw sig_type=std_logic lab=vss}
 N -920 400 -940 400 {lab=vrr}
 C {devices/lab_pin.sym} -940 400 0 0 {name=lSRg sig_type=std_logic lab=vrr}
-T {cascode from vrr, one SD unit a node unit,
-holds the sink's drain at the level of the nodes} -960 466 0 0 0.22 0.22 {}
+T {cascode from vrr, 2 SD units, holds the
+sink's drain near the level of the nodes} -960 466 0 0 0.22 0.22 {}
