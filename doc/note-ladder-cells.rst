@@ -28,15 +28,20 @@ positive off-diagonal terms.
 ======
 
 The negative couplings use a unit pair whose drain current is turned round
-by a pfet_01v8_lvt mirror of gain 2 and an nfet mirror back into the node:
-+1 from the pair's source and -2 from the mirror leave -1. A mirror error
-changes only the coefficient, so the cell stays linear.
+by a pfet mirror of gain 2 and an nfet mirror back into the node: +1 from
+the pair's source and -2 from the mirror leave -1. A mirror error changes
+only the coefficient, so the cell stays linear, but it reaches the gain of
+the half twice over, which sets the mirrors' size (note on the
+sign-inversion mirrors).
 
 4. Tuning current
 =================
 
-The pair slope was set from simulated cells rather than 1/U_t. At tt, 27 C
-a draft with 40 nA per node and 23.5 pF gave 10.8 kHz, so 20 nA (one bias
-unit) with 21 pF (one 102 um MIM square) was chosen and gave 6.3 kHz across
-tt, ss_cold and ff_hot in the same scratch run (schematic, constant bias,
-MIM corners not applied).
+The pair slope was set from simulated cells rather than 1/U_t. Each node
+takes two units of tuning current, about 40 nA at 27 C, from pfet sources
+on a core line pt. The line is the diode PT, fed by two sink units of the
+nc line through a cascode from vrr that holds the sink's drain near the
+level of the nodes, so the node sources and sinks stay equal at every
+corner. Sources and diode are self-cascoded alike. Each unit capacitor is
+21 MIM units of 30 x 30 um, 38 pF, and the count sets the cutoff near
+5.9 kHz at tt (note on the cutoff over the corners).

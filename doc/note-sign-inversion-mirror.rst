@@ -1,0 +1,41 @@
+===================================================
+Sign-inversion mirrors: matching against their lag
+===================================================
+
+1. Failure
+==========
+
+The first-cut core made each negative coupling with a pfet_01v8_lvt mirror
+of 4/4 um units (input one unit, output two) and an nfet mirror of 4/4 um
+units. With 16 to 32 um2 of lvt gate, a mirror's ratio had a sigma of about
+10 %, and the coupling, built as +1 from the pair and -2 from the mirror,
+takes twice that error. The contribution script (``make contributions``,
+schematic, tt) put these eight lvt devices and their nfet partners at 75 %
+of the variance of the static feedthrough, whose sigma it gave as 11.8 %
+against 10.8 % from the 20 samples of the feedthrough testbench.
+
+2. Cause
+========
+
+The mirror current is the coupling current, about I_tun whatever the bias,
+so the mirror's pole sits at a fixed multiple of the cutoff. Area buys
+matching and costs that pole: pfet_01v8 12/12 um units (input 288 um2,
+output 576 um2) put the pole near 95 kHz, and because the net coupling is
+1 - 2M(s), the -1 coupling lags by twice the mirror's phase. The response
+then peaked 2.1 dB above its DC gain at tt (schematic, ``signoff sim ac``).
+
+3. Fix
+======
+
+The mirrors are pfet_01v8 (A_VT 5.86 mV um against 10.89 for the lvt device)
+of 8/8 um, two units at the input and four at the output, and nfet 8/8 um,
+two units each, with twice the tuning current and capacitance of the first
+cut. Both pfet devices are self-cascoded by an 8/0.5 um device on the same
+gate, so the output's drain sits where the input's does, whatever the supply
+and the node voltage. The mirrors are still the largest part of the
+feedthrough variance (see the contribution table), and the response peaks
+1.0 dB at tt, 0.7 dB at ss_cold and 1.4 dB at ff_hot at the floor bias
+(schematic, ``signoff sim ac``, this revision). The cutoff row reads the
+-3 dB point and the peaking is counted in it. Moving the mirror pole up
+without losing area needs more current in the mirror than the coupling
+itself carries, and is left for the next revision.
