@@ -55,14 +55,18 @@ finding is closed only when its testbench meets its row at every corner.
      - high
      - pfet_01v8 diodes read 1.20 V at ss, 0 C, so the planned output stack
        was 0.45 V short.
-     - pfet_01v8_lvt for the output mirror and the sign-inversion mirrors.
+     - pfet_01v8_lvt for the output mirror. The sign-inversion mirrors are
+       pfet_01v8 for matching, self-cascoded; the coupling pairs under them
+       keep 0.29 V of drain voltage at ss_cold (review run, schematic).
      - channel and thd benches at ss_cold.
    * - R6
      - medium
      - Coefficient sinks set each half's DC gain, so small sinks spend most
        of the feedthrough budget.
-     - Sinks and sources counted as gain-path devices. The first cut uses
-       bias units of 16 um2. Upsizing to the planned 800 um2 is open.
+     - Every device of either half's gain path sized from the contribution
+       table (doc on the feedthrough contributions): sinks of 480 to 960
+       um2, tuning sources of 960 um2, sign-inversion mirrors of 128 to
+       256 um2 a device. The first cut had 16 um2 units.
      - feedthrough bench, 20 samples at every corner.
    * - R7
      - medium
@@ -96,3 +100,115 @@ finding is closed only when its testbench meets its row at every corner.
      - Run-time table did not add up.
      - CI time is recorded in the README.
      - README.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan against the specification gave four more
+cases. Each was worked through the circuit and the testbenches of the first
+cut, and each held for it.
+
+.. list-table:: Findings of the second plan review
+   :header-rows: 1
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - medium
+     - A compensation capacitor across the follower gives a pole and then a
+       zero, so the input loop's margin dips between bias points. Four
+       points (20 nA, 100 nA, 1 uA, 4 uA) could pass while 320 nA had
+       41 deg.
+     - The loop is opened at the pin and swept over 24 biases from 20 nA to
+       4 uA, ten a decade. The figure is the lower of the margin at
+       crossover and the least 180 deg plus phase while the loop gain
+       exceeds 1. The lowest point now falls at 32 to 40 nA.
+     - pm_input bench, row input_loop_pm, at every corner.
+   * - S2
+     - medium
+     - A signed feedthrough figure lets a negative transient pass: -4 %
+       systematic and 2.4 % sigma read 3.2 % where the magnitude is 11.2 %.
+     - The figure is the largest magnitude of out less its value before
+       the step. A synthetic record that dips by 72 nA reads 7.2 %.
+     - tests/test_meas.py, feedthrough cases.
+   * - S3
+     - medium
+     - An output mirror large enough for matching (about 7 pF of gate) puts
+       its pole near 12 kHz at the floor and delays y_A alone.
+     - Self-cascoded pfet_01v8_lvt mirror with equal 80 nA bleed currents at
+       its input and at out, derived from the tuning current. The pole is
+       55 to 63 kHz at the floor, and the bleed sinks' noise is counted in
+       the noise table.
+     - feedthrough_nominal row, noise contribution table, ac bench.
+   * - S4
+     - medium
+     - The start-up figure compared env with its own value at 20 ms, so a
+       bias that settled high still passed.
+     - The start-up bench also runs the channel with vdd already up and no
+       input, and leaves settle_ms missing unless env at 20 ms is within
+       10 % of that floor. A 100 us ramp was added, and it found a detector
+       reset too short for it (note on the power-up reset).
+     - startup bench, row startup, at every corner.
+
+3. Review of the resized channel
+================================
+
+The resized core, input, output stage and detector reset were read against
+the specification by a reviewer who had no part in them, working cases with
+schematic runs at tt, ss_cold and ff_hot. The findings and what was done
+with each are listed below.
+
+.. list-table:: Findings of the review of the resized channel
+   :header-rows: 1
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - V1
+     - high
+     - The log line carries about four times its former gate area, and the
+       input loop's margin fell to 37 to 38 deg at every corner, with 31 %
+       overshoot and ringing on a closed-loop step.
+     - Compensation capacitor of ten 22 x 22 um units, 61 to 63 deg.
+     - pm_input bench, row input_loop_pm.
+   * - V2
+     - high
+     - The cutoff spread between ss_cold and ff_hot was a ratio of 1.68
+       against the window's 1.35, so no single tuning current fits.
+     - Self-cascoded tuning sources and sign-inversion mirrors, and the
+       capacitor count chosen to centre tt near 5.9 kHz: the ratio is now
+       1.47 and the row stays open (note on the cutoff over the corners).
+     - ac bench, row cutoff (pending).
+   * - V3
+     - medium
+     - The response peaks 0.95 dB at tt and 1.62 dB at ff_hot at the floor
+       bias, from the lag of the large sign-inversion mirrors.
+     - Open: 1.0 dB at tt, 0.7 dB at ss_cold and 1.4 dB at ff_hot after the
+       self-cascodes. Smaller mirrors would flatten it and cost feedthrough
+       (note on the sign-inversion mirrors).
+     - ac bench.
+   * - V4
+     - medium
+     - A 102 x 102 um MIM unit cannot be drawn by Magic's generator, which
+       stops at 30 um a side.
+     - Every core capacitor is 21 units of 30 x 30 um in the schematic.
+     - core layout, LVS (not drawn yet).
+   * - V5
+     - low
+     - The node tuning sources sat at other drain voltages than their diode,
+       so their copy ratio moved from 0.98 to 1.04 over the corners and
+       node 2 lost its balance.
+     - Tuning sources and their diode self-cascoded alike.
+     - channel and ac benches at every corner.
+   * - V6
+     - low
+     - The pending list, the README and the core's size notes described the
+       earlier design.
+     - Brought up to date with the runs of this revision.
+     - README, signoff/pending.
+

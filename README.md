@@ -38,30 +38,35 @@ The pins of the channel are listed below.
 
 ## 3. Results
 
-The figures below come from the schematic netlists (xschem leaf cells, hand-written top level with estimated wire loads), each from one `signoff sim signoff/faglog.toml BENCH --corner CORNER` run of this revision. The feedthrough figures come from the `signoff run` of CI on the revision before the input cell was changed and have not been rerun since. None comes from an extracted layout or from a model. Rows marked open are listed with their reason in `signoff/pending`.
+The figures below come from the schematic netlists (xschem leaf cells, hand-written top level with estimated wire loads). Each comes from one `signoff sim signoff/faglog.toml BENCH --corner tt,ss_cold,ff_hot` run of this revision, with `--samples 20` for the feedthrough row and `--samples 0` for the others. None comes from an extracted layout or from a model. Rows marked open are listed with their reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | 0.31 | 0.31 | 0.35 | met |
-| cutoff (Hz) | 5100 to 6900 | 6426 | 5059 | 7903 | open |
-| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 40.9 | 41.9 | 37.5 | open |
-| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 50.8 | 51.2 | 50.8 | met |
-| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −67.3 | −63.8 | −70.1 | met |
-| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −58.0 | −58.7 | −57.4 | met |
-| feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 45.0 | 42.7 | 48.9 | open |
-| feedthrough with no mismatch (%) | ≤ 2 | 0.62 | 0.28 | 1.03 | met |
-| gain spread over constant biases of 20 nA to 4 µA (dB) | ≤ 0.5 | 1.74 | 1.76 | 1.36 | open |
-| attack t90 (ms) | ≤ 1 | 0.24 | 0.37 | 0.21 | met |
-| attack overshoot (%) | ≤ 20 | 1.3 | 6.6 | 1.6 | met |
-| start-up settling (ms) | ≤ 2 | 0.46 | 0.74 | 0.28 | met |
-| quiescent current (µA) | ≤ 4 at tt | 1.32 | not rerun | not rerun | met |
-| input loop phase margin (deg) | ≥ 45 | 62.0 | 63.3 | 61.0 | met |
-| detector loop phase margin (deg) | ≥ 45 | 85.4 | 84.2 | 87.1 | met |
-| reference loop phase margin (deg) | ≥ 45 | 65.4 | 64.0 | 66.9 | met |
-| pin headroom (mV) | ≥ 200 | 466 | 619 | 252 | met |
-| SNR at 5 nA (dB, stretch) | ≥ 40 | 35.4 | 36.4 | 31.9 | stretch, missed |
+| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | −0.08 | −0.28 | 0.15 | met |
+| cutoff, furthest of floor, 100 nA, 2 µA (Hz) | 5100 to 6900 | 5772 | 4767 | 6994 | open |
+| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 43.3 | 44.4 | 42.2 | met |
+| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 54.8 | 55.4 | 54.7 | met |
+| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −63.4 | −59.5 | −67.0 | met |
+| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −55.7 | −50.3 | −58.0 | met |
+| feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 6.4 | 6.0 | 6.7 | met |
+| feedthrough with no mismatch (%) | ≤ 2 | 0.60 | 0.28 | 0.89 | met |
+| gain spread over constant biases of 20 nA to 4 µA (dB) | ≤ 0.5 | 1.61 | 1.53 | 1.57 | open |
+| attack t90 (ms) | ≤ 1 | 0.24 | 0.35 | 0.21 | met |
+| attack overshoot (%) | ≤ 20 | 1.4 | 6.8 | 1.6 | met |
+| start-up settling, held to the quiet floor (ms) | ≤ 2 | 0.45 | 0.74 | 0.27 | met |
+| quiescent current (µA) | ≤ 4 at tt | 1.88 | 1.64 | 2.24 | met |
+| input loop phase margin, 20 nA to 4 µA (deg) | ≥ 45 | 62.1 | 63.4 | 60.9 | met |
+| detector loop phase margin (deg) | ≥ 45 | 84.1 | 83.3 | 85.1 | met |
+| reference loop phase margin (deg) | ≥ 45 | 59.8 | 60.3 | 59.9 | met |
+| pin headroom (mV) | ≥ 200 | 466 | 620 | 252 | met |
+| THD at 2 µA, 1 kHz (dB, stretch) | ≤ −40 | −63.4 | −59.5 | −67.0 | stretch, met |
+| SNR at 5 nA (dB, stretch) | ≥ 40 | 37.3 | 38.4 | 36.2 | stretch, missed |
 
-The span of the SNR over 10 nA to 2 µA and the agreement of the model with the transistors wait for the error-and-noise model. The core layout and two of the three planned faults (a coefficient sink at a quarter of its length, and a slip in one MIM unit of half B) are not made yet. The third, an input cell without its compensation capacitor, is planted by `signoff` and caught by the input loop row (crossover margins of −37.8 and −26.1 deg at tt and ss_cold, and no figure at ff_hot, where one bias has no readable margin).
+The drawn core's own row (`signoff/faglog_core.toml`, the feedthrough testbench with the core from its sign-off netlist) is met on the schematic and waits for the layout. The span of the SNR over 10 nA to 2 µA and the agreement of the model with the transistors wait for the error-and-noise model. Two of the three planned faults (a coefficient sink at a quarter of its length, and a slip in one MIM unit of half B) are not made yet. The third, an input cell without its compensation capacitor, is planted by `signoff` and caught by the input loop row.
+
+Two departures from the ideal response are known and not covered by a row. The response peaks 1.0 dB at tt, 0.7 dB at ss_cold and 1.4 dB at ff_hot above its DC gain at the floor bias (ac testbench, same runs), from the lag of the sign-inversion mirrors. With no input, out carries 4.0 nA at rest on a 21.65 nA bias at tt (operating point, schematic), because the two 80 nA bleed sinks of the output stage sit at drain voltages of 1.47 V and 0.90 V.
+
+The design notes in `doc/` give the cell structure, the sizing from the feedthrough contributions and the noise contributions at 10 nA, and each design failure met with its cause and fix.
 
 ## 4. Use
 
@@ -75,9 +80,10 @@ Run the tests, build the netlists and run the whole sign-off on a fresh machine:
 
     bash .ci/run
 
-Print the output noise of every device at the settled 10 nA bias, sorted and grouped by cell:
+Print the output noise of every device at the settled 10 nA bias, sorted and grouped by cell, and the share of every device's threshold mismatch in the static feedthrough:
 
     make noise CORNER=tt
+    make contributions CORNER=tt
 
 The test command alone is `make test`. The whole of `.ci/run` took 1 min 37 s on 8 cores (8.3 CPU-minutes), most of it the sign-off run. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
 
@@ -89,6 +95,7 @@ The test command alone is `make test`. The whole of `.ci/run` took 1 min 37 s on
 | spice | top level `faglog` in hand-written SPICE |
 | benches | ngspice testbenches, one per bench of `signoff/faglog.toml` |
 | meas | measurement code used as post scripts of the benches |
-| tests | tests of the measurement code and their inputs in `tests/cases` |
+| model | scripts that take the channel apart by device: noise and mismatch contributions |
+| tests | tests of the measurement code and scripts, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | doc | plan review and design notes |
