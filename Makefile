@@ -32,6 +32,15 @@ noise: netlist
 contributions: netlist
 	python3 model/mismatch.py --corner $(CORNER)
 
+# Every bench once at the crossings, on a copy of the configuration.
+crossings: netlist
+	@mkdir -p build/crossings
+	cat signoff/faglog.limits.toml benches/crossings.toml > build/crossings/faglog.limits.toml
+	sed 's#signoff/faglog.limits.toml#build/crossings/faglog.limits.toml#' $(CONFIG) > build/crossings/faglog.toml
+	signoff sim build/crossings/faglog.toml channel ac snr10n snr2u thd feedthrough attack startup idle \
+		pm_input pm_detector pm_ref gain --corner ss_cold_caplow,ff_hot_lowsupply --samples 0 \
+		--out build/signoff/crossings
+
 test:
 	python3 -m pytest -q tests
 
