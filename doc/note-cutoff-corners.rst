@@ -45,7 +45,7 @@ while the tuning current stayed PTAT within 3 %.
 3. Attempts
 ===========
 
-The three attempts recorded below each ran the ac testbench at tt, ss_cold
+The attempts recorded below each ran the ac testbench at tt, ss_cold
 and ff_hot (schematic).
 
 .. list-table:: Cutoff attempts
@@ -68,6 +68,10 @@ and ff_hot (schematic).
      - 5772
      - 4767
      - 6994
+   * - Native cascodes from the pin on the couplings, 19 capacitor units
+     - 5906
+     - 4956
+     - 6807
 
 Self-cascoding the tuning copies in faglog_tune was tried as well and
 dropped: their lower devices then ran at about three U_t of drain voltage,

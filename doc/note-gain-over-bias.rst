@@ -5,9 +5,9 @@ Channel gain over the bias current
 1. Failure
 ==========
 
-The 1 kHz gain of the channel at constant bias falls by 1.6 dB from the
-20 nA floor to 4 uA at every corner (schematic, ``signoff sim gain``,
-this revision), against the project's own limit of 0.5 dB. The spread
+The 1 kHz gain of the channel at constant bias falls by 0.9 to 1.1 dB from
+the 20 nA floor to 4 uA (schematic, ``signoff sim gain`` at tt, ss_cold and
+ff_hot, this revision), against the project's own limit of 0.5 dB. The spread
 does not add to the feedthrough, which depends on the difference between
 the halves, but it makes the channel's gain follow the signal level.
 
@@ -50,6 +50,10 @@ testbench at tt.
        mirrors
      - 1.61
      - kept
+   * - Native cascodes from the pin on the couplings whose drains were at
+       vdd or at the mirror input, so their drain follows the log line
+     - 1.06
+     - kept
 
 A reference node that follows the bias holds the ladder nodes still, and the
 spread fell to 0.27 dB at tt, 0.19 dB at ss_cold and 0.35 dB at ff_hot. It
@@ -62,3 +66,17 @@ only well below the ripple (tens of hertz) would keep the bias cancellation
 and still flatten the gain, but it needs a time constant of milliseconds on
 the reference, which on this die means a resistor of about 100 MOhm with
 10 pF, and that is not drawn yet.
+
+4. What is left
+===============
+
+With the reference node forced in a scratch run to hold the ladder nodes
+still, the DC gain of a half moves only 0.23 dB from 20 nA to 4 uA at tt,
+so about 0.9 dB of the present spread still comes from the nodes' movement.
+About half of that is the compressor's drain at the pin, which rises with
+the bias while the expander's drain under its fixed cascode falls: a
+cascode from vcas on the compressor took 0.46 dB off at tt in a scratch run,
+but at ff_hot it left the cascode no drain voltage at the floor, where the
+pin sits at 0.54 V. The rest is the node sinks and the nfet mirror outputs,
+whose drains are the moving nodes themselves.
+
