@@ -62,11 +62,13 @@ bench on the schematic after the fix.
 4. Supply current at power-up
 =============================
 
-Until the hold node reaches the floor, the bias into each half is near
-zero, so the first ladder state falls and its negative coupling pair
-conducts far above the unit current. The supply current then peaks at
-181 uA at ff_hot after a 10 us ramp and at 17 uA after a 1 ms ramp, for
-about 0.2 ms (schematic, transient of the startup deck with the supply
-current saved). The start-up row and the quiescent current are not
-affected. The surge is set by the ladder and input cells and is left as it
-is.
+With the first-cut core, the first ladder state fell while the bias into
+each half was still near zero, its negative coupling pair conducted far
+above the unit current, and the supply current peaked at 181 uA at ff_hot
+after a 10 us ramp. With the resized core and its cascoded couplings the
+supply current after a 10 us ramp stays near 0.9 uA while the reset holds
+the detector, rises to a burst of 12.4 uA at tt and 4.5 uA at ff_hot for
+about 60 us when the reset lets go (0.65 to 0.9 ms), and settles at the
+quiescent 1.83 uA and 2.15 uA by 1 ms. env is at its floor from 0.5 ms on
+and does not move during the burst (schematic, transient of the startup
+deck with the supply current saved, this revision).
