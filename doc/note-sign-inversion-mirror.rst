@@ -39,3 +39,11 @@ feedthrough variance (see the contribution table), and the response peaks
 -3 dB point and the peaking is counted in it. Moving the mirror pole up
 without losing area needs more current in the mirror than the coupling
 itself carries, and is left for the next revision.
+
+Scaling both negative couplings to 0.8 (nfet mirror of 10 input and 9
+output units of 4/4 um, expander of 13 units and 16 capacitor units to keep
+the gain and the cutoff) lowered the peaking to 0.58 dB at tt, 0.41 dB at
+ss_cold and 0.68 dB at ff_hot, but the gain spread over bias rose from
+about 1.0 dB to 1.4 to 1.6 dB, and 4/8 or 6/6 um units in the nfet mirror
+did not bring it back (schematic, ``signoff sim ac gain``). The couplings
+were left at unity.
