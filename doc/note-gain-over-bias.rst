@@ -5,7 +5,7 @@ Channel gain over the bias current
 1. Failure
 ==========
 
-The 1 kHz gain of the channel at constant bias falls by 0.9 to 1.1 dB from
+The 1 kHz gain of the channel at constant bias falls by 0.5 to 0.7 dB from
 the 20 nA floor to 4 uA (schematic, ``signoff sim gain`` at tt, ss_cold and
 ff_hot, this revision), against the project's own limit of 0.5 dB. The spread
 does not add to the feedthrough, which depends on the difference between
@@ -54,6 +54,14 @@ testbench at tt.
        vdd or at the mirror input, so their drain follows the log line
      - 1.06
      - kept
+   * - Self-cascodes on the node sinks, the core's sink unit, the nc diode
+       and the nfet sign-inversion mirrors, so their drains stop following
+       the nodes
+     - 0.65
+     - kept
+   * - Self-cascodes on the compressors and expanders as well
+     - 0.66
+     - taken out; THD at 2 uA improved to -77 dB but the spread did not move
 
 A reference node that follows the bias holds the ladder nodes still, and the
 spread fell to 0.27 dB at tt, 0.19 dB at ss_cold and 0.35 dB at ff_hot. It
@@ -71,12 +79,10 @@ the reference, which on this die means a resistor of about 100 MOhm with
 ===============
 
 With the reference node forced in a scratch run to hold the ladder nodes
-still, the DC gain of a half moves only 0.23 dB from 20 nA to 4 uA at tt,
-so about 0.9 dB of the present spread still comes from the nodes' movement.
-About half of that is the compressor's drain at the pin, which rises with
-the bias while the expander's drain under its fixed cascode falls: a
-cascode from vcas on the compressor took 0.46 dB off at tt in a scratch run,
-but at ff_hot it left the cascode no drain voltage at the floor, where the
-pin sits at 0.54 V. The rest is the node sinks and the nfet mirror outputs,
-whose drains are the moving nodes themselves.
-
+still, the DC gain of a half moved only 0.23 dB from 20 nA to 4 uA at tt
+before the last two attempts, so most of the spread came from the nodes'
+movement. What remains after the self-cascodes is 0.65 dB at tt, 0.51 dB at
+ss_cold and 0.72 dB at ff_hot. A cascode from vcas on the compressor took
+0.46 dB off at tt in a scratch run before the sink self-cascodes, but at
+ff_hot it left the cascode no drain voltage at the floor, where the pin sits
+at 0.54 V.
