@@ -130,15 +130,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 900 -80 900 -100 {lab=nc}
-C {devices/lab_pin.sym} 900 -100 0 1 {name=l15 sig_type=std_logic lab=nc}
+N 900 -80 900 -100 {lab=sc_tcn}
+C {devices/lab_pin.sym} 900 -100 0 1 {name=l15 sig_type=std_logic lab=sc_tcn}
 N 900 -20 900 0 {lab=vss}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l16 sig_type=std_logic lab=vss}
 N 900 -50 1010 -50 {lab=vss}
 C {devices/lab_pin.sym} 1010 -50 2 0 {name=l17 sig_type=std_logic lab=vss}
 N 860 -50 840 -50 {lab=nc}
-N 840 -50 840 -100 {lab=nc}
-N 840 -100 900 -100 {lab=nc}
+C {devices/lab_pin.sym} 840 -50 0 0 {name=l17g sig_type=std_logic lab=nc}
 T {nc derived from pb, so the core
 sinks track its pfet sources} 820 16 0 0 0.22 0.22 {}
 T {reference vrr} 1200 -460 0 0 0.5 0.5 {layer=8}
@@ -347,3 +346,27 @@ N 2320 580 2320 600 {lab=vss}
 C {devices/lab_pin.sym} 2320 600 0 1 {name=l208 sig_type=std_logic lab=vss}
 T {compensates the
 follower loop} 2260 616 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -50 0 0 {name=TCNU
+W=12
+L=1.25
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 3420 -80 3420 -100 {lab=nc}
+C {devices/lab_pin.sym} 3420 -100 0 1 {name=lTCNUt sig_type=std_logic lab=nc}
+N 3420 -20 3420 0 {lab=sc_tcn}
+C {devices/lab_pin.sym} 3420 0 0 1 {name=lTCNUb sig_type=std_logic lab=sc_tcn}
+N 3420 -50 3530 -50 {lab=vss}
+C {devices/lab_pin.sym} 3530 -50 2 0 {name=lTCNUw sig_type=std_logic lab=vss}
+N 3380 -50 3360 -50 {lab=nc}
+C {devices/lab_pin.sym} 3360 -50 0 0 {name=lTCNUg sig_type=std_logic lab=nc}
+T {self-cascode of the nc diode, like the
+core's sinks on nc, so their ratio holds} 3340 16 0 0 0.22 0.22 {}
