@@ -360,28 +360,22 @@ def test_ngspice_resistor_noise(tmp_path, capsys):
 # Feedthrough and idle current
 # =============================================================================
 
-def test_feedthrough(tmp_path, capsys):
-    rng = np.random.default_rng(7)
-    corners = [0, 0.8e-3, 0.85e-3, 1.2e-3, 1.25e-3, 1.3e-3, 1.6e-3, 1.7e-3, 1.8e-3, 3.4e-3, 3.5e-3, 3.6e-3, 5e-3]
-    values = [5e-7, 5e-7, 2e-7, 2e-7, 1.7e-7, 2e-7, 2e-7, 2.2e-7, 2e-7, 2e-7, 3e-7, 2e-7, 2e-7]
-    t = uneven(5e-3, 2e-6, rng, marks=corners)
+# The second record dips below its value before the step by 72 nA, more than
+# it rises anywhere, so a lost magnitude or a wrong baseline reads otherwise.
+@pytest.mark.parametrize("seed, corners, values, expected", [
+    (7, [0, 0.8e-3, 0.85e-3, 1.2e-3, 1.25e-3, 1.3e-3, 1.6e-3, 1.7e-3, 1.8e-3, 3.4e-3, 3.5e-3, 3.6e-3, 5e-3],
+     [5e-7, 5e-7, 2e-7, 2e-7, 1.7e-7, 2e-7, 2e-7, 2.2e-7, 2e-7, 2e-7, 3e-7, 2e-7, 2e-7], 3.0),
+    (15, [0, 0.95e-3, 1.0e-3, 1.1e-3, 1.15e-3, 1.4e-3, 1.5e-3, 1.6e-3, 2.2e-3, 3.3e-3, 3.4e-3, 3.5e-3, 4e-3],
+     [3e-8, 3e-8, 3e-8, 3e-8, -4.2e-8, 3e-8, 3e-8, 5.5e-8, 3e-8, 3e-8, -6e-8, 3e-8, 3e-8], 7.2),
+])
+def test_feedthrough(tmp_path, capsys, seed, corners, values, expected):
+    rng = np.random.default_rng(seed)
+    t = uneven(corners[-1], 2e-6, rng, marks=corners)
     write(tmp_path / "feed.txt", "time", t, iout=np.interp(t, corners, values))
 
     status, figures = measure(capsys, "feedthrough", tmp_path)
     assert status == 0
-    assert figures["peak_pct"] == pytest.approx(3.0, abs=1e-3)
-
-
-def test_feedthrough_negative_transient(tmp_path, capsys):
-    rng = np.random.default_rng(15)
-    corners = [0, 0.95e-3, 1.0e-3, 1.1e-3, 1.15e-3, 1.4e-3, 1.5e-3, 1.6e-3, 2.2e-3, 3.3e-3, 3.4e-3, 3.5e-3, 4e-3]
-    values = [3e-8, 3e-8, 3e-8, 3e-8, -4.2e-8, 3e-8, 3e-8, 5.5e-8, 3e-8, 3e-8, -6e-8, 3e-8, 3e-8]
-    t = uneven(4e-3, 2e-6, rng, marks=corners)
-    write(tmp_path / "feed.txt", "time", t, iout=np.interp(t, corners, values))
-
-    status, figures = measure(capsys, "feedthrough", tmp_path)
-    assert status == 0
-    assert figures["peak_pct"] == pytest.approx(7.2, abs=1e-3)
+    assert figures["peak_pct"] == pytest.approx(expected, abs=1e-3)
 
 
 def test_idle(tmp_path, capsys):
