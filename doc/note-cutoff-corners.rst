@@ -68,6 +68,11 @@ and ff_hot (schematic).
      - 5772
      - 4767
      - 6994
+   * - Tuning line nc rebuilt, flat over supply and trimmed over
+       temperature (section 4)
+     - 5755
+     - 4878
+     - 6762
 
 Self-cascoding the tuning copies in faglog_tune was tried as well and
 dropped: their lower devices then ran at about three U_t of drain voltage,
@@ -76,3 +81,123 @@ against a full diode voltage for the references, the tuning current fell
 step is to hold the drains of the tuning copies and of the couplings at
 supply-independent levels, and to give the tuning current the temperature
 slope that cancels the drift of U_eff.
+
+4. Tuning line
+==============
+
+The nc line now has a branch of its own in faglog_tune. The pb line and its
+devices are unchanged, and the former pfet copy from pb into nc is removed.
+A single nfet unit on itune (TNC) sinks 20 nA from a pfet diode of twelve
+units (TPC, line pn) through a cascode on vrr (TNCK), which holds the copy's
+drain near r1 (0.36 V at tt). Thirteen units on pn (TCP) copy 13/12 of that current
+into the nc diode through a pfet_01v8_lvt cascode on pb (TCPK), which holds
+the copy's drain 0.36 to 0.49 V below vdd over the corners. Both copies then
+see fixed terminal voltages at any supply. The nc current follows itune
+within 0.05 % from 1.62 to 1.98 V, and the rest of its change is the
+testbench's own 1 GOhm across the itune source.
+
+The temperature trim subtracts a small current from nc. Six units on pn
+(TLP, with a cascode like TCP's) feed 10 nA into one nfet_01v8_lvt unit (TL,
+line nl), and one nfet_01v8 unit on nl (TS) draws its current from nc.
+Because the two device types differ in threshold, TS carries about 8 % of
+its diode's current, and that share grows with temperature (0.53 nA at 0 C,
+0.81 nA at 27 C and 1.41 nA at 70 C at tt). The nc current therefore falls
+3.1 % below PTAT from 0 C to 70 C, which cancels the fall of U_eff / U_t in
+the SD cells. The share moves by about 8 % between the ss and ff corners,
+which moves nc by about 0.3 %. Every copy and cascode of the branch keeps
+0.29 V of drain voltage or more at all eight crossings of ss and ff with
+1.62 V and 1.98 V and with 0 C and 70 C (same scan as below).
+
+The change was measured first with the floor-bias scan (operating point and
+ac at the floor, nominal MIM, kit models, schematic), one parameter at a
+time. Its figures before and after are listed below.
+
+.. list-table:: Tuning line against supply and temperature
+   :header-rows: 1
+
+   * - Parameter
+     - Before
+     - This revision
+   * - nc current, vdd 1.62 V to 1.98 V at tt, 27 C
+     - +3.46 %
+     - +0.40 %
+   * - nc current, vdd 1.62 V to 1.98 V at ss, 0 C
+     - +3.84 %
+     - +0.44 %
+   * - Cutoff, vdd 1.62 V to 1.98 V at tt, 27 C
+     - +8.8 %
+     - +5.7 %
+   * - Cutoff, 0 C to 70 C at tt, 1.8 V
+     - +3.4 %
+     - -0.1 %
+   * - Cutoff at tt, 27 C, 1.8 V
+     - 5866 Hz
+     - 5850 Hz
+
+Over 0, 10, 20, 27, 40, 55 and 70 C at tt and 1.8 V the cutoff stays within
+0.51 % of its value at 27 C. At ss and ff with 1.8 V and nominal MIM it
+stays within 0.58 % over 0, 27 and 70 C (same scan). The ac testbench then gave the figures below (schematic,
+``signoff sim ac --corner tt,ss_cold,ff_hot``, this revision).
+
+.. list-table:: Cutoff with the new tuning line
+   :header-rows: 1
+
+   * - Bias
+     - tt (Hz)
+     - ss_cold (Hz)
+     - ff_hot (Hz)
+   * - Floor
+     - 5860
+     - 5013
+     - 6762
+   * - 100 nA
+     - 5830
+     - 4980
+     - 6741
+   * - 2 uA
+     - 5755
+     - 4878
+     - 6667
+
+The ff_hot corner is now inside the window, and ss_cold at 2 uA is 222 Hz
+short. The core's own tuning current (the P1a source) now moves only 0.45 %
+over the supply range, so the 5.7 % that the cutoff still gains from
+1.62 V to 1.98 V comes from the rest of the core, such as the couplings
+whose drains sit at vdd.
+
+The other testbenches touched by the tuning line were run at the same
+corners (schematic, ``signoff sim``, this revision). Their figures are
+listed below. Against the previous revision the SNR at 10 nA is 0.1 dB
+lower at ff_hot, and the quiescent current is 0.05 uA higher at ss_cold.
+
+.. list-table:: Other rows with the new tuning line
+   :header-rows: 1
+
+   * - Testbench and figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - channel, gain at 200 nA (dB)
+     - -0.08
+     - -0.28
+     - 0.15
+   * - gain, spread over 20 nA to 4 uA (dB)
+     - 1.61
+     - 1.53
+     - 1.57
+   * - snr10n, SNR at 10 nA (dB)
+     - 43.3
+     - 44.4
+     - 42.1
+   * - idle, quiescent current (uA)
+     - 1.91
+     - 1.69
+     - 2.22
+   * - startup, settling (ms)
+     - 0.45
+     - 0.74
+     - 0.27
+   * - pm_ref, reference loop phase margin (deg)
+     - 59.9
+     - 60.5
+     - 59.9

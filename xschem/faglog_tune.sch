@@ -92,30 +92,6 @@ N 460 -250 520 -250 {lab=pb}
 T {pfet line pb, diode} 440 -234 0 0 0.22 0.22 {}
 T {nfet line nc} 820 -460 0 0 0.5 0.5 {layer=8}
 L 4 820 -428 1080 -428 {}
-C {sky130_fd_pr/pfet_01v8.sym} 880 -300 0 0 {name=TCP
-W=2
-L=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 900 -330 900 -350 {lab=vdd}
-C {devices/lab_pin.sym} 900 -350 0 1 {name=l11 sig_type=std_logic lab=vdd}
-N 900 -270 900 -250 {lab=nc}
-C {devices/lab_pin.sym} 900 -250 0 1 {name=l12 sig_type=std_logic lab=nc}
-N 900 -300 1010 -300 {lab=vdd}
-C {devices/lab_pin.sym} 1010 -300 2 0 {name=l13 sig_type=std_logic lab=vdd}
-N 860 -300 840 -300 {lab=pb}
-C {devices/lab_pin.sym} 840 -300 0 0 {name=l14 sig_type=std_logic lab=pb}
-T {nc derived from pb, so the core
-sinks track its pfet sources} 820 -234 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 880 -50 0 0 {name=TCN
 W=12
 L=20
@@ -139,8 +115,7 @@ C {devices/lab_pin.sym} 1010 -50 2 0 {name=l17 sig_type=std_logic lab=vss}
 N 860 -50 840 -50 {lab=nc}
 N 840 -50 840 -100 {lab=nc}
 N 840 -100 900 -100 {lab=nc}
-T {nc derived from pb, so the core
-sinks track its pfet sources} 820 16 0 0 0.22 0.22 {}
+T {nc diode, one unit of the core sinks} 820 16 0 0 0.22 0.22 {}
 T {reference vrr} 1200 -460 0 0 0.5 0.5 {layer=8}
 L 4 1200 -428 1460 -428 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 -300 0 0 {name=RP
@@ -347,3 +322,219 @@ N 2320 580 2320 600 {lab=vss}
 C {devices/lab_pin.sym} 2320 600 0 1 {name=l208 sig_type=std_logic lab=vss}
 T {compensates the
 follower loop} 2260 616 0 0 0.22 0.22 {}
+T {tuning line nc, flat over supply and trimmed over temperature} 140 440 0 0 0.5 0.5 {layer=8}
+L 4 140 472 1400 472 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 620 0 0 {name=TPC
+W=2
+L=8
+nf=1
+mult=12
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 220 590 220 570 {lab=vdd}
+C {devices/lab_pin.sym} 220 570 0 1 {name=l401 sig_type=std_logic lab=vdd}
+N 220 650 220 670 {lab=pn}
+C {devices/lab_pin.sym} 220 670 0 1 {name=l402 sig_type=std_logic lab=pn}
+N 220 620 330 620 {lab=vdd}
+C {devices/lab_pin.sym} 330 620 2 0 {name=l403 sig_type=std_logic lab=vdd}
+N 180 620 160 620 {lab=pn}
+C {devices/lab_pin.sym} 160 620 0 0 {name=l404 sig_type=std_logic lab=pn}
+T {pfet line pn, twelve units
+take 20 nA} 140 686 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 820 0 0 {name=TNCK
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 790 220 770 {lab=pn}
+C {devices/lab_pin.sym} 220 770 0 1 {name=l405 sig_type=std_logic lab=pn}
+N 220 850 220 870 {lab=n1}
+C {devices/lab_pin.sym} 220 870 0 1 {name=l406 sig_type=std_logic lab=n1}
+N 220 820 330 820 {lab=vss}
+C {devices/lab_pin.sym} 330 820 2 0 {name=l407 sig_type=std_logic lab=vss}
+N 180 820 160 820 {lab=vrr}
+C {devices/lab_pin.sym} 160 820 0 0 {name=l408 sig_type=std_logic lab=vrr}
+T {cascode on vrr, holds n1
+near r1} 140 886 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1020 0 0 {name=TNC
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 990 220 970 {lab=n1}
+C {devices/lab_pin.sym} 220 970 0 1 {name=l409 sig_type=std_logic lab=n1}
+N 220 1050 220 1070 {lab=vss}
+C {devices/lab_pin.sym} 220 1070 0 1 {name=l410 sig_type=std_logic lab=vss}
+N 220 1020 330 1020 {lab=vss}
+C {devices/lab_pin.sym} 330 1020 2 0 {name=l411 sig_type=std_logic lab=vss}
+N 180 1020 160 1020 {lab=itune}
+C {devices/lab_pin.sym} 160 1020 0 0 {name=l412 sig_type=std_logic lab=itune}
+T {one unit, 20 nA} 140 1086 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 620 0 0 {name=TCP
+W=2
+L=8
+nf=1
+mult=13
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 520 590 520 570 {lab=vdd}
+C {devices/lab_pin.sym} 520 570 0 1 {name=l413 sig_type=std_logic lab=vdd}
+N 520 650 520 670 {lab=p1}
+C {devices/lab_pin.sym} 520 670 0 1 {name=l414 sig_type=std_logic lab=p1}
+N 520 620 630 620 {lab=vdd}
+C {devices/lab_pin.sym} 630 620 2 0 {name=l415 sig_type=std_logic lab=vdd}
+N 480 620 460 620 {lab=pn}
+C {devices/lab_pin.sym} 460 620 0 0 {name=l416 sig_type=std_logic lab=pn}
+T {13 units against 12
+into nc} 440 686 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 820 0 0 {name=TCPK
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 520 790 520 770 {lab=p1}
+C {devices/lab_pin.sym} 520 770 0 1 {name=l417 sig_type=std_logic lab=p1}
+N 520 850 520 870 {lab=nc}
+C {devices/lab_pin.sym} 520 870 0 1 {name=l418 sig_type=std_logic lab=nc}
+N 520 820 630 820 {lab=vdd}
+C {devices/lab_pin.sym} 630 820 2 0 {name=l419 sig_type=std_logic lab=vdd}
+N 480 820 460 820 {lab=pb}
+C {devices/lab_pin.sym} 460 820 0 0 {name=l420 sig_type=std_logic lab=pb}
+T {lvt cascode on pb, holds p1
+about 0.4 V below vdd} 440 886 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 620 0 0 {name=TLP
+W=2
+L=8
+nf=1
+mult=6
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 820 590 820 570 {lab=vdd}
+C {devices/lab_pin.sym} 820 570 0 1 {name=l421 sig_type=std_logic lab=vdd}
+N 820 650 820 670 {lab=p2}
+C {devices/lab_pin.sym} 820 670 0 1 {name=l422 sig_type=std_logic lab=p2}
+N 820 620 930 620 {lab=vdd}
+C {devices/lab_pin.sym} 930 620 2 0 {name=l423 sig_type=std_logic lab=vdd}
+N 780 620 760 620 {lab=pn}
+C {devices/lab_pin.sym} 760 620 0 0 {name=l424 sig_type=std_logic lab=pn}
+T {six units, 10 nA
+into the lvt diode} 740 686 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 820 0 0 {name=TLPK
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 820 790 820 770 {lab=p2}
+C {devices/lab_pin.sym} 820 770 0 1 {name=l425 sig_type=std_logic lab=p2}
+N 820 850 820 870 {lab=nl}
+C {devices/lab_pin.sym} 820 870 0 1 {name=l426 sig_type=std_logic lab=nl}
+N 820 820 930 820 {lab=vdd}
+C {devices/lab_pin.sym} 930 820 2 0 {name=l427 sig_type=std_logic lab=vdd}
+N 780 820 760 820 {lab=pb}
+C {devices/lab_pin.sym} 760 820 0 0 {name=l428 sig_type=std_logic lab=pb}
+T {lvt cascode on pb} 740 886 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 1020 0 0 {name=TL
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+N 820 990 820 970 {lab=nl}
+C {devices/lab_pin.sym} 820 970 0 1 {name=l429 sig_type=std_logic lab=nl}
+N 820 1050 820 1070 {lab=vss}
+C {devices/lab_pin.sym} 820 1070 0 1 {name=l430 sig_type=std_logic lab=vss}
+N 820 1020 930 1020 {lab=vss}
+C {devices/lab_pin.sym} 930 1020 2 0 {name=l431 sig_type=std_logic lab=vss}
+N 780 1020 760 1020 {lab=nl}
+C {devices/lab_pin.sym} 760 1020 0 0 {name=l432 sig_type=std_logic lab=nl}
+T {lvt diode nl, one unit} 740 1086 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1020 0 0 {name=TS
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1120 990 1120 970 {lab=nc}
+C {devices/lab_pin.sym} 1120 970 0 1 {name=l433 sig_type=std_logic lab=nc}
+N 1120 1050 1120 1070 {lab=vss}
+C {devices/lab_pin.sym} 1120 1070 0 1 {name=l434 sig_type=std_logic lab=vss}
+N 1120 1020 1230 1020 {lab=vss}
+C {devices/lab_pin.sym} 1230 1020 2 0 {name=l435 sig_type=std_logic lab=vss}
+N 1080 1020 1060 1020 {lab=nl}
+C {devices/lab_pin.sym} 1060 1020 0 0 {name=l436 sig_type=std_logic lab=nl}
+T {one regular unit on nl draws
+0.8 nA from nc at 27 C, steeper
+than PTAT, so nc falls below it} 1040 1086 0 0 0.22 0.22 {}
