@@ -5,10 +5,12 @@ Cutoff over the corners
 1. Failure
 ==========
 
-The -3 dB cutoff reads 4767 to 4890 Hz at ss_cold and 6891 to 6994 Hz at
-ff_hot against 5100 to 6900 Hz, and 5772 to 5877 Hz at tt (schematic,
-``signoff sim ac`` at the floor, 100 nA and 2 uA, this revision). The
-highest-to-lowest ratio is 1.47, where the window allows 1.35.
+The cutoff of the resized core read 4164 Hz at ss_cold and 7011 Hz at
+ff_hot against 5100 to 6900 Hz (schematic, ``signoff sim ac`` at the floor,
+100 nA and 2 uA). The highest-to-lowest ratio was 1.68, where the window
+allows 1.35. It now reads 5197 to 5365 Hz at ss_cold, 5945 to 6061 Hz at tt
+and 6581 to 6675 Hz at ff_hot, a ratio of 1.28 (same testbench, this
+revision).
 
 2. Cause
 ========
@@ -23,24 +25,29 @@ the kit's models, schematic):
    :header-rows: 1
 
    * - Parameter
-     - Before the self-cascodes
+     - Resized core
+     - With self-cascodes
      - This revision
    * - vdd 1.62 V to 1.98 V at tt, 27 C
      - +16.7 %
      - +8.8 %
+     - +1.0 %
    * - 0 C to 70 C at tt, 1.8 V
      - +7.6 %
      - +3.4 %
-   * - floor to 2 uA
+     - -1.7 %
+   * - floor to 2 uA at tt
      - -3.6 %
      - -1.8 %
+     - -1.9 %
 
-Of the supply part that is left, about 3 points per 0.18 V come from the
-tuning copies in faglog_tune (the nfet copy into pb and the pfet copy into nc
-sit at drain voltages that follow vdd) and about 1 from the couplings
-whose drains are at vdd. The temperature part comes mostly from the SD
-slope: before the self-cascodes U_eff / U_t fell 4.4 % from 0 C to 70 C
-while the tuning current stayed PTAT within 3 %.
+After the self-cascodes, about 3 points per 0.18 V of the supply part came
+from the tuning copies in faglog_tune (the nfet copy into pb and the pfet
+copy into nc sat at drain voltages that follow vdd) and about 1 from the
+couplings whose drains were at vdd. The temperature part came mostly from
+the SD slope: before the self-cascodes U_eff / U_t fell 4.4 % from 0 C to
+70 C while the tuning current stayed PTAT within 3 %. Section 4 gives the
+tuning line that removes both.
 
 3. Attempts
 ===========
@@ -78,14 +85,21 @@ and ff_hot (schematic).
      - 5755
      - 4878
      - 6762
+   * - Both, with self-cascoded sinks and nc diode, and a capacitor unit of
+       29.6 um
+     - 6038
+     - 5204
+     - 6749
+   * - Larger mirrors, the loss at node 2 and 20 expander units (this
+       revision)
+     - 5945
+     - 5197
+     - 6675
 
 Self-cascoding the tuning copies in faglog_tune was tried as well and
 dropped: their lower devices then ran at about three U_t of drain voltage,
 against a full diode voltage for the references, the tuning current fell
-23 %, and the cutoff rose 12 % from 0 C to 70 C instead of 3.4 %. The next
-step is to hold the drains of the tuning copies and of the couplings at
-supply-independent levels, and to give the tuning current the temperature
-slope that cancels the drift of U_eff.
+23 %, and the cutoff rose 12 % from 0 C to 70 C instead of 3.4 %.
 
 4. Tuning line
 ==============
@@ -115,14 +129,15 @@ which moves nc by about 0.3 %. Every copy and cascode of the branch keeps
 
 The change was measured first with the floor-bias scan (operating point and
 ac at the floor, nominal MIM, kit models, schematic), one parameter at a
-time. Its figures before and after are listed below.
+time, on the core as it was before its native cascodes and sink
+self-cascodes. Its figures before and after are listed below.
 
 .. list-table:: Tuning line against supply and temperature
    :header-rows: 1
 
    * - Parameter
      - Before
-     - This revision
+     - After
    * - nc current, vdd 1.62 V to 1.98 V at tt, 27 C
      - +3.46 %
      - +0.40 %
@@ -142,7 +157,7 @@ time. Its figures before and after are listed below.
 Over 0, 10, 20, 27, 40, 55 and 70 C at tt and 1.8 V the cutoff stays within
 0.51 % of its value at 27 C. At ss and ff with 1.8 V and nominal MIM it
 stays within 0.58 % over 0, 27 and 70 C (same scan). The ac testbench then gave the figures below (schematic,
-``signoff sim ac --corner tt,ss_cold,ff_hot``, this revision).
+``signoff sim ac --corner tt,ss_cold,ff_hot``, same core).
 
 .. list-table:: Cutoff with the new tuning line
    :header-rows: 1
@@ -164,15 +179,15 @@ stays within 0.58 % over 0, 27 and 70 C (same scan). The ac testbench then gave 
      - 4878
      - 6667
 
-The ff_hot corner is now inside the window, and ss_cold at 2 uA is 222 Hz
-short. The core's own tuning current (the P1a source) now moves only 0.45 %
-over the supply range, so the 5.7 % that the cutoff still gains from
-1.62 V to 1.98 V comes from the rest of the core, such as the couplings
-whose drains sit at vdd.
+The ff_hot corner came inside the window, and ss_cold at 2 uA was 222 Hz
+short. The core's own tuning current (the P1a source) moved only 0.45 %
+over the supply range, so the 5.7 % that the cutoff still gained from
+1.62 V to 1.98 V came from the rest of the core: the couplings whose drains
+sat at vdd, which the native cascodes from the pin now hold.
 
 The other testbenches touched by the tuning line were run at the same
-corners (schematic, ``signoff sim``, this revision). Their figures are
-listed below. Against the previous revision the SNR at 10 nA is 0.1 dB
+corners (schematic, ``signoff sim``, same core). Their figures are
+listed below. Against the core before the new tuning line the SNR at 10 nA is 0.1 dB
 lower at ff_hot, and the quiescent current is 0.05 uA higher at ss_cold.
 
 .. list-table:: Other rows with the new tuning line
