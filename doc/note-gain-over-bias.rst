@@ -5,9 +5,11 @@ Channel gain over the bias current
 1. Failure
 ==========
 
-The 1 kHz gain of the channel at constant bias falls by 0.5 to 0.7 dB from
-the 20 nA floor to 4 uA (schematic, ``signoff sim gain`` at tt, ss_cold and
-ff_hot, this revision), against the project's own limit of 0.5 dB. The spread
+The 1 kHz gain of the channel at constant bias fell by 2.9 dB from the
+20 nA floor to 4 uA in the first cut and by 1.9 dB after the core was
+resized, against the project's own limit of 0.5 dB. It now moves 0.19 dB at
+tt, 0.06 dB at ss_cold and 0.26 dB at ff_hot (schematic, ``signoff sim
+gain``, this revision). The spread
 does not add to the feedthrough, which depends on the difference between
 the halves, but it makes the channel's gain follow the signal level.
 
@@ -62,6 +64,14 @@ testbench at tt.
    * - Self-cascodes on the compressors and expanders as well
      - 0.66
      - taken out; THD at 2 uA improved to -77 dB but the spread did not move
+   * - Self-cascode devices of the nfet mirrors lengthened from 8/0.5 to
+       48/3 um
+     - 0.42
+     - kept
+   * - Loss of a third of the tuning current at node 2 against the mirrors'
+       lag, with larger mirrors
+     - 0.19
+     - kept
 
 A reference node that follows the bias holds the ladder nodes still, and the
 spread fell to 0.27 dB at tt, 0.19 dB at ss_cold and 0.35 dB at ff_hot. It
@@ -75,14 +85,15 @@ and still flatten the gain, but it needs a time constant of milliseconds on
 the reference, which on this die means a resistor of about 100 MOhm with
 10 pF, and that is not drawn yet.
 
-4. What is left
-===============
+4. Result
+=========
 
-With the reference node forced in a scratch run to hold the ladder nodes
-still, the DC gain of a half moved only 0.23 dB from 20 nA to 4 uA at tt
-before the last two attempts, so most of the spread came from the nodes'
-movement. What remains after the self-cascodes is 0.65 dB at tt, 0.51 dB at
-ss_cold and 0.72 dB at ff_hot. A cascode from vcas on the compressor took
-0.46 dB off at tt in a scratch run before the sink self-cascodes, but at
-ff_hot it left the cascode no drain voltage at the floor, where the pin sits
-at 0.54 V.
+The spread is inside the project's limit at every corner and at both
+crossings (0.06 dB at ss_cold_caplow and 0.22 dB at ff_hot_lowsupply, note
+on the crossings). With the reference node forced in a scratch run to hold
+the ladder nodes still, the DC gain of a half had moved 0.23 dB at tt, so
+the self-cascodes and cascodes, which keep the devices around the moving
+nodes at fixed drain voltages, were the fix. The lag compensation at node 2
+also takes the ladder's Q back toward its design value, and with it the
+part of the spread that came from the gain peak moving with the mirrors'
+bias.

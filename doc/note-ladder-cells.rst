@@ -42,6 +42,9 @@ takes two units of tuning current, about 40 nA at 27 C, from pfet sources
 on a core line pt. The line is the diode PT, fed by two sink units of the
 nc line through a cascode from vrr that holds the sink's drain near the
 level of the nodes, so the node sources and sinks stay equal at every
-corner. Sources and diode are self-cascoded alike. Each unit capacitor is
-21 MIM units of 30 x 30 um, 38 pF, and the count sets the cutoff near
-5.9 kHz at tt (note on the cutoff over the corners).
+corner. Sources, sinks and their diodes are self-cascoded alike. Node 2,
+the lossless node, also loses a third of a sink unit to offset the lag of
+the sign-inversion mirrors (note on the sign-inversion mirrors). Each unit
+capacitor is 19 MIM units of 29.6 x 29.6 um, 34 pF, and the count and unit
+size centre the cutoff between ss_cold and ff_hot (note on the cutoff over
+the corners).

@@ -27,18 +27,25 @@ then peaked 2.1 dB above its DC gain at tt (schematic, ``signoff sim ac``).
 3. Fix
 ======
 
-The mirrors are pfet_01v8 (A_VT 5.86 mV um against 10.89 for the lvt device)
-of 8/8 um, two units at the input and four at the output, and nfet 8/8 um,
-two units each, with twice the tuning current and capacitance of the first
-cut. Both pfet devices are self-cascoded by an 8/0.5 um device on the same
-gate, so the output's drain sits where the input's does, whatever the supply
-and the node voltage. The mirrors are still the largest part of the
-feedthrough variance (see the contribution table), and the response peaks
-1.0 dB at tt, 0.7 dB at ss_cold and 1.4 dB at ff_hot at the floor bias
-(schematic, ``signoff sim ac``, this revision). The cutoff row reads the
--3 dB point and the peaking is counted in it. Moving the mirror pole up
-without losing area needs more current in the mirror than the coupling
-itself carries, and is left for the next revision.
+The mirrors are pfet_01v8 (A_VT 5.86 mV um against 10.89 for the lvt
+device) of 10/10 um units, two at the input and four at the output, and
+nfet 12/12 um units, two each, with twice the tuning current and
+capacitance of the first cut. Every mirror device is self-cascoded (a device
+of 16 times its W/L on the same gate), so the output's drain sits where the
+input's does, whatever the supply and the node voltage. The self-cascode
+devices of the nfet mirrors are 48/3 um: at 8/0.5 um their own mismatch
+took a third of the gate sensitivity and became a leading contribution
+(contribution table).
+
+The lag is offset at node 2 instead of being avoided. Three sink units in
+series, each of two 12/20 um devices on nc, draw a third of a unit from the
+lossless node. That loss of I_tun/3 adds the damping that the mirrors' lag
+takes away, and the expander's count (20 units) restores the gain. The
+response now peaks 1.2 dB at tt, 0.9 dB at ss_cold and 1.4 dB at ff_hot
+above its DC gain at the floor bias (schematic, ``signoff sim ac``, this
+revision), against 2.2, 1.8 and 2.5 dB with the same mirrors and no loss.
+The loss moves with the mirror pole only as the ratio of gate to MIM
+capacitance moves over the corners.
 
 Scaling both negative couplings to 0.8 (nfet mirror of 10 input and 9
 output units of 4/4 um, expander of 13 units and 16 capacitor units to keep
@@ -46,4 +53,4 @@ the gain and the cutoff) lowered the peaking to 0.58 dB at tt, 0.41 dB at
 ss_cold and 0.68 dB at ff_hot, but the gain spread over bias rose from
 about 1.0 dB to 1.4 to 1.6 dB, and 4/8 or 6/6 um units in the nfet mirror
 did not bring it back (schematic, ``signoff sim ac gain``). The couplings
-were left at unity.
+were left at unity and the loss at node 2 taken instead.
