@@ -93,7 +93,6 @@ crossings (0.06 dB at ss_cold_caplow and 0.22 dB at ff_hot_lowsupply, note
 on the crossings). With the reference node forced in a scratch run to hold
 the ladder nodes still, the DC gain of a half had moved 0.23 dB at tt, so
 the self-cascodes and cascodes, which keep the devices around the moving
-nodes at fixed drain voltages, were the fix. The lag compensation at node 2
-also takes the ladder's Q back toward its design value, and with it the
-part of the spread that came from the gain peak moving with the mirrors'
-bias.
+nodes at fixed drain voltages, did most of the work. The loss at node 2
+then took the spread at tt from 0.42 dB to 0.19 dB together with the larger
+mirrors; the two were not run apart.
