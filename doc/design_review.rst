@@ -180,23 +180,25 @@ with each are listed below.
      - high
      - The cutoff spread between ss_cold and ff_hot was a ratio of 1.68
        against the window's 1.35, so no single tuning current fits.
-     - Self-cascoded tuning sources and sign-inversion mirrors, and the
-       capacitor count chosen to centre tt near 5.9 kHz: the ratio is now
-       1.47 and the row stays open (note on the cutoff over the corners).
-     - ac bench, row cutoff (pending).
+     - Self-cascoded tuning sources and mirrors, native cascodes on the
+       couplings, a tuning line flat over supply and trimmed over
+       temperature, and the capacitor unit set to centre the window: the
+       ratio is 1.28 and the row is met (note on the cutoff over the
+       corners).
+     - ac bench, row cutoff.
    * - V3
      - medium
      - The response peaks 0.95 dB at tt and 1.62 dB at ff_hot at the floor
        bias, from the lag of the large sign-inversion mirrors.
-     - Open: 1.0 dB at tt, 0.7 dB at ss_cold and 1.4 dB at ff_hot after the
-       self-cascodes. Smaller mirrors would flatten it and cost feedthrough
-       (note on the sign-inversion mirrors).
+     - A loss of I_tun/3 at node 2 offsets the mirrors' lag: 1.2 dB at tt,
+       0.9 dB at ss_cold and 1.4 dB at ff_hot with mirrors large enough for
+       the feedthrough row (note on the sign-inversion mirrors).
      - ac bench.
    * - V4
      - medium
      - A 102 x 102 um MIM unit cannot be drawn by Magic's generator, which
        stops at 30 um a side.
-     - Every core capacitor is 21 units of 30 x 30 um in the schematic.
+     - Every core capacitor is 19 units of 29.6 x 29.6 um in the schematic.
      - core layout, LVS (not drawn yet).
    * - V5
      - low
@@ -209,6 +211,53 @@ with each are listed below.
      - low
      - The pending list, the README and the core's size notes described the
        earlier design.
+     - Brought up to date with the runs of this revision.
+     - README, signoff/pending.
+
+4. Review of the core changes
+=============================
+
+The self-cascodes, the native cascodes on the couplings, the new capacitor
+units and the rebuilt tuning line were read the same way by a second
+reviewer with no part in them. Its findings are listed below.
+
+.. list-table:: Findings of the review of the core changes
+   :header-rows: 1
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - medium
+     - The 8/0.5 um self-cascode devices of the nfet mirrors carry 0.37 to
+       0.48 of their composite's gate sensitivity, not about 1/17, and
+       raised sigma(F) from 3.0 % to 3.3 % at tt and 3.8 % at ss_cold.
+     - 48/3 um self-cascode devices, with the larger mirrors: sigma(F) is
+       2.5 % at tt, and the 20 samples read 8.4 to 8.8 %.
+     - feedthrough bench, 20 samples at every corner; contribution table.
+   * - W2
+     - medium
+     - The nfet mirror ratio still moved from -1.6 % at the floor to -0.2 %
+       at 4 uA, and the gain spread was 0.65, 0.51 and 0.72 dB.
+     - Longer self-cascode devices and the loss at node 2: 0.19, 0.06 and
+       0.26 dB.
+     - gain bench, row gain_spread, at every corner and both crossings.
+   * - W3
+     - low
+     - The native cascodes on N12 and N23, whose drains go to the pfet
+       mirror input, have no drain voltage at ss_cold and at 4 uA, so there
+       the couplings' drains still follow the mirror diode and vdd.
+     - Kept: where they do work (the lower biases at tt and ff_hot) they
+       hold the cutoff's supply drift down, and taking them out moved the
+       ff_hot cutoff to 7043 Hz in a scratch run. In triode they act as a
+       short switch and no row moves.
+     - ac and gain benches at every corner.
+   * - W4
+     - low
+     - The README, the pending list and the notes quoted figures of earlier
+       revisions.
      - Brought up to date with the runs of this revision.
      - README, signoff/pending.
 
