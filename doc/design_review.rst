@@ -251,8 +251,8 @@ reviewer with no part in them. Its findings are listed below.
        the couplings' drains still follow the mirror diode and vdd.
      - Kept: where they do work (the lower biases at tt and ff_hot) they
        hold the cutoff's supply drift down, and taking them out moved the
-       ff_hot cutoff to 7043 Hz in a scratch run. In triode they act as a
-       short switch and no row moves.
+       ff_hot cutoff to 7043 Hz in a scratch run. In triode they pass the
+       current with almost no drop, and no row failed in the review's runs.
      - ac and gain benches at every corner.
    * - W4
      - low
