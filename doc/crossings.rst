@@ -48,35 +48,35 @@ the schematic netlists, nominal devices (no mismatch samples).
      - ff_hot_lowsupply
    * - channel gain, 200 nA at 1 kHz (dB)
      - -1 to 1
-     - 0.08
-     - 0.18
+     - -0.02
+     - 0.17
    * - cutoff, furthest of floor, 100 nA, 2 uA (Hz)
      - 5100 to 6900
-     - 6314
-     - 5253
+     - 6590
+     - 5362
    * - SNR at 10 nA (dB, .noise estimate)
      - >= 40
-     - 44.2
-     - 42.6
+     - 44.3
+     - 42.8
    * - SNR at 2 uA (dB, .noise estimate)
      - >= 40
-     - 55.0
-     - 55.0
+     - 55.6
+     - 55.5
    * - THD at 2 uA, 1 kHz and 5.5 kHz (dB)
      - <= -32
-     - -63.6 and -47.4
-     - -63.6 and -53.6
+     - -63.6 and -61.9
+     - -62.6 and -64.3
    * - feedthrough with no mismatch (%)
      - <= 2
-     - 0.35
-     - 0.62
+     - 0.36
+     - 0.65
    * - gain spread, 20 nA to 4 uA (dB)
      - <= 0.5
-     - 0.92
-     - 1.10
+     - 0.06
+     - 0.22
    * - attack t90 and overshoot (ms, %)
      - <= 1, <= 20
-     - 0.34, 8.2
+     - 0.35, 8.3
      - 0.24, 1.2
    * - start-up settling (ms)
      - <= 2
@@ -84,23 +84,22 @@ the schematic netlists, nominal devices (no mismatch samples).
      - 0.35
    * - quiescent current (uA)
      - <= 4 at tt
-     - 1.61
-     - 2.08
+     - 1.60
+     - 2.03
    * - input loop phase margin (deg)
      - >= 45
-     - 59.1
-     - 65.4
+     - 59.4
+     - 65.1
    * - detector and reference loop phase margins (deg)
      - >= 45
-     - 82.5 and 55.9
-     - 85.1 and 61.7
+     - 82.5 and 54.1
+     - 85.1 and 60.0
    * - pin headroom (mV)
      - >= 200
      - 620
      - 257
 
-Every block works at both crossings, and every row is met there apart from
-the gain spread, which misses at every corner and is listed in
-signoff/pending. The low supply at 70 C is the tightest case for the pin
-headroom (257 mV) and the high-capacitance, low-supply crossing sits 3 %
-above the cutoff's lower limit.
+Every block works at both crossings, and every row is met there. The low
+supply at 70 C is the tightest case for the pin headroom (257 mV), and the
+cutoff keeps 3.5 % from its upper limit at ss_cold_caplow and 5.1 % from its
+lower limit at ff_hot_lowsupply.
