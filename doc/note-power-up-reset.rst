@@ -65,10 +65,16 @@ bench on the schematic after the fix.
 With the first-cut core, the first ladder state fell while the bias into
 each half was still near zero, its negative coupling pair conducted far
 above the unit current, and the supply current peaked at 181 uA at ff_hot
-after a 10 us ramp. With the resized core and its cascoded couplings the
-supply current after a 10 us ramp stays near 0.9 uA while the reset holds
-the detector, rises to a burst of 12.4 uA at tt and 4.5 uA at ff_hot for
-about 60 us when the reset lets go (0.65 to 0.9 ms), and settles at the
-quiescent 1.83 uA and 2.15 uA by 1 ms. env is at its floor from 0.5 ms on
-and does not move during the burst (schematic, transient of the startup
-deck with the supply current saved, this revision).
+after a 10 us ramp. With the present core the supply current after a 10 us
+ramp stays at 0.7 to 0.9 uA while the reset holds the detector. About
+0.1 ms after the reset lets go, node 1 of half A still falls from 0.30 V to
+0.14 V while node 2 sits at 0.32 V: the pair of the negative coupling from
+node 2 then conducts some hundred times its unit current, the mirror that
+turns it round pulls node 1 further down, and the pfet mirror's input node
+falls from 0.97 V to 0.43 V before the state recovers. The supply current
+peaks at 64 uA at tt and 16 uA at ff_hot and stays above 3 uA for about
+0.1 ms (near 1.1 ms and 0.9 ms), then settles at the quiescent 1.79 uA and
+2.06 uA. env stays at its floor throughout (schematic, transient of the
+startup deck with the supply current and core nodes saved, this revision).
+This large-signal mode of the negative coupling is not limited by any
+device yet, and no testbench but this scratch run shows it.
