@@ -42,29 +42,29 @@ The figures below come from the schematic netlists (xschem leaf cells, hand-writ
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | −0.08 | −0.28 | 0.15 | met |
-| cutoff, furthest of floor, 100 nA, 2 µA (Hz) | 5100 to 6900 | 5772 | 4767 | 6994 | open |
-| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 43.3 | 44.4 | 42.2 | met |
-| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 54.8 | 55.4 | 54.7 | met |
-| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −63.4 | −59.5 | −67.0 | met |
-| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −55.7 | −50.3 | −58.0 | met |
-| feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 6.4 | 6.0 | 6.7 | met |
-| feedthrough with no mismatch (%) | ≤ 2 | 0.60 | 0.28 | 0.89 | met |
-| gain spread over constant biases of 20 nA to 4 µA (dB) | ≤ 0.5 | 1.61 | 1.53 | 1.57 | open |
+| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | −0.11 | −0.01 | 0.17 | met |
+| cutoff, furthest of floor, 100 nA, 2 µA (Hz) | 5100 to 6900 | 6061 | 5197 | 6675 | met |
+| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 43.3 | 44.5 | 42.1 | met |
+| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 55.2 | 55.9 | 54.8 | met |
+| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −64.2 | −60.2 | −66.2 | met |
+| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −63.8 | −61.3 | −60.1 | met |
+| feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 8.4 | 8.5 | 8.8 | met |
+| feedthrough with no mismatch (%) | ≤ 2 | 0.64 | 0.31 | 0.89 | met |
+| gain spread over constant biases of 20 nA to 4 µA (dB) | ≤ 0.5 | 0.19 | 0.06 | 0.26 | met |
 | attack t90 (ms) | ≤ 1 | 0.24 | 0.35 | 0.21 | met |
 | attack overshoot (%) | ≤ 20 | 1.4 | 6.8 | 1.6 | met |
 | start-up settling, held to the quiet floor (ms) | ≤ 2 | 0.45 | 0.74 | 0.27 | met |
-| quiescent current (µA) | ≤ 4 at tt | 1.88 | 1.64 | 2.24 | met |
-| input loop phase margin, 20 nA to 4 µA (deg) | ≥ 45 | 62.1 | 63.4 | 60.9 | met |
+| quiescent current (µA) | ≤ 4 at tt | 1.79 | 1.60 | 2.06 | met |
+| input loop phase margin, 20 nA to 4 µA (deg) | ≥ 45 | 62.4 | 63.8 | 61.4 | met |
 | detector loop phase margin (deg) | ≥ 45 | 84.1 | 83.3 | 85.1 | met |
-| reference loop phase margin (deg) | ≥ 45 | 59.8 | 60.3 | 59.9 | met |
+| reference loop phase margin (deg) | ≥ 45 | 56.6 | 57.2 | 56.8 | met |
 | pin headroom (mV) | ≥ 200 | 466 | 620 | 252 | met |
-| THD at 2 µA, 1 kHz (dB, stretch) | ≤ −40 | −63.4 | −59.5 | −67.0 | stretch, met |
-| SNR at 5 nA (dB, stretch) | ≥ 40 | 37.3 | 38.4 | 36.2 | stretch, missed |
+| THD at 2 µA, 1 kHz (dB, stretch) | ≤ −40 | −64.2 | −60.2 | −66.2 | stretch, met |
+| SNR at 5 nA (dB, stretch) | ≥ 40 | 37.3 | 38.5 | 36.1 | stretch, missed |
 
 The drawn core's own row (`signoff/faglog_core.toml`, the feedthrough testbench with the core from its sign-off netlist) is met on the schematic and waits for the layout. The span of the SNR over 10 nA to 2 µA and the agreement of the model with the transistors wait for the error-and-noise model. Two of the three planned faults (a coefficient sink at a quarter of its length, and a slip in one MIM unit of half B) are not made yet. The third, an input cell without its compensation capacitor, is planted by `signoff` and caught by the input loop row.
 
-Two departures from the ideal response are known and not covered by a row. The response peaks 1.0 dB at tt, 0.7 dB at ss_cold and 1.4 dB at ff_hot above its DC gain at the floor bias (ac testbench, same runs), from the lag of the sign-inversion mirrors. With no input, out carries 4.0 nA at rest on a 21.65 nA bias at tt (operating point, schematic), because the two 80 nA bleed sinks of the output stage sit at drain voltages of 1.47 V and 0.90 V.
+Every row also holds at the two crossings of the corners (`make crossings`, figures in `doc/crossings.rst`). Three departures from the ideal are known and not covered by a row. The response peaks 1.2 dB at tt, 0.9 dB at ss_cold and 1.4 dB at ff_hot above its DC gain at the floor bias (ac testbench, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets. With no input, out carries 4.0 nA at rest on a 21.65 nA bias at tt (operating point, schematic), because the two 80 nA bleed sinks of the output stage sit at drain voltages of 1.47 V and 0.90 V. About 0.1 ms after the power-up reset lets go, the supply current bursts to 64 µA at tt for about 0.1 ms while the ladder's first node settles (note on the power-up reset); env and the start-up row are not affected.
 
 The design notes in `doc/` give the cell structure, the sizing from the feedthrough contributions and the noise contributions at 10 nA, and each design failure met with its cause and fix.
 
@@ -85,7 +85,11 @@ Print the output noise of every device at the settled 10 nA bias, sorted and gro
     make noise CORNER=tt
     make contributions CORNER=tt
 
-The test command alone is `make test`. The whole of `.ci/run` took 1 min 37 s on 8 cores (8.3 CPU-minutes), most of it the sign-off run. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
+Run every bench once at the two crossings of the corners (outside CI, on a copy of the configuration in `build/crossings`):
+
+    make crossings
+
+The test command alone is `make test`. The whole of `.ci/run` took about 5 min on 8 cores (about 21 CPU-minutes), most of it the two sign-off runs. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
 
 ## 5. Layout of the repository
 
