@@ -89,7 +89,7 @@ Run every bench once at the two crossings of the corners (outside CI, on a copy 
 
     make crossings
 
-The test command alone is `make test`. The whole of `.ci/run` took about 5 min on 8 cores (about 21 CPU-minutes), most of it the two sign-off runs. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
+The test command alone is `make test`. The whole of `.ci/run` took 4 min 48 s on 8 cores (26 CPU-minutes), most of it the two sign-off runs. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
 
 ## 5. Layout of the repository
 
