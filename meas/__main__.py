@@ -12,8 +12,7 @@ import numpy as np
 from .reader import MeasError, read
 from .signals import (cutoff, fundamental, inband_margin, loop_gain, magnitude_at,
                       noise_rms, phase_margin, settle_time, settled_value, step_response,
-                      thd_db, time_mean,
-                      window)
+                      thd_db, time_mean, window)
 
 
 # =============================================================================
