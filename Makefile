@@ -8,7 +8,7 @@ CONFIG   := signoff/faglog.toml
 BENCH    ?= channel
 CORNER   ?= tt
 
-.PHONY: netlist sim noise test signoff clean
+.PHONY: netlist sim noise contributions crossings test signoff clean
 
 # ---------------------------------------------------------------- netlists
 

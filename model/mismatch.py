@@ -55,9 +55,9 @@ def devices():
                 if not found:
                     continue
                 instance, kind, params = found.groups()
-                values = dict(re.findall(r"\b(\w+)=([\d.eE+-]+)(?=\s|$)", params))
-                cells[name].append((instance.lower(), kind, float(values["W"] if "W" in values else values["w"]),
-                                    float(values["L"] if "L" in values else values["l"]),
+                values = {key.lower(): value
+                          for key, value in re.findall(r"\b(\w+)=([\d.eE+-]+)(?=\s|$)", params)}
+                cells[name].append((instance.lower(), kind, float(values["w"]), float(values["l"]),
                                     int(values.get("mult", values.get("m", 1)))))
 
     top = (ROOT / "spice/faglog.spice").read_text()
