@@ -69,3 +69,7 @@ ss_cold, but THD at 2 uA fell from -67.3 dB to -44.9 dB at tt (schematic,
 moves with y_A, the opposite signal to its own. Only y_A passes through a
 pfet diode in this stage, so a copy of y_B is not at hand, and the copy was
 left out.
+
+The figures of this note were taken with the first resized core. The core's
+share of the spread was traced later (note on the gain over bias), and the
+spread is now 0.19 dB at tt.

@@ -61,3 +61,6 @@ the pin current at the worst bias (158 nA) gave an overshoot of the
 compressor current of 12.6 % at tt and 13.1 % at ff_hot, with one undershoot
 of about 1 % and no ringing (schematic, scratch transient of the closed
 channel with the input cell of this revision).
+
+The figures of this note were taken with the first-cut core; the present
+margins are in the README's results.

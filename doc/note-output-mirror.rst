@@ -74,3 +74,6 @@ deck with the bleed sinks removed in a scratch copy). The quieter mirror
 offsets that, so the total is the 72.2 pA of the former mirror. The SNR at
 10 nA still falls by 0.5 dB because the former mirror's ratio error had
 raised the gain at the floor by the same amount.
+
+The figures of this note were taken with the first resized core; the
+channel's present figures are in the README's results.
