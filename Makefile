@@ -8,7 +8,7 @@ CONFIG   := signoff/faglog.toml
 BENCH    ?= channel
 CORNER   ?= tt
 
-.PHONY: netlist sim noise contributions crossings test signoff clean
+.PHONY: netlist layout sim noise contributions crossings test signoff clean
 
 # ---------------------------------------------------------------- netlists
 
@@ -21,9 +21,21 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subckt $* in $@" >&2; rm -f $@; exit 1; }
 
+# ---------------------------------------------------------------- layout
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/faglog_core.gds
+
+build/layout/faglog_core.gds: layout/faglog_core.tcl
+	@mkdir -p build/layout
+	@rm -f $@ build/layout/faglog_core.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	@test -s $@ || { echo "no $@ written" >&2; exit 1; }
+
 # ---------------------------------------------------------------- runs
 
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 noise: netlist
@@ -33,7 +45,7 @@ contributions: netlist
 	python3 model/mismatch.py --corner $(CORNER)
 
 # Every bench once at the crossings, on a copy of the configuration.
-crossings: netlist
+crossings: netlist layout
 	@mkdir -p build/crossings
 	cat signoff/faglog.limits.toml benches/crossings.toml > build/crossings/faglog.limits.toml
 	sed 's#signoff/faglog.limits.toml#build/crossings/faglog.limits.toml#' $(CONFIG) > build/crossings/faglog.toml
@@ -44,7 +56,7 @@ crossings: netlist
 test:
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 clean:

@@ -26,27 +26,24 @@ xbias   vdd vss det ibias dyn inp inn env itune pb            faglog_biasmirror
 xout    vdd vss outa outb out vcas                            faglog_output
 
 * ------------------------------------------------------------ wire loads
-* Estimated from the floorplan at about 0.1 fF/um of metal 2 to 4. Core nets
-* are short; pins and bias lines run across the block.
+* Estimated from the floorplan at about 0.1 fF/um of metal 2 to 4; pins and
+* bias lines run across the block. The filter core is drawn, and its
+* extracted netlist carries its own wiring: each of its ports sits on a
+* metal 3 trunk that runs the height of the core, 130 fF (vrs) to 650 fF (nc)
+* a port net, more than the whole estimate of any of these nets. So the nets
+* that touch the core (la, lb, lref, vrs, outa, outb, nc, vrr) have no
+* estimate here any more; the pins keep theirs for the wire to the source.
 cw_inp   inp    vss  60f
 cw_inn   inn    vss  60f
-cw_la    la     vss  20f
-cw_lb    lb     vss  20f
-cw_lref  lref   vss  80f
-cw_vrs   vrs_b  vss  20f
 cw_cpa   cpa    vss  40f
 cw_cpb   cpb    vss  40f
 cw_cla   cla    vss  40f
 cw_clb   clb    vss  40f
 cw_det   det    vss  30f
 cw_hold  hold_b vss  10f
-cw_outa  outa   vss  30f
-cw_outb  outb   vss  30f
 cw_out   out    vss  50f
 cw_env   env    vss  50f
 cw_itune itune  vss  80f
 cw_pb    pb     vss  80f
-cw_nc    nc     vss  40f
-cw_vrr   vrr    vss  60f
 cw_vcas  vcas   vss  20f
 .ends faglog_loops

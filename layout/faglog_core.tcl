@@ -1,0 +1,516 @@
+# ----------------------------------------------------------------------------
+# faglog_core.tcl  layout of the filter core faglog_core (both ladder halves)
+# ----------------------------------------------------------------------------
+# Run by Magic in batch from the project root (see the Makefile's layout
+# target). It paints every device by hand, writes
+#   build/layout/faglog_core.mag and build/layout/faglog_core.gds
+# and nothing else. Sign-off (DRC, LVS, extraction) is done by `signoff run`.
+#
+# Floorplan, left to right:
+#   device block   rows of unit transistors; each matched pair of halves A
+#                  and B is drawn as unit devices in A B B A order (common
+#                  centroid along the row) with a dummy unit at each row end.
+#                  Every unit has its own diffusion. Source, drain and gate
+#                  rise on metal 1 into a channel of metal 2 tracks above the
+#                  row, one track a net.
+#   trunk field    one vertical metal 3 trunk a net that leaves its row; the
+#                  ports are labelled on these trunks.
+#   capacitor      the twelve node capacitors of both halves as 152 units of
+#   array          cap_mim_m3_1 (29.2 um square) in 8 columns of 19, inside a
+#                  ring of dummy units. Each column holds two segments (10
+#                  units above, 9 below), and each node's two segments are
+#                  placed point-symmetric about the array centre, so that the
+#                  A and B capacitors of one node share one centroid.
+#                  Bottom plates are one metal 3 sheet on vss. Top plates
+#                  join on a metal 4 strap a segment and leave on metal 5 to
+#                  metal 4 buses above and below the array.
+#
+# All lengths are in um. Every device size below is the schematic's
+# (xschem/faglog_core.sch), drawn one unit per m.
+# ----------------------------------------------------------------------------
+
+drc off
+snap internal
+cellname rename (UNNAMED) faglog_core
+set outdir build/layout
+if {[info exists ::env(FAGLOG_LAYOUT_DIR)]} { set outdir $::env(FAGLOG_LAYOUT_DIR) }
+file mkdir $outdir
+
+# ------------------------------------------------------------ painting
+
+proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc r {layer x1 y1 x2 y2} {
+    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+    paint $layer
+}
+
+# ------------------------------------------------------------ unit device
+# Geometry of one unit, by class: n (nfet_01v8), p (pfet_01v8),
+# v (nfet_05v0_nvt, thick oxide, native).
+#   sd   diffusion beyond the gate on each side
+#   cc   centre of the contact column, from the outer diffusion edge
+#   gap  diffusion to diffusion between units, which holds a body tap
+#        stripe, so that no diffusion lies more than 15 um from a tap
+array set SD  {n 0.53 p 0.53 v 0.70}
+array set CC  {n 0.265 p 0.265 v 0.335}
+array set GAP {n 1.10 p 1.10 v 1.30}
+array set DIFF  {n ndiff p pdiff v mvndiff}
+array set DIFFC {n ndiffc p pdiffc v mvndiffc}
+array set TAP   {n psd p nsd v mvpsd}
+array set TAPC  {n psc p nsc v mvpsc}
+
+proc unit_width {cls L} {
+    global SD
+    return [expr {2 * $SD($cls) + $L}]
+}
+
+# Draws one unit at left edge x, diffusion bottom y0. Returns the x of the
+# source, gate and drain risers.
+proc unit {cls x y0 W L} {
+    global SD CC DIFF DIFFC
+    set sd $SD($cls)
+    set cc $CC($cls)
+    set xr [expr {$x + 2 * $sd + $L}]
+    r $DIFF($cls) $x $y0 $xr [expr {$y0 + $W}]
+    # gate: poly end cap 0.13 below, contact 0.25 above the diffusion
+    r poly [expr {$x + $sd}] [expr {$y0 - 0.13}] [expr {$x + $sd + $L}] [expr {$y0 + $W + 0.60}]
+    if {$cls eq "v"} {
+        r mvnnfet [expr {$x + $sd}] $y0 [expr {$x + $sd + $L}] [expr {$y0 + $W}]
+    }
+    set gy1 [expr {$y0 + $W + 0.25}]
+    set gy2 [expr {$y0 + $W + 0.42}]
+    r polycont [expr {$x + $sd + 0.07}] $gy1 [expr {$x + $sd + $L - 0.07}] $gy2
+    r li [expr {$x + $sd + 0.07}] [expr {$gy1 - 0.08}] [expr {$x + $sd + $L - 0.07}] [expr {$gy2 + 0.08}]
+    set xg [expr {$x + $sd + $L / 2.0}]
+    r viali [expr {$xg - 0.085}] $gy1 [expr {$xg + 0.085}] $gy2
+    r m1 [expr {$xg - 0.16}] [expr {$gy1 - 0.06}] [expr {$xg + 0.16}] [expr {$gy2 + 0.06}]
+    # source and drain contact columns, local interconnect 0.08 beyond
+    set xs [expr {$x + $cc}]
+    set xd [expr {$xr - $cc}]
+    foreach xc [list $xs $xd] {
+        r $DIFFC($cls) [expr {$xc - 0.085}] [expr {$y0 + 0.10}] [expr {$xc + 0.085}] [expr {$y0 + $W - 0.10}]
+        r li [expr {$xc - 0.085}] [expr {$y0 + 0.02}] [expr {$xc + 0.085}] [expr {$y0 + $W - 0.02}]
+        r viali [expr {$xc - 0.085}] [expr {$y0 + 0.10}] [expr {$xc + 0.085}] [expr {$y0 + $W - 0.10}]
+    }
+    return [list $xs $xg $xd]
+}
+
+# ------------------------------------------------------------ rows
+# A row is a list of units {W L S G D}. Matched pairs are expanded by
+# `pair`, row-end dummies by `dummy` (every terminal on the body net, so
+# that the extraction drops them as shorted devices).
+
+proc pair {ua ub m} {
+    # m units of each, in A B B A order; a lone pair is A B.
+    set out {}
+    if {$m == 1} { return [list $ua $ub] }
+    for {set i 0} {$i < $m / 2} {incr i} {
+        lappend out $ua $ub $ub $ua
+    }
+    return $out
+}
+
+proc dummy {W L body} { return [list [list $W $L $body $body $body]] }
+
+# half A and half B nets of one device: {W L S G D} with %h for the half
+proc ab {W L S G D} {
+    set a [list $W $L [string map {%h a} $S] [string map {%h a} $G] [string map {%h a} $D]]
+    set b [list $W $L [string map {%h b} $S] [string map {%h b} $G] [string map {%h b} $D]]
+    return [list $a $b]
+}
+
+proc pairs {W L S G D m} {
+    lassign [ab $W $L $S $G $D] ua ub
+    return [pair $ua $ub $m]
+}
+
+# Rows, bottom to top: {class body units}
+set ROWS {}
+
+# translinear units, nfet_01v8 16/4 ------------------------------
+# compressor MIN (16 units a half)
+lappend ROWS [list n vss [concat \
+    [dummy 16 4 vss] \
+    [pairs 16 4 lref l%h in%h 16] \
+    [dummy 16 4 vss]]]
+# expander E (20 units a half)
+lappend ROWS [list n vss [concat \
+    [dummy 16 4 vss] \
+    [pairs 16 4 lref g3%h out%h 20] \
+    [dummy 16 4 vss]]]
+# input coupling N1IN, diodes D1 to D3, reference SR
+lappend ROWS [list n vss [concat \
+    [dummy 16 4 vss] \
+    [pairs 16 4 c1%h l%h n1in%hk 4] \
+    [pairs 16 4 c1%h g1%h g1%h 2] \
+    [pairs 16 4 c2%h g2%h g2%h 2] \
+    [pairs 16 4 c3%h g3%h g3%h 2] \
+    [list {16 4 ptr vrr pt} {16 4 ptr vrr pt}] \
+    [dummy 16 4 vss]]]
+# couplings N12, N21, N23, N32; reference follower R2 (20/0.5)
+lappend ROWS [list n vss [concat \
+    [dummy 16 4 vss] \
+    [pairs 16 4 c1%h g2%h n12%hk 2] \
+    [pairs 16 4 c2%h g1%h n21%hk 2] \
+    [pairs 16 4 c2%h g3%h n23%hk 2] \
+    [pairs 16 4 c3%h g2%h n32%hk 2] \
+    [dummy 16 4 vss] \
+    [dummy 20 0.5 vss] \
+    [list {20 0.5 vss vrs lref}] \
+    [dummy 20 0.5 vss]]]
+
+# coefficient sinks, nfet_01v8 12/20 ------------------------------
+lappend ROWS [list n vss [concat \
+    [dummy 12 20 vss] \
+    [pairs 12 20 vss nc sc_s1%h 4] \
+    [pairs 12 20 vss nc sc_s2%h 2] \
+    [dummy 12 20 vss]]]
+lappend ROWS [list n vss [concat \
+    [dummy 12 20 vss] \
+    [pairs 12 20 vss nc sc_s3%h 4] \
+    [list {12 20 vss nc sc_st} {12 20 vss nc sc_st}] \
+    [dummy 12 20 vss]]]
+# lag-compensation loss at node 2: three sinks in series
+lappend ROWS [list n vss [concat \
+    [dummy 12 20 vss] \
+    [pairs 12 20 sl1%h nc c2%h 2] \
+    [pairs 12 20 sl2%h nc sl1%h 2] \
+    [pairs 12 20 vss nc sl2%h 2] \
+    [dummy 12 20 vss]]]
+
+# sign-inversion mirror sinks 12/12 and sink cascodes 12/1.25 ------
+lappend ROWS [list n vss [concat \
+    [dummy 12 12 vss] \
+    [pairs 12 12 vss b12%h sc_nc12%h 2] \
+    [pairs 12 12 vss b12%h sc_nd12%h 2] \
+    [pairs 12 12 vss b23%h sc_nc23%h 2] \
+    [pairs 12 12 vss b23%h sc_nd23%h 2] \
+    [dummy 12 12 vss] \
+    [dummy 12 1.25 vss] \
+    [pairs 12 1.25 sc_s1%h nc c1%h 4] \
+    [pairs 12 1.25 sc_s2%h nc c2%h 2] \
+    [pairs 12 1.25 sc_s3%h nc c3%h 4] \
+    [list {12 1.25 sc_st nc ptr} {12 1.25 sc_st nc ptr}] \
+    [dummy 12 1.25 vss]]]
+
+# mirror self-cascode uppers 48/3 ---------------------------------
+lappend ROWS [list n vss [concat \
+    [dummy 48 3 vss] \
+    [pairs 48 3 sc_nc12%h b12%h b12%h 2] \
+    [pairs 48 3 sc_nd12%h b12%h c1%h 2] \
+    [pairs 48 3 sc_nc23%h b23%h b23%h 2] \
+    [pairs 48 3 sc_nd23%h b23%h c2%h 2] \
+    [dummy 48 3 vss]]]
+
+# native cascodes nfet_05v0_nvt 10/0.9, gated by the half's pin ------
+lassign [ab 10 0.9 n1in%hk in%h vdd] k1a k1b
+lassign [ab 10 0.9 n21%hk in%h vdd] k2a k2b
+lassign [ab 10 0.9 n32%hk in%h vdd] k3a k3b
+lassign [ab 10 0.9 n12%hk in%h a12%h] k4a k4b
+lassign [ab 10 0.9 n23%hk in%h a23%h] k5a k5b
+lappend ROWS [list v vss [concat \
+    [dummy 10 0.9 vss] \
+    [list $k1a $k1b $k2b $k2a $k3a $k3b $k4b $k4a $k5a $k5b] \
+    [dummy 10 0.9 vss]]]
+
+# tuning sources pfet_01v8 24/20 and their cascodes 24/1 -----------
+lappend ROWS [list p vdd [concat \
+    [dummy 24 20 vdd] \
+    [pairs 24 20 vdd pt p1%hx 2] \
+    [pairs 24 20 vdd pt p2%hx 2] \
+    [dummy 24 20 vdd]]]
+lappend ROWS [list p vdd [concat \
+    [dummy 24 20 vdd] \
+    [pairs 24 20 vdd pt p3%hx 2] \
+    [list {24 20 vdd pt ptx} {24 20 vdd pt ptx}] \
+    [dummy 24 20 vdd] \
+    [dummy 24 1 vdd] \
+    [pairs 24 1 p1%hx pt g1%h 2] \
+    [pairs 24 1 p2%hx pt g2%h 2] \
+    [pairs 24 1 p3%hx pt g3%h 2] \
+    [list {24 1 ptx pt pt} {24 1 ptx pt pt}] \
+    [dummy 24 1 vdd]]]
+
+# sign-inversion mirrors pfet_01v8 10/10 under 10/0.62 -------------
+lappend ROWS [list p vdd [concat \
+    [dummy 10 10 vdd] \
+    [pairs 10 10 vdd a12%h pa12%hx 2] \
+    [pairs 10 10 vdd a12%h pb12%hx 4] \
+    [pairs 10 10 vdd a23%h pa23%hx 2] \
+    [pairs 10 10 vdd a23%h pb23%hx 4] \
+    [dummy 10 10 vdd] \
+    [dummy 10 0.62 vdd] \
+    [pairs 10 0.62 pa12%hx a12%h a12%h 2] \
+    [pairs 10 0.62 pb12%hx a12%h b12%h 4] \
+    [pairs 10 0.62 pa23%hx a23%h a23%h 2] \
+    [pairs 10 0.62 pb23%hx a23%h b23%h 4] \
+    [dummy 10 0.62 vdd]]]
+
+# ------------------------------------------------------------ capacitor array
+# Column c (1 to 8) holds a segment of 10 units above and one of 9 below.
+# A node's segments sit at (c, upper) and (9 - c, lower), point-symmetric
+# about the array centre. c2 of each half is C2L and C2R in parallel.
+set CAP_UPPER {c2a c2b c1a c3a c3b c1b c2a c2b}
+set CAP_LOWER {c2b c2a c1b c3b c3a c1a c2b c2a}
+set CAP_NETS  {c1a c1b c2a c2b c3a c3b}
+set CU      29.2    ;# unit side
+set CP      31.2    ;# unit pitch
+set NROW    19      ;# active rows
+set NLOW    9       ;# rows of the lower segment
+
+# ------------------------------------------------------------ pass 1: place
+set X0 0.0
+set Y0 0.0
+set TRACK 0.8       ;# metal 2 track pitch
+set rowx {}         ;# per row: list of unit left x
+set rowright {}
+set rownets {}
+set netrows [dict create]
+set xmax 0.0
+set ri 0
+foreach row $ROWS {
+    lassign $row cls body units
+    set x [expr {$X0 + 0.3 + $GAP($cls)}]
+    set xs {}
+    set nets [list $body]
+    foreach u $units {
+        lassign $u W L S G D
+        lappend xs $x
+        set x [expr {$x + [unit_width $cls $L] + $GAP($cls)}]
+        foreach n [list $S $G $D] { if {[lsearch -exact $nets $n] < 0} { lappend nets $n } }
+    }
+    set right [expr {$x + 1.0}]
+    lappend rowx $xs
+    lappend rowright $right
+    lappend rownets $nets
+    foreach n $nets { dict lappend netrows $n $ri }
+    if {$right > $xmax} { set xmax $right }
+    incr ri
+}
+
+# Nets that leave their row, and the ports, get a trunk. The trunk order
+# keeps each net of half A beside its half B.
+set PORTS {vdd vss ina inb la lb outa outb lref vrs nc vrr}
+set trunknets {}
+foreach n [concat $PORTS $CAP_NETS [dict keys $netrows]] {
+    if {[lsearch -exact $trunknets $n] >= 0} { continue }
+    if {[lsearch -exact $PORTS $n] >= 0 || [lsearch -exact $CAP_NETS $n] >= 0 \
+            || [llength [lsort -unique [dict get $netrows $n]]] > 1} {
+        lappend trunknets $n
+    }
+}
+# vss last: it is the trunk beside the capacitor array
+set trunknets [concat [lsearch -all -inline -not -exact $trunknets vss] vss]
+set XT0 [expr {$xmax + 2.0}]
+set TP 1.4          ;# trunk pitch
+set trunkx [dict create]
+set k 0
+foreach n $trunknets {
+    dict set trunkx $n [expr {$XT0 + 0.3 + $k * $TP}]
+    incr k
+}
+set XT1 [expr {$XT0 + 0.3 + ($k - 1) * $TP + 0.3}]
+# trunk span, grown as connections are made
+set tspan [dict create]
+proc tgrow {n y} {
+    global tspan
+    if {![dict exists $tspan $n]} { dict set tspan $n [list $y $y]; return }
+    lassign [dict get $tspan $n] lo hi
+    if {$y < $lo} { set lo $y }
+    if {$y > $hi} { set hi $y }
+    dict set tspan $n [list $lo $hi]
+}
+
+# ------------------------------------------------------------ pass 2: draw rows
+set y [expr {$Y0 + 1.2}]    ;# diffusion bottom of the first row
+set ri 0
+foreach row $ROWS {
+    lassign $row cls body units
+    set xs [lindex $rowx $ri]
+    set right [lindex $rowright $ri]
+    set nets [lindex $rownets $ri]
+    set left [expr {$X0}]
+    set maxW 0
+    foreach u $units { if {[lindex $u 0] > $maxW} { set maxW [lindex $u 0] } }
+    set y0 $y
+    # body tap strip and metal 1 rail under the row
+    r $TAP($cls) $left [expr {$y0 - 1.1}] $right [expr {$y0 - 0.6}]
+    r $TAPC($cls) [expr {$left + 0.2}] [expr {$y0 - 0.935}] [expr {$right - 0.2}] [expr {$y0 - 0.765}]
+    r li [expr {$left + 0.12}] [expr {$y0 - 0.935}] [expr {$right - 0.12}] [expr {$y0 - 0.765}]
+    r viali [expr {$left + 0.2}] [expr {$y0 - 0.935}] [expr {$right - 0.2}] [expr {$y0 - 0.765}]
+    r m1 [expr {$left + 0.14}] [expr {$y0 - 0.995}] [expr {$right - 0.14}] [expr {$y0 - 0.705}]
+    if {$cls eq "p"} {
+        r nwell [expr {$left - 0.4}] [expr {$y0 - 1.4}] [expr {$right + 0.4}] [expr {$y0 + $maxW + 0.8}]
+    }
+    # body tap stripes between the units and at both ends
+    set stripes {}
+    foreach xu $xs { lappend stripes [expr {$xu - $GAP($cls) / 2.0}] }
+    set lu [lindex $units end]
+    lappend stripes [expr {[lindex $xs end] + [unit_width $cls [lindex $lu 1]] + $GAP($cls) / 2.0}]
+    foreach xc $stripes {
+        r $TAP($cls) [expr {$xc - 0.205}] [expr {$y0 - 0.6}] [expr {$xc + 0.205}] [expr {$y0 + $maxW}]
+        r $TAPC($cls) [expr {$xc - 0.085}] [expr {$y0 - 0.4}] [expr {$xc + 0.085}] [expr {$y0 + $maxW - 0.12}]
+        r li [expr {$xc - 0.085}] [expr {$y0 - 0.48}] [expr {$xc + 0.085}] [expr {$y0 + $maxW - 0.04}]
+    }
+    # tracks, in order of first use along the row
+    set trk [dict create]
+    set t 0
+    foreach n $nets { dict set trk $n $t; incr t }
+    set ych [expr {$y0 + $maxW + 1.3}]
+    # units and risers
+    set vias [dict create]
+    set i 0
+    foreach u $units {
+        lassign $u W L S G D
+        lassign [unit $cls [lindex $xs $i] $y0 $W $L] xs_ xg_ xd_
+        foreach {xc ybot n} [list $xs_ [expr {$y0 + 0.04}] $S \
+                                  $xg_ [expr {$y0 + $W + 0.19}] $G \
+                                  $xd_ [expr {$y0 + 0.04}] $D] {
+            set yt [expr {$ych + [dict get $trk $n] * $TRACK}]
+            r m1 [expr {$xc - 0.115}] $ybot [expr {$xc + 0.115}] [expr {$yt + 0.19}]
+            r m1 [expr {$xc - 0.16}] [expr {$yt - 0.19}] [expr {$xc + 0.16}] [expr {$yt + 0.19}]
+            r via1 [expr {$xc - 0.13}] [expr {$yt - 0.13}] [expr {$xc + 0.13}] [expr {$yt + 0.13}]
+            dict lappend vias $n $xc
+        }
+        incr i
+    }
+    # body rail rises at the row's right end to the body track
+    set xc [expr {$right - 0.4}]
+    set yt [expr {$ych + [dict get $trk $body] * $TRACK}]
+    r m1 [expr {$xc - 0.115}] [expr {$y0 - 0.995}] [expr {$xc + 0.115}] [expr {$yt + 0.19}]
+    r m1 [expr {$xc - 0.16}] [expr {$yt - 0.19}] [expr {$xc + 0.16}] [expr {$yt + 0.19}]
+    r via1 [expr {$xc - 0.13}] [expr {$yt - 0.13}] [expr {$xc + 0.13}] [expr {$yt + 0.13}]
+    dict lappend vias $body $xc
+    # metal 2 tracks, out to the trunk where the net has one
+    dict for {n xl} $vias {
+        set yt [expr {$ych + [dict get $trk $n] * $TRACK}]
+        set xa [expr {[tcl::mathfunc::min {*}$xl] - 0.2}]
+        set xb [expr {[tcl::mathfunc::max {*}$xl] + 0.2}]
+        if {[dict exists $trunkx $n]} {
+            set xt [dict get $trunkx $n]
+            set xb [expr {$xt + 0.35}]
+            r via2 [expr {$xt - 0.14}] [expr {$yt - 0.14}] [expr {$xt + 0.14}] [expr {$yt + 0.14}]
+            tgrow $n $yt
+        }
+        r m2 $xa [expr {$yt - 0.16}] $xb [expr {$yt + 0.16}]
+    }
+    set y [expr {$ych + ([llength $nets] - 1) * $TRACK + 0.5 + 0.6 + 1.1}]
+    if {$cls eq "p"} { set y [expr {$y + 1.0}] }
+    incr ri
+}
+set YBLK $y
+
+# ------------------------------------------------------------ capacitor array
+set XC0 [expr {$XT1 + 6.0}]
+set YC0 $Y0
+set ncol 10
+set nrow [expr {$NROW + 2}]
+set XC1 [expr {$XC0 + $ncol * $CP}]
+set YC1 [expr {$YC0 + $nrow * $CP}]
+# bottom plate sheet, joined to the vss trunk
+set xv [dict get $trunkx vss]
+r m3 $XC0 $YC0 $XC1 $YC1
+r m3 [expr {$xv - 0.3}] $YC0 $XC0 [expr {$YC0 + 40.0}]
+tgrow vss [expr {$YC0 + 20.0}]
+
+proc capx {c} { global XC0 CP; return [expr {$XC0 + 1.0 + $c * $CP}] }
+proc capy {rr} { global YC0 CP; return [expr {$YC0 + 1.0 + $rr * $CP}] }
+
+# segment straps: net -> list of {x ybottom ytop exit}
+set segs {}
+for {set c 0} {$c < $ncol} {incr c} {
+    for {set rr 0} {$rr < $nrow} {incr rr} {
+        set xl [capx $c]
+        set yb [capy $rr]
+        r mimcap $xl $yb [expr {$xl + $CU}] [expr {$yb + $CU}]
+        set active [expr {$c >= 1 && $c <= 8 && $rr >= 1 && $rr <= $NROW}]
+        if {$active} {
+            set xm [expr {$xl + $CU / 2.0}]
+            r mimcc [expr {$xm - 1.0}] [expr {$yb + 0.6}] [expr {$xm + 1.0}] [expr {$yb + $CU - 0.6}]
+        } else {
+            # dummy: top plate to the sheet through via 3 beside the unit
+            r mimcc [expr {$xl + 0.5}] [expr {$yb + 0.5}] [expr {$xl + 1.5}] [expr {$yb + 1.5}]
+            r m4 [expr {$xl - 0.76}] [expr {$yb + 0.4}] [expr {$xl + 1.6}] [expr {$yb + 1.6}]
+            r via3 [expr {$xl - 0.66}] [expr {$yb + 0.84}] [expr {$xl - 0.34}] [expr {$yb + 1.16}]
+        }
+    }
+}
+# straps and exits
+set busy_top [expr {$YC1 + 4.0}]
+set busy_bot [expr {$YC0 - 4.0}]
+set BP 3.0
+set exits [dict create]
+for {set c 1} {$c <= 8} {incr c} {
+    set xm [expr {[capx $c] + $CU / 2.0}]
+    # lower segment: rows 1..NLOW, exits down through dummy row 0
+    set n [lindex $CAP_LOWER [expr {$c - 1}]]
+    set yv [expr {[capy 0] + $CU / 2.0}]
+    r m4 [expr {$xm - 1.5}] [expr {$yv - 1.2}] [expr {$xm + 1.5}] [expr {[capy $NLOW] + $CU - 0.4}]
+    r via4 [expr {$xm - 0.59}] [expr {$yv - 0.59}] [expr {$xm + 0.59}] [expr {$yv + 0.59}]
+    dict lappend exits $n [list $xm $yv bot]
+    # upper segment: rows NLOW+1..NROW, exits up through dummy row NROW+1
+    set n [lindex $CAP_UPPER [expr {$c - 1}]]
+    set yv [expr {[capy [expr {$NROW + 1}]] + $CU / 2.0}]
+    r m4 [expr {$xm - 1.5}] [expr {[capy [expr {$NLOW + 1}]] + 0.4}] [expr {$xm + 1.5}] [expr {$yv + 1.2}]
+    r via4 [expr {$xm - 0.59}] [expr {$yv - 0.59}] [expr {$xm + 0.59}] [expr {$yv + 0.59}]
+    dict lappend exits $n [list $xm $yv top]
+}
+# buses: one metal 4 bus a node net above and below the array
+set k 0
+foreach n $CAP_NETS {
+    set yt [expr {$busy_top + $k * $BP}]
+    set yb [expr {$busy_bot - $k * $BP}]
+    set xt [dict get $trunkx $n]
+    set xe_t $xt
+    set xe_b $xt
+    foreach e [dict get $exits $n] {
+        lassign $e xm yv side
+        if {$side eq "top"} {
+            r m5 [expr {$xm - 1.2}] [expr {$yv - 1.2}] [expr {$xm + 1.2}] [expr {$yt + 1.2}]
+            r via4 [expr {$xm - 0.59}] [expr {$yt - 0.59}] [expr {$xm + 0.59}] [expr {$yt + 0.59}]
+            if {$xm > $xe_t} { set xe_t $xm }
+        } else {
+            r m5 [expr {$xm - 1.2}] [expr {$yb - 1.2}] [expr {$xm + 1.2}] [expr {$yv + 1.2}]
+            r via4 [expr {$xm - 0.59}] [expr {$yb - 0.59}] [expr {$xm + 0.59}] [expr {$yb + 0.59}]
+            if {$xm > $xe_b} { set xe_b $xm }
+        }
+    }
+    r m4 [expr {$xt - 0.8}] [expr {$yt - 0.8}] [expr {$xe_t + 1.2}] [expr {$yt + 0.8}]
+    r m4 [expr {$xt - 0.8}] [expr {$yb - 0.8}] [expr {$xe_b + 1.2}] [expr {$yb + 0.8}]
+    foreach yy [list $yt $yb] {
+        r via3 [expr {$xt - 0.16}] [expr {$yy - 0.16}] [expr {$xt + 0.16}] [expr {$yy + 0.16}]
+        tgrow $n $yy
+    }
+    incr k
+}
+
+# ------------------------------------------------------------ trunks and ports
+set ytop [expr {max($YBLK, $YC1) + 2.0}]
+dict for {n xt} $trunkx {
+    if {![dict exists $tspan $n]} { error "net $n has a trunk and no connection" }
+    lassign [dict get $tspan $n] lo hi
+    set lo [expr {$lo - 0.5}]
+    set hi [expr {$hi + 0.5}]
+    if {[lsearch -exact $PORTS $n] >= 0} {
+        if {$hi < $ytop} { set hi $ytop }
+    }
+    r m3 [expr {$xt - 0.3}] $lo [expr {$xt + 0.3}] $hi
+}
+set idx 1
+foreach n $PORTS {
+    set xt [dict get $trunkx $n]
+    lassign [dict get $tspan $n] lo hi
+    set hi [expr {max($hi + 0.5, $ytop)}]
+    box [q [expr {$xt - 0.3}]]um [q [expr {$hi - 1.0}]]um [q [expr {$xt + 0.3}]]um [q $hi]um
+    label $n c metal3
+    port make $idx
+    incr idx
+}
+
+select top cell
+puts "faglog_core: [llength $trunknets] trunks, bounding box [box values]"
+cd $outdir
+save faglog_core
+gds write faglog_core.gds
+quit -noprompt
