@@ -8,7 +8,7 @@ CONFIG   := signoff/faglog.toml
 BENCH    ?= channel
 CORNER   ?= tt
 
-.PHONY: netlist layout sim noise contributions crossings test signoff clean
+.PHONY: netlist layout layout-png sim noise contributions crossings test signoff clean
 
 # ---------------------------------------------------------------- netlists
 
@@ -32,6 +32,12 @@ build/layout/faglog_core.gds: layout/faglog_core.tcl
 	@rm -f $@ build/layout/faglog_core.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
 	@test -s $@ || { echo "no $@ written" >&2; exit 1; }
+
+# KLayout's Python module draws the picture for the documentation.
+PYTHON_EXE ?= python3
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/faglog_core.gds doc/faglog_core_layout.png
 
 # ---------------------------------------------------------------- runs
 

@@ -36,8 +36,9 @@ run these corners.
 2. Results
 ==========
 
-The figures below come from one ``make crossings`` run of this revision on
-the schematic netlists, nominal devices (no mismatch samples).
+The figures below come from one ``make crossings`` run of this revision,
+with the extracted netlist of the drawn core and the other cells as
+schematics, nominal devices (no mismatch samples).
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -48,27 +49,27 @@ the schematic netlists, nominal devices (no mismatch samples).
      - ff_hot_lowsupply
    * - channel gain, 200 nA at 1 kHz (dB)
      - -1 to 1
-     - -0.02
-     - 0.17
+     - 0.00
+     - 0.18
    * - cutoff, furthest of floor, 100 nA, 2 uA (Hz)
      - 5100 to 6900
-     - 6590
-     - 5362
+     - 6455
+     - 5341
    * - SNR at 10 nA (dB, .noise estimate)
      - >= 40
-     - 44.3
-     - 42.8
+     - 44.1
+     - 42.7
    * - SNR at 2 uA (dB, .noise estimate)
      - >= 40
-     - 55.6
-     - 55.5
+     - 55.3
+     - 55.2
    * - THD at 2 uA, 1 kHz and 5.5 kHz (dB)
      - <= -32
-     - -63.6 and -61.9
-     - -62.6 and -64.3
+     - -61.4 and -61.2
+     - -60.8 and -64.1
    * - feedthrough with no mismatch (%)
      - <= 2
-     - 0.36
+     - 0.37
      - 0.65
    * - gain spread, 20 nA to 4 uA (dB)
      - <= 0.5
@@ -88,12 +89,12 @@ the schematic netlists, nominal devices (no mismatch samples).
      - 2.03
    * - input loop phase margin (deg)
      - >= 45
-     - 59.4
-     - 65.1
+     - 60.0
+     - 65.5
    * - detector and reference loop phase margins (deg)
      - >= 45
-     - 82.5 and 54.1
-     - 85.1 and 60.0
+     - 82.4 and 52.7
+     - 85.0 and 58.5
    * - pin headroom (mV)
      - >= 200
      - 620
@@ -101,5 +102,5 @@ the schematic netlists, nominal devices (no mismatch samples).
 
 Every block works at both crossings, and every row is met there. The low
 supply at 70 C is the tightest case for the pin headroom (257 mV), and the
-cutoff keeps 3.5 % from its upper limit at ss_cold_caplow and 5.1 % from its
+cutoff keeps 6.4 % from its upper limit at ss_cold_caplow and 4.7 % from its
 lower limit at ff_hot_lowsupply.

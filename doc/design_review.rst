@@ -198,8 +198,9 @@ with each are listed below.
      - medium
      - A 102 x 102 um MIM unit cannot be drawn by Magic's generator, which
        stops at 30 um a side.
-     - Every core capacitor is 19 units of 29.6 x 29.6 um in the schematic.
-     - core layout, LVS (not drawn yet).
+     - Every core capacitor is an array of units under 30 um: 19 units of
+       29.6 um then, 20 units of 28.35 um now (finding L4).
+     - lvs of the drawn core.
    * - V5
      - low
      - The node tuning sources sat at other drain voltages than their diode,
@@ -211,7 +212,7 @@ with each are listed below.
      - low
      - The pending list, the README and the core's size notes described the
        earlier design.
-     - Brought up to date with the runs of this revision.
+     - Brought up to date with the runs of that revision.
      - README, signoff/pending.
 
 4. Review of the core changes
@@ -258,6 +259,76 @@ reviewer with no part in them. Its findings are listed below.
      - low
      - The README, the pending list and the notes quoted figures of earlier
        revisions.
-     - Brought up to date with the runs of this revision.
+     - Brought up to date with the runs of that revision.
      - README, signoff/pending.
+
+5. Review of the drawn core
+===========================
+
+The drawn core was read by a reviewer with no part in it, from the layout
+script, the schematic, the extracted netlist and its own scratch decks
+(extracted core, no mismatch). The review read the first layout, with 19
+capacitor units of 29.2 um and no shields. Its findings are listed below.
+
+.. list-table:: Findings of the review of the drawn core
+   :header-rows: 1
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - high
+     - The core is 0.556 mm2 against the plan's target of 0.2 mm2. The
+       capacitor array with its ring of full-size dummies is 0.204 mm2 and
+       the transistor rows fill half of their 0.161 mm2 block. With no
+       transistor under the capacitors, about 0.27 mm2 is the least that
+       packing can give.
+     - Open. The target needs the transistor rows under the capacitor
+       array, where the kit's rule capm.10 keeps every unit and its li and
+       metal 1 wholly under one capacitor unit or in the gaps, and the
+       48/3 units would be split. The reviewer estimates 0.17 to 0.19 mm2
+       for that floorplan. No row of the specification limits the area.
+     - area figure of lvs (signoff run signoff/faglog_core.toml).
+   * - L2
+     - medium
+     - Extraction added 0.24 to 0.29 dB of peaking at every corner (tt
+       1.26 dB on the schematic and 1.52 dB extracted at the floor bias),
+       mostly from the wiring of the sign-inversion mirror nets (160 to
+       250 fF each) and from coupling between half A and half B.
+     - The couplings were removed by shields (L5). The mirror nets keep
+       their wiring, and the loss at node 2 is not retuned on the
+       extracted netlist, because no row limits the peaking. The peaking
+       stands in the README's departures.
+     - ac bench (cutoff only).
+   * - L3
+     - low
+     - The extracted cutoff read 5169 Hz at ss_cold and 2 uA, 1.35 % above
+       the 5100 Hz limit, and 6581 Hz at ff_hot.
+     - The capacitor is now 20 units of 28.35 um a node (see L4). The
+       schematic reads about 3.5 % above the extracted core, so the unit
+       is a compromise between the extracted core's low edge and the
+       schematic's high edge (note on the cutoff over the corners).
+     - cutoff row on the extracted core at every corner.
+   * - L4
+     - low
+     - With 19 units split 10 above and 9 below, the A and B capacitors of
+       a node did not share a centroid: c1a sat at column 4.421 and c1b at
+       4.579, 4.9 um apart.
+     - 20 units a node, split 10 and 10, so each node's two segments are
+       exact point images and A and B share the array centre.
+     - lvs (unit count and size); fault-mim-unit-half-b.
+   * - L5
+     - low
+     - The trunk order gave A and B nets different neighbours (c1b-c2a
+       66 fF against c1a-c2b 3 fF) and direct couplings between the halves
+       (c2a-c2b 83 fF, c1a-c1b 61 fF, la-lb 41 fF). Port trunks ran to the
+       top edge far past their last connection.
+     - A vss shield between every two metal 2 tracks and every two metal 3
+       trunks, and between the capacitor buses; port trunks stop at their
+       last connection. The largest coupling left is 28 fF, inside the
+       expander (gate to drain), and no coupling between a half A net and
+       a half B net is above 4 fF (note on coupling in the drawn core).
+     - thd bench at every corner; extracted netlist.
 

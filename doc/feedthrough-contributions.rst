@@ -19,7 +19,8 @@ coefficients (3.356 mV um for nfet_01v8, 5.856 for pfet_01v8, 10.89 for
 pfet_01v8_lvt), is its share of sigma(F). The shares add in squares. The
 tables are printed by ``model/mismatch.py --rst --keep 24``
 (``make contributions CORNER=tt`` prints the plain form) on the schematic
-netlists of this revision, and the tables below were made that way.
+netlists of the revision before the core was drawn (55e8551), and the
+tables below were made that way.
 
 2. Before and after
 ===================

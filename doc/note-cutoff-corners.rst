@@ -8,9 +8,10 @@ Cutoff over the corners
 The cutoff of the resized core read 4164 Hz at ss_cold and 7011 Hz at
 ff_hot against 5100 to 6900 Hz (schematic, ``signoff sim ac`` at the floor,
 100 nA and 2 uA). The highest-to-lowest ratio was 1.68, where the window
-allows 1.35. It now reads 5197 to 5365 Hz at ss_cold, 5945 to 6061 Hz at tt
-and 6581 to 6675 Hz at ff_hot, a ratio of 1.28 (same testbench, this
-revision).
+allows 1.35. With the core drawn, the extracted core now reads 5161 to
+5330 Hz at ss_cold, 5868 to 6016 Hz at tt and 6491 to 6582 Hz at ff_hot, a
+ratio of 1.28 (same testbench, this revision). Section 5 gives the step
+from the schematic to the extracted core.
 
 2. Cause
 ========
@@ -90,8 +91,7 @@ and ff_hot (schematic).
      - 6038
      - 5204
      - 6749
-   * - Larger mirrors, the loss at node 2 and 20 expander units (this
-       revision)
+   * - Larger mirrors, the loss at node 2 and 20 expander units
      - 5945
      - 5197
      - 6675
@@ -221,3 +221,80 @@ lower at ff_hot, and the quiescent current is 0.05 uA higher at ss_cold.
      - 59.9
      - 60.5
      - 59.9
+
+5. Extracted core
+=================
+
+The drawn core lowered the cutoff by 3 to 3.5 % against its schematic. The
+ladder's nodes carry wiring of their own (0.57 to 1.0 pF a node in the first
+layout, 0.77 to 1.25 pF with the shields of the note on coupling in the
+drawn core), and the drawn source and drain diffusions reach 0.53 um past
+the gate, where the schematic's junction estimate took 0.29 um. The first
+extraction read 5045 Hz at ss_cold and 2 uA, 55 Hz under the limit.
+
+The schematic's junction estimate now takes the drawn 0.53 um (0.70 um for
+the native devices), and the capacitor unit was made smaller so that the
+extracted core sits in the window. The schematic still reads about 3.5 %
+above the extracted core, because it holds no node wiring, and no ideal
+capacitor may stand in it (lvs compares it with the layout). The unit is
+therefore a compromise between the extracted core's low edge at ss_cold
+and the schematic's high edge at ff_hot. Twenty units a node (rather than
+19) let A and B share one centroid in the array. The attempts are listed
+below, each with ``signoff sim signoff/faglog.toml ac`` at the three
+corners. Each cell gives the range over the floor, 100 nA and 2 uA biases.
+The schematic runs use a copy of the configuration without the core's
+layout key, on the top level of that revision.
+
+.. list-table:: Cutoff of the drawn core (Hz)
+   :header-rows: 1
+
+   * - Change
+     - Netlist
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Core drawn, 19 units of 29.6 um
+     - extracted
+     - 5742 to 5879
+     - 5045 to 5203
+     - 6359 to 6443
+   * - 19 units of 29.2 um, schematic junctions at 0.53 um
+     - schematic
+     - 6064 to 6189
+     - 5313 to 5479
+     - 6717 to 6809
+   * - same
+     - extracted
+     - 5867 to 6013
+     - 5155 to 5327
+     - 6490 to 6584
+   * - vss shields between tracks, trunks and buses
+     - extracted
+     - 5834 to 5982
+     - 5131 to 5300
+     - 6454 to 6544
+   * - 19 units of 29.1 um
+     - schematic
+     - 6098 to 6226
+     - 5342 to 5512
+     - 6753 to 6847
+   * - same
+     - extracted
+     - 5866 to 6014
+     - 5159 to 5330
+     - 6487 to 6580
+   * - 20 units of 28.35 um, port trunks cut at their last connection
+       (this revision)
+     - schematic
+     - 6101 to 6230
+     - 5344 to 5514
+     - 6757 to 6851
+   * - same
+     - extracted
+     - 5868 to 6016
+     - 5161 to 5330
+     - 6491 to 6582
+
+The extracted core keeps 1.2 % above the limit at ss_cold and 4.6 % below
+it at ff_hot. The schematic keeps 4.8 % and 0.7 %.
+

@@ -9,7 +9,7 @@ The 1 kHz gain of the channel at constant bias fell by 2.9 dB from the
 20 nA floor to 4 uA in the first cut and by 1.9 dB after the core was
 resized, against the project's own limit of 0.5 dB. It now moves 0.19 dB at
 tt, 0.06 dB at ss_cold and 0.26 dB at ff_hot (schematic, ``signoff sim
-gain``, this revision). The spread
+gain``, the revision before the core was drawn). The spread
 does not add to the feedthrough, which depends on the difference between
 the halves, but it makes the channel's gain follow the signal level.
 

@@ -45,6 +45,6 @@ level of the nodes, so the node sources and sinks stay equal at every
 corner. Sources, sinks and their diodes are self-cascoded alike. Node 2,
 the lossless node, also loses a third of a sink unit to offset the lag of
 the sign-inversion mirrors (note on the sign-inversion mirrors). Each unit
-capacitor is 19 MIM units of 29.6 x 29.6 um, 34 pF, and the count and unit
-size centre the cutoff between ss_cold and ff_hot (note on the cutoff over
-the corners).
+capacitor is 20 MIM units of 28.35 x 28.35 um, 33 pF, and the count and
+unit size centre the extracted core's cutoff between ss_cold and ff_hot
+(note on the cutoff over the corners).

@@ -75,6 +75,7 @@ falls from 0.97 V to 0.43 V before the state recovers. The supply current
 peaks at 64 uA at tt and 16 uA at ff_hot and stays above 3 uA for about
 0.1 ms (near 1.1 ms and 0.9 ms), then settles at the quiescent 1.79 uA and
 2.06 uA. env stays at its floor throughout (schematic, transient of the
-startup deck with the supply current and core nodes saved, this revision).
+startup deck with the supply current and core nodes saved, the revision
+before the core was drawn).
 This large-signal mode of the negative coupling is not limited by any
 device yet, and no testbench but this scratch run shows it.

@@ -1,57 +1,27 @@
 # ----------------------------------------------------------------------------
-# faglog_core.tcl  layout of the filter core faglog_core (both ladder halves)
+# faglog_core.tcl  Magic layout of the filter core
 # ----------------------------------------------------------------------------
-# Run by Magic in batch from the project root (see the Makefile's layout
-# target). It paints every device by hand, writes
-#   build/layout/faglog_core.mag and build/layout/faglog_core.gds
-# and nothing else. Sign-off (DRC, LVS, extraction) is done by `signoff run`.
-#
-# Floorplan, left to right:
-#   device block   rows of unit transistors; each matched pair of halves A
-#                  and B is drawn as unit devices in A B B A order (common
-#                  centroid along the row) with a dummy unit at each row end.
-#                  Every unit has its own diffusion. Source, drain and gate
-#                  rise on metal 1 into a channel of metal 2 tracks above the
-#                  row, one track a net.
-#   trunk field    one vertical metal 3 trunk a net that leaves its row; the
-#                  ports are labelled on these trunks.
-#   capacitor      the twelve node capacitors of both halves as 152 units of
-#   array          cap_mim_m3_1 (29.2 um square) in 8 columns of 19, inside a
-#                  ring of dummy units. Each column holds two segments (10
-#                  units above, 9 below), and each node's two segments are
-#                  placed point-symmetric about the array centre, so that the
-#                  A and B capacitors of one node share one centroid.
-#                  Bottom plates are one metal 3 sheet on vss. Top plates
-#                  join on a metal 4 strap a segment and leave on metal 5 to
-#                  metal 4 buses above and below the array.
-#
-# All lengths are in um. Every device size below is the schematic's
-# (xschem/faglog_core.sch), drawn one unit per m.
-# ----------------------------------------------------------------------------
+# Run from the project root: make layout. Writes build/layout/faglog_core.gds.
 
 drc off
 snap internal
 cellname rename (UNNAMED) faglog_core
 set outdir build/layout
-if {[info exists ::env(FAGLOG_LAYOUT_DIR)]} { set outdir $::env(FAGLOG_LAYOUT_DIR) }
 file mkdir $outdir
 
-# ------------------------------------------------------------ painting
+# ------------------------------------------------------------ painting in um
 
-proc q {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
-proc r {layer x1 y1 x2 y2} {
-    box [q $x1]um [q $y1]um [q $x2]um [q $y2]um
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
 }
 
 # ------------------------------------------------------------ unit device
-# Geometry of one unit, by class: n (nfet_01v8), p (pfet_01v8),
-# v (nfet_05v0_nvt, thick oxide, native).
-#   sd   diffusion beyond the gate on each side
-#   cc   centre of the contact column, from the outer diffusion edge
-#   gap  diffusion to diffusion between units, which holds a body tap
-#        stripe, so that no diffusion lies more than 15 um from a tap
+# Classes: n nfet_01v8, p pfet_01v8, v nfet_05v0_nvt. The gap between units
+# holds a body tap stripe, because a tap only under the row leaves the top of
+# a tall unit more than 15 um from a tap (latch-up rules LU.2 and LU.3).
 array set SD  {n 0.53 p 0.53 v 0.70}
 array set CC  {n 0.265 p 0.265 v 0.335}
 array set GAP {n 1.10 p 1.10 v 1.30}
@@ -65,44 +35,41 @@ proc unit_width {cls L} {
     return [expr {2 * $SD($cls) + $L}]
 }
 
-# Draws one unit at left edge x, diffusion bottom y0. Returns the x of the
-# source, gate and drain risers.
+# returns the x of the source, gate and drain risers
 proc unit {cls x y0 W L} {
     global SD CC DIFF DIFFC
     set sd $SD($cls)
     set cc $CC($cls)
     set xr [expr {$x + 2 * $sd + $L}]
-    r $DIFF($cls) $x $y0 $xr [expr {$y0 + $W}]
-    # gate: poly end cap 0.13 below, contact 0.25 above the diffusion
-    r poly [expr {$x + $sd}] [expr {$y0 - 0.13}] [expr {$x + $sd + $L}] [expr {$y0 + $W + 0.60}]
+    rect $DIFF($cls) $x $y0 $xr [expr {$y0 + $W}]
+    # gate and its contact above the diffusion
+    rect poly [expr {$x + $sd}] [expr {$y0 - 0.13}] [expr {$x + $sd + $L}] [expr {$y0 + $W + 0.60}]
     if {$cls eq "v"} {
-        r mvnnfet [expr {$x + $sd}] $y0 [expr {$x + $sd + $L}] [expr {$y0 + $W}]
+        rect mvnnfet [expr {$x + $sd}] $y0 [expr {$x + $sd + $L}] [expr {$y0 + $W}]
     }
     set gy1 [expr {$y0 + $W + 0.25}]
     set gy2 [expr {$y0 + $W + 0.42}]
-    r polycont [expr {$x + $sd + 0.07}] $gy1 [expr {$x + $sd + $L - 0.07}] $gy2
-    r li [expr {$x + $sd + 0.07}] [expr {$gy1 - 0.08}] [expr {$x + $sd + $L - 0.07}] [expr {$gy2 + 0.08}]
+    rect polycont [expr {$x + $sd + 0.07}] $gy1 [expr {$x + $sd + $L - 0.07}] $gy2
+    rect li [expr {$x + $sd + 0.07}] [expr {$gy1 - 0.08}] [expr {$x + $sd + $L - 0.07}] [expr {$gy2 + 0.08}]
     set xg [expr {$x + $sd + $L / 2.0}]
-    r viali [expr {$xg - 0.085}] $gy1 [expr {$xg + 0.085}] $gy2
-    r m1 [expr {$xg - 0.16}] [expr {$gy1 - 0.06}] [expr {$xg + 0.16}] [expr {$gy2 + 0.06}]
-    # source and drain contact columns, local interconnect 0.08 beyond
+    rect viali [expr {$xg - 0.085}] $gy1 [expr {$xg + 0.085}] $gy2
+    rect m1 [expr {$xg - 0.16}] [expr {$gy1 - 0.06}] [expr {$xg + 0.16}] [expr {$gy2 + 0.06}]
+    # source and drain contact columns
     set xs [expr {$x + $cc}]
     set xd [expr {$xr - $cc}]
     foreach xc [list $xs $xd] {
-        r $DIFFC($cls) [expr {$xc - 0.085}] [expr {$y0 + 0.10}] [expr {$xc + 0.085}] [expr {$y0 + $W - 0.10}]
-        r li [expr {$xc - 0.085}] [expr {$y0 + 0.02}] [expr {$xc + 0.085}] [expr {$y0 + $W - 0.02}]
-        r viali [expr {$xc - 0.085}] [expr {$y0 + 0.10}] [expr {$xc + 0.085}] [expr {$y0 + $W - 0.10}]
+        rect $DIFFC($cls) [expr {$xc - 0.085}] [expr {$y0 + 0.10}] [expr {$xc + 0.085}] [expr {$y0 + $W - 0.10}]
+        rect li [expr {$xc - 0.085}] [expr {$y0 + 0.02}] [expr {$xc + 0.085}] [expr {$y0 + $W - 0.02}]
+        rect viali [expr {$xc - 0.085}] [expr {$y0 + 0.10}] [expr {$xc + 0.085}] [expr {$y0 + $W - 0.10}]
     }
     return [list $xs $xg $xd]
 }
 
 # ------------------------------------------------------------ rows
-# A row is a list of units {W L S G D}. Matched pairs are expanded by
-# `pair`, row-end dummies by `dummy` (every terminal on the body net, so
-# that the extraction drops them as shorted devices).
+# A unit is {W L S G D}. Dummies have every terminal on the body net, so
+# that LVS drops them as shorted devices.
 
 proc pair {ua ub m} {
-    # m units of each, in A B B A order; a lone pair is A B.
     set out {}
     if {$m == 1} { return [list $ua $ub] }
     for {set i 0} {$i < $m / 2} {incr i} {
@@ -113,7 +80,7 @@ proc pair {ua ub m} {
 
 proc dummy {W L body} { return [list [list $W $L $body $body $body]] }
 
-# half A and half B nets of one device: {W L S G D} with %h for the half
+# %h stands for the half, a or b
 proc ab {W L S G D} {
     set a [list $W $L [string map {%h a} $S] [string map {%h a} $G] [string map {%h a} $D]]
     set b [list $W $L [string map {%h b} $S] [string map {%h b} $G] [string map {%h b} $D]]
@@ -125,7 +92,7 @@ proc pairs {W L S G D m} {
     return [pair $ua $ub $m]
 }
 
-# Rows, bottom to top: {class body units}
+# rows from the bottom, each {class body units}
 set ROWS {}
 
 # translinear units, nfet_01v8 16/4 ------------------------------
@@ -248,21 +215,22 @@ lappend ROWS [list p vdd [concat \
     [dummy 10 0.62 vdd]]]
 
 # ------------------------------------------------------------ capacitor array
-# Column c (1 to 8) holds a segment of 10 units above and one of 9 below.
-# A node's segments sit at (c, upper) and (9 - c, lower), point-symmetric
-# about the array centre. c2 of each half is C2L and C2R in parallel.
+# Columns 1 to 8 each hold an upper and a lower segment of 10 units. A
+# node's segments sit at (c, upper) and (9 - c, lower), point-symmetric
+# about the centre, so that the A and B capacitors of a node share one
+# centroid. c2 of each half is C2L and C2R in parallel, four segments.
 set CAP_UPPER {c2a c2b c1a c3a c3b c1b c2a c2b}
 set CAP_LOWER {c2b c2a c1b c3b c3a c1a c2b c2a}
 set CAP_NETS  {c1a c1b c2a c2b c3a c3b}
-set CU      29.2    ;# unit side
-set CP      31.2    ;# unit pitch
-set NROW    19      ;# active rows
-set NLOW    9       ;# rows of the lower segment
+set CU      28.35   ;# unit side
+set CP      30.35   ;# unit pitch
+set NROW    20      ;# active rows
+set NLOW    10      ;# rows of the lower segment
 
 # ------------------------------------------------------------ pass 1: place
 set X0 0.0
 set Y0 0.0
-set TRACK 0.8       ;# metal 2 track pitch
+set TRACK 0.8       ;# metal 2 track pitch, signal and shield alternating
 set rowx {}         ;# per row: list of unit left x
 set rowright {}
 set rownets {}
@@ -289,8 +257,7 @@ foreach row $ROWS {
     incr ri
 }
 
-# Nets that leave their row, and the ports, get a trunk. The trunk order
-# keeps each net of half A beside its half B.
+# trunks for ports and for nets that leave their row
 set PORTS {vdd vss ina inb la lb outa outb lref vrs nc vrr}
 set trunknets {}
 foreach n [concat $PORTS $CAP_NETS [dict keys $netrows]] {
@@ -300,10 +267,10 @@ foreach n [concat $PORTS $CAP_NETS [dict keys $netrows]] {
         lappend trunknets $n
     }
 }
-# vss last: it is the trunk beside the capacitor array
+# vss last, beside the bottom-plate sheet
 set trunknets [concat [lsearch -all -inline -not -exact $trunknets vss] vss]
 set XT0 [expr {$xmax + 2.0}]
-set TP 1.4          ;# trunk pitch
+set TP 2.0          ;# trunk pitch, a shield between trunks
 set trunkx [dict create]
 set k 0
 foreach n $trunknets {
@@ -311,7 +278,7 @@ foreach n $trunknets {
     incr k
 }
 set XT1 [expr {$XT0 + 0.3 + ($k - 1) * $TP + 0.3}]
-# trunk span, grown as connections are made
+# trunk spans
 set tspan [dict create]
 proc tgrow {n y} {
     global tspan
@@ -334,29 +301,29 @@ foreach row $ROWS {
     set maxW 0
     foreach u $units { if {[lindex $u 0] > $maxW} { set maxW [lindex $u 0] } }
     set y0 $y
-    # body tap strip and metal 1 rail under the row
-    r $TAP($cls) $left [expr {$y0 - 1.1}] $right [expr {$y0 - 0.6}]
-    r $TAPC($cls) [expr {$left + 0.2}] [expr {$y0 - 0.935}] [expr {$right - 0.2}] [expr {$y0 - 0.765}]
-    r li [expr {$left + 0.12}] [expr {$y0 - 0.935}] [expr {$right - 0.12}] [expr {$y0 - 0.765}]
-    r viali [expr {$left + 0.2}] [expr {$y0 - 0.935}] [expr {$right - 0.2}] [expr {$y0 - 0.765}]
-    r m1 [expr {$left + 0.14}] [expr {$y0 - 0.995}] [expr {$right - 0.14}] [expr {$y0 - 0.705}]
+    # tap strip and rail
+    rect $TAP($cls) $left [expr {$y0 - 1.1}] $right [expr {$y0 - 0.6}]
+    rect $TAPC($cls) [expr {$left + 0.2}] [expr {$y0 - 0.935}] [expr {$right - 0.2}] [expr {$y0 - 0.765}]
+    rect li [expr {$left + 0.12}] [expr {$y0 - 0.935}] [expr {$right - 0.12}] [expr {$y0 - 0.765}]
+    rect viali [expr {$left + 0.2}] [expr {$y0 - 0.935}] [expr {$right - 0.2}] [expr {$y0 - 0.765}]
+    rect m1 [expr {$left + 0.14}] [expr {$y0 - 0.995}] [expr {$right - 0.14}] [expr {$y0 - 0.705}]
     if {$cls eq "p"} {
-        r nwell [expr {$left - 0.4}] [expr {$y0 - 1.4}] [expr {$right + 0.4}] [expr {$y0 + $maxW + 0.8}]
+        rect nwell [expr {$left - 0.4}] [expr {$y0 - 1.4}] [expr {$right + 0.4}] [expr {$y0 + $maxW + 0.8}]
     }
-    # body tap stripes between the units and at both ends
+    # tap stripes
     set stripes {}
     foreach xu $xs { lappend stripes [expr {$xu - $GAP($cls) / 2.0}] }
     set lu [lindex $units end]
     lappend stripes [expr {[lindex $xs end] + [unit_width $cls [lindex $lu 1]] + $GAP($cls) / 2.0}]
     foreach xc $stripes {
-        r $TAP($cls) [expr {$xc - 0.205}] [expr {$y0 - 0.6}] [expr {$xc + 0.205}] [expr {$y0 + $maxW}]
-        r $TAPC($cls) [expr {$xc - 0.085}] [expr {$y0 - 0.4}] [expr {$xc + 0.085}] [expr {$y0 + $maxW - 0.12}]
-        r li [expr {$xc - 0.085}] [expr {$y0 - 0.48}] [expr {$xc + 0.085}] [expr {$y0 + $maxW - 0.04}]
+        rect $TAP($cls) [expr {$xc - 0.205}] [expr {$y0 - 0.6}] [expr {$xc + 0.205}] [expr {$y0 + $maxW}]
+        rect $TAPC($cls) [expr {$xc - 0.085}] [expr {$y0 - 0.4}] [expr {$xc + 0.085}] [expr {$y0 + $maxW - 0.12}]
+        rect li [expr {$xc - 0.085}] [expr {$y0 - 0.48}] [expr {$xc + 0.085}] [expr {$y0 + $maxW - 0.04}]
     }
-    # tracks, in order of first use along the row
+    # one metal 2 track a net, vss shields between
     set trk [dict create]
     set t 0
-    foreach n $nets { dict set trk $n $t; incr t }
+    foreach n $nets { dict set trk $n [expr {2 * $t}]; incr t }
     set ych [expr {$y0 + $maxW + 1.3}]
     # units and risers
     set vias [dict create]
@@ -368,21 +335,21 @@ foreach row $ROWS {
                                   $xg_ [expr {$y0 + $W + 0.19}] $G \
                                   $xd_ [expr {$y0 + 0.04}] $D] {
             set yt [expr {$ych + [dict get $trk $n] * $TRACK}]
-            r m1 [expr {$xc - 0.115}] $ybot [expr {$xc + 0.115}] [expr {$yt + 0.19}]
-            r m1 [expr {$xc - 0.16}] [expr {$yt - 0.19}] [expr {$xc + 0.16}] [expr {$yt + 0.19}]
-            r via1 [expr {$xc - 0.13}] [expr {$yt - 0.13}] [expr {$xc + 0.13}] [expr {$yt + 0.13}]
+            rect m1 [expr {$xc - 0.115}] $ybot [expr {$xc + 0.115}] [expr {$yt + 0.19}]
+            rect m1 [expr {$xc - 0.16}] [expr {$yt - 0.19}] [expr {$xc + 0.16}] [expr {$yt + 0.19}]
+            rect via1 [expr {$xc - 0.13}] [expr {$yt - 0.13}] [expr {$xc + 0.13}] [expr {$yt + 0.13}]
             dict lappend vias $n $xc
         }
         incr i
     }
-    # body rail rises at the row's right end to the body track
+    # rail up to the body track
     set xc [expr {$right - 0.4}]
     set yt [expr {$ych + [dict get $trk $body] * $TRACK}]
-    r m1 [expr {$xc - 0.115}] [expr {$y0 - 0.995}] [expr {$xc + 0.115}] [expr {$yt + 0.19}]
-    r m1 [expr {$xc - 0.16}] [expr {$yt - 0.19}] [expr {$xc + 0.16}] [expr {$yt + 0.19}]
-    r via1 [expr {$xc - 0.13}] [expr {$yt - 0.13}] [expr {$xc + 0.13}] [expr {$yt + 0.13}]
+    rect m1 [expr {$xc - 0.115}] [expr {$y0 - 0.995}] [expr {$xc + 0.115}] [expr {$yt + 0.19}]
+    rect m1 [expr {$xc - 0.16}] [expr {$yt - 0.19}] [expr {$xc + 0.16}] [expr {$yt + 0.19}]
+    rect via1 [expr {$xc - 0.13}] [expr {$yt - 0.13}] [expr {$xc + 0.13}] [expr {$yt + 0.13}]
     dict lappend vias $body $xc
-    # metal 2 tracks, out to the trunk where the net has one
+    # tracks out to the trunks
     dict for {n xl} $vias {
         set yt [expr {$ych + [dict get $trk $n] * $TRACK}]
         set xa [expr {[tcl::mathfunc::min {*}$xl] - 0.2}]
@@ -390,12 +357,19 @@ foreach row $ROWS {
         if {[dict exists $trunkx $n]} {
             set xt [dict get $trunkx $n]
             set xb [expr {$xt + 0.35}]
-            r via2 [expr {$xt - 0.14}] [expr {$yt - 0.14}] [expr {$xt + 0.14}] [expr {$yt + 0.14}]
+            rect via2 [expr {$xt - 0.14}] [expr {$yt - 0.14}] [expr {$xt + 0.14}] [expr {$yt + 0.14}]
             tgrow $n $yt
         }
-        r m2 $xa [expr {$yt - 0.16}] $xb [expr {$yt + 0.16}]
+        rect m2 $xa [expr {$yt - 0.16}] $xb [expr {$yt + 0.16}]
     }
-    set y [expr {$ych + ([llength $nets] - 1) * $TRACK + 0.5 + 0.6 + 1.1}]
+    set xv [dict get $trunkx vss]
+    for {set t 1} {$t < 2 * [llength $nets] - 1} {incr t 2} {
+        set yt [expr {$ych + $t * $TRACK}]
+        rect m2 $X0 [expr {$yt - 0.16}] [expr {$xv + 0.35}] [expr {$yt + 0.16}]
+        rect via2 [expr {$xv - 0.14}] [expr {$yt - 0.14}] [expr {$xv + 0.14}] [expr {$yt + 0.14}]
+        tgrow vss $yt
+    }
+    set y [expr {$ych + (2 * [llength $nets] - 2) * $TRACK + 0.5 + 0.6 + 1.1}]
     if {$cls eq "p"} { set y [expr {$y + 1.0}] }
     incr ri
 }
@@ -408,55 +382,66 @@ set ncol 10
 set nrow [expr {$NROW + 2}]
 set XC1 [expr {$XC0 + $ncol * $CP}]
 set YC1 [expr {$YC0 + $nrow * $CP}]
-# bottom plate sheet, joined to the vss trunk
+# bottom-plate sheet on vss
 set xv [dict get $trunkx vss]
-r m3 $XC0 $YC0 $XC1 $YC1
-r m3 [expr {$xv - 0.3}] $YC0 $XC0 [expr {$YC0 + 40.0}]
+rect m3 $XC0 $YC0 $XC1 $YC1
+rect m3 [expr {$xv - 0.3}] $YC0 $XC0 [expr {$YC0 + 40.0}]
 tgrow vss [expr {$YC0 + 20.0}]
 
 proc capx {c} { global XC0 CP; return [expr {$XC0 + 1.0 + $c * $CP}] }
 proc capy {rr} { global YC0 CP; return [expr {$YC0 + 1.0 + $rr * $CP}] }
 
-# segment straps: net -> list of {x ybottom ytop exit}
-set segs {}
+# units
 for {set c 0} {$c < $ncol} {incr c} {
     for {set rr 0} {$rr < $nrow} {incr rr} {
         set xl [capx $c]
         set yb [capy $rr]
-        r mimcap $xl $yb [expr {$xl + $CU}] [expr {$yb + $CU}]
+        rect mimcap $xl $yb [expr {$xl + $CU}] [expr {$yb + $CU}]
         set active [expr {$c >= 1 && $c <= 8 && $rr >= 1 && $rr <= $NROW}]
         if {$active} {
             set xm [expr {$xl + $CU / 2.0}]
-            r mimcc [expr {$xm - 1.0}] [expr {$yb + 0.6}] [expr {$xm + 1.0}] [expr {$yb + $CU - 0.6}]
+            rect mimcc [expr {$xm - 1.0}] [expr {$yb + 0.6}] [expr {$xm + 1.0}] [expr {$yb + $CU - 0.6}]
         } else {
-            # dummy: top plate to the sheet through via 3 beside the unit
-            r mimcc [expr {$xl + 0.5}] [expr {$yb + 0.5}] [expr {$xl + 1.5}] [expr {$yb + 1.5}]
-            r m4 [expr {$xl - 0.76}] [expr {$yb + 0.4}] [expr {$xl + 1.6}] [expr {$yb + 1.6}]
-            r via3 [expr {$xl - 0.66}] [expr {$yb + 0.84}] [expr {$xl - 0.34}] [expr {$yb + 1.16}]
+            # dummy top plate to the sheet beside the unit
+            rect mimcc [expr {$xl + 0.5}] [expr {$yb + 0.5}] [expr {$xl + 1.5}] [expr {$yb + 1.5}]
+            rect m4 [expr {$xl - 0.76}] [expr {$yb + 0.4}] [expr {$xl + 1.6}] [expr {$yb + 1.6}]
+            rect via3 [expr {$xl - 0.66}] [expr {$yb + 0.84}] [expr {$xl - 0.34}] [expr {$yb + 1.16}]
         }
     }
 }
-# straps and exits
+# segment straps on metal 4, exits on metal 5 through the dummy rows
 set busy_top [expr {$YC1 + 4.0}]
 set busy_bot [expr {$YC0 - 4.0}]
 set BP 3.0
 set exits [dict create]
 for {set c 1} {$c <= 8} {incr c} {
     set xm [expr {[capx $c] + $CU / 2.0}]
-    # lower segment: rows 1..NLOW, exits down through dummy row 0
+    # lower segment
     set n [lindex $CAP_LOWER [expr {$c - 1}]]
     set yv [expr {[capy 0] + $CU / 2.0}]
-    r m4 [expr {$xm - 1.5}] [expr {$yv - 1.2}] [expr {$xm + 1.5}] [expr {[capy $NLOW] + $CU - 0.4}]
-    r via4 [expr {$xm - 0.59}] [expr {$yv - 0.59}] [expr {$xm + 0.59}] [expr {$yv + 0.59}]
+    rect m4 [expr {$xm - 1.5}] [expr {$yv - 1.2}] [expr {$xm + 1.5}] [expr {[capy $NLOW] + $CU - 0.4}]
+    rect via4 [expr {$xm - 0.59}] [expr {$yv - 0.59}] [expr {$xm + 0.59}] [expr {$yv + 0.59}]
     dict lappend exits $n [list $xm $yv bot]
-    # upper segment: rows NLOW+1..NROW, exits up through dummy row NROW+1
+    # upper segment
     set n [lindex $CAP_UPPER [expr {$c - 1}]]
     set yv [expr {[capy [expr {$NROW + 1}]] + $CU / 2.0}]
-    r m4 [expr {$xm - 1.5}] [expr {[capy [expr {$NLOW + 1}]] + 0.4}] [expr {$xm + 1.5}] [expr {$yv + 1.2}]
-    r via4 [expr {$xm - 0.59}] [expr {$yv - 0.59}] [expr {$xm + 0.59}] [expr {$yv + 0.59}]
+    rect m4 [expr {$xm - 1.5}] [expr {[capy [expr {$NLOW + 1}]] + 0.4}] [expr {$xm + 1.5}] [expr {$yv + 1.2}]
+    rect via4 [expr {$xm - 0.59}] [expr {$yv - 0.59}] [expr {$xm + 0.59}] [expr {$yv + 0.59}]
     dict lappend exits $n [list $xm $yv top]
 }
-# buses: one metal 4 bus a node net above and below the array
+# metal 4 buses above and below the array, between vss shields over an
+# extension of the bottom-plate sheet
+set nbus [llength $CAP_NETS]
+rect m3 $XC0 $YC1 $XC1 [expr {$busy_top + $nbus * $BP}]
+rect m3 $XC0 [expr {$busy_bot - $nbus * $BP}] $XC1 $YC0
+for {set k 0} {$k <= $nbus} {incr k} {
+    foreach ys [list [expr {$busy_top + ($k - 0.5) * $BP}] [expr {$busy_bot - ($k - 0.5) * $BP}]] {
+        rect m4 $XT0 [expr {$ys - 0.3}] $XC1 [expr {$ys + 0.3}]
+        for {set xs [expr {$XC0 + 5.0}]} {$xs < $XC1 - 2.0} {set xs [expr {$xs + 20.0}]} {
+            rect via3 [expr {$xs - 0.16}] [expr {$ys - 0.16}] [expr {$xs + 0.16}] [expr {$ys + 0.16}]
+        }
+    }
+}
 set k 0
 foreach n $CAP_NETS {
     set yt [expr {$busy_top + $k * $BP}]
@@ -467,19 +452,19 @@ foreach n $CAP_NETS {
     foreach e [dict get $exits $n] {
         lassign $e xm yv side
         if {$side eq "top"} {
-            r m5 [expr {$xm - 1.2}] [expr {$yv - 1.2}] [expr {$xm + 1.2}] [expr {$yt + 1.2}]
-            r via4 [expr {$xm - 0.59}] [expr {$yt - 0.59}] [expr {$xm + 0.59}] [expr {$yt + 0.59}]
+            rect m5 [expr {$xm - 1.2}] [expr {$yv - 1.2}] [expr {$xm + 1.2}] [expr {$yt + 1.2}]
+            rect via4 [expr {$xm - 0.59}] [expr {$yt - 0.59}] [expr {$xm + 0.59}] [expr {$yt + 0.59}]
             if {$xm > $xe_t} { set xe_t $xm }
         } else {
-            r m5 [expr {$xm - 1.2}] [expr {$yb - 1.2}] [expr {$xm + 1.2}] [expr {$yv + 1.2}]
-            r via4 [expr {$xm - 0.59}] [expr {$yb - 0.59}] [expr {$xm + 0.59}] [expr {$yb + 0.59}]
+            rect m5 [expr {$xm - 1.2}] [expr {$yb - 1.2}] [expr {$xm + 1.2}] [expr {$yv + 1.2}]
+            rect via4 [expr {$xm - 0.59}] [expr {$yb - 0.59}] [expr {$xm + 0.59}] [expr {$yb + 0.59}]
             if {$xm > $xe_b} { set xe_b $xm }
         }
     }
-    r m4 [expr {$xt - 0.8}] [expr {$yt - 0.8}] [expr {$xe_t + 1.2}] [expr {$yt + 0.8}]
-    r m4 [expr {$xt - 0.8}] [expr {$yb - 0.8}] [expr {$xe_b + 1.2}] [expr {$yb + 0.8}]
+    rect m4 [expr {$xt - 0.8}] [expr {$yt - 0.8}] [expr {$xe_t + 1.2}] [expr {$yt + 0.8}]
+    rect m4 [expr {$xt - 0.8}] [expr {$yb - 0.8}] [expr {$xe_b + 1.2}] [expr {$yb + 0.8}]
     foreach yy [list $yt $yb] {
-        r via3 [expr {$xt - 0.16}] [expr {$yy - 0.16}] [expr {$xt + 0.16}] [expr {$yy + 0.16}]
+        rect via3 [expr {$xt - 0.16}] [expr {$yy - 0.16}] [expr {$xt + 0.16}] [expr {$yy + 0.16}]
         tgrow $n $yy
     }
     incr k
@@ -487,22 +472,35 @@ foreach n $CAP_NETS {
 
 # ------------------------------------------------------------ trunks and ports
 set ytop [expr {max($YBLK, $YC1) + 2.0}]
+
+# vss shields between the trunks, tied to a metal 4 strap under the field
+set ystrap [expr {$busy_bot - $nbus * $BP - 2.5}]
+set xv [dict get $trunkx vss]
+rect m4 $XT0 [expr {$ystrap - 0.8}] [expr {$xv + 0.8}] [expr {$ystrap + 0.8}]
+rect via3 [expr {$xv - 0.16}] [expr {$ystrap - 0.16}] [expr {$xv + 0.16}] [expr {$ystrap + 0.16}]
+tgrow vss $ystrap
+dict for {n xt} $trunkx {
+    if {$n eq "vss"} { continue }
+    set xs [expr {$xt + $TP / 2.0}]
+    rect m3 [expr {$xs - 0.2}] [expr {$ystrap - 0.5}] [expr {$xs + 0.2}] $ytop
+    rect via3 [expr {$xs - 0.16}] [expr {$ystrap - 0.16}] [expr {$xs + 0.16}] [expr {$ystrap + 0.16}]
+}
+
 dict for {n xt} $trunkx {
     if {![dict exists $tspan $n]} { error "net $n has a trunk and no connection" }
     lassign [dict get $tspan $n] lo hi
     set lo [expr {$lo - 0.5}]
-    set hi [expr {$hi + 0.5}]
-    if {[lsearch -exact $PORTS $n] >= 0} {
-        if {$hi < $ytop} { set hi $ytop }
-    }
-    r m3 [expr {$xt - 0.3}] $lo [expr {$xt + 0.3}] $hi
+    set hi [expr {$hi + 1.0}]
+    rect m3 [expr {$xt - 0.3}] $lo [expr {$xt + 0.3}] $hi
 }
+
+# ports labelled at the top of their trunks
 set idx 1
 foreach n $PORTS {
     set xt [dict get $trunkx $n]
     lassign [dict get $tspan $n] lo hi
-    set hi [expr {max($hi + 0.5, $ytop)}]
-    box [q [expr {$xt - 0.3}]]um [q [expr {$hi - 1.0}]]um [q [expr {$xt + 0.3}]]um [q $hi]um
+    set hi [expr {$hi + 1.0}]
+    box [grid [expr {$xt - 0.3}]]um [grid [expr {$hi - 1.0}]]um [grid [expr {$xt + 0.3}]]um [grid $hi]um
     label $n c metal3
     port make $idx
     incr idx

@@ -28,11 +28,11 @@ xout    vdd vss outa outb out vcas                            faglog_output
 * ------------------------------------------------------------ wire loads
 * Estimated from the floorplan at about 0.1 fF/um of metal 2 to 4; pins and
 * bias lines run across the block. The filter core is drawn, and its
-* extracted netlist carries its own wiring: each of its ports sits on a
-* metal 3 trunk that runs the height of the core, 130 fF (vrs) to 650 fF (nc)
-* a port net, more than the whole estimate of any of these nets. So the nets
-* that touch the core (la, lb, lref, vrs, outa, outb, nc, vrr) have no
-* estimate here any more; the pins keep theirs for the wire to the source.
+* extracted netlist carries its own wiring: 51 fF (vrs) to 650 fF (nc) on
+* each port net, against 20 to 80 fF that these nets were estimated at. So
+* the nets that touch the core (la, lb, lref, vrs, outa, outb, nc, vrr) have
+* no estimate here any more; the pins keep theirs for the wire to the
+* source.
 cw_inp   inp    vss  60f
 cw_inn   inn    vss  60f
 cw_cpa   cpa    vss  40f

@@ -38,39 +38,48 @@ The pins of the channel are listed below.
 
 ## 3. Results
 
-The figures below come from the schematic netlists (xschem leaf cells, hand-written top level with estimated wire loads). Each comes from one `signoff sim signoff/faglog.toml BENCH --corner tt,ss_cold,ff_hot` run of this revision, with `--samples 20` for the feedthrough row and `--samples 0` for the others. None comes from an extracted layout or from a model. Rows marked open are listed with their reason in `signoff/pending`.
+The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst`), and every bench of `signoff/faglog.toml` simulates its extracted netlist (Magic, capacitance only) with the other five cells as schematics and the hand-written top level. The figures below come from one `signoff sim signoff/faglog.toml BENCH --corner tt,ss_cold,ff_hot` run of each bench at this revision, with `--samples 20` for the feedthrough row and `--samples 0` for the others. None comes from a model. Rows marked open are listed with their reason in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | −0.11 | −0.01 | 0.17 | met |
-| cutoff, furthest of floor, 100 nA, 2 µA (Hz) | 5100 to 6900 | 6061 | 5197 | 6675 | met |
-| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 43.3 | 44.5 | 42.1 | met |
-| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 55.2 | 55.9 | 54.8 | met |
-| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −64.2 | −60.2 | −66.2 | met |
-| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −63.8 | −61.3 | −60.1 | met |
-| feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 8.4 | 8.5 | 8.8 | met |
-| feedthrough with no mismatch (%) | ≤ 2 | 0.64 | 0.31 | 0.89 | met |
-| gain spread over constant biases of 20 nA to 4 µA (dB) | ≤ 0.5 | 0.19 | 0.06 | 0.26 | met |
-| attack t90 (ms) | ≤ 1 | 0.24 | 0.35 | 0.21 | met |
-| attack overshoot (%) | ≤ 20 | 1.4 | 6.8 | 1.6 | met |
-| start-up settling, held to the quiet floor (ms) | ≤ 2 | 0.45 | 0.74 | 0.27 | met |
-| quiescent current (µA) | ≤ 4 at tt | 1.79 | 1.60 | 2.06 | met |
-| input loop phase margin, 20 nA to 4 µA (deg) | ≥ 45 | 62.4 | 63.8 | 61.4 | met |
-| detector loop phase margin (deg) | ≥ 45 | 84.1 | 83.3 | 85.1 | met |
-| reference loop phase margin (deg) | ≥ 45 | 56.6 | 57.2 | 56.8 | met |
-| pin headroom (mV) | ≥ 200 | 466 | 620 | 252 | met |
-| THD at 2 µA, 1 kHz (dB, stretch) | ≤ −40 | −64.2 | −60.2 | −66.2 | stretch, met |
-| SNR at 5 nA (dB, stretch) | ≥ 40 | 37.3 | 38.5 | 36.1 | stretch, missed |
+| Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
+|---|---|---|---|---|---|---|
+| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | −0.10 | 0.00 | 0.18 | extracted core | met |
+| cutoff, furthest of floor, 100 nA, 2 µA (Hz) | 5100 to 6900 | 5868 | 5161 | 6582 | extracted core | met |
+| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 43.2 | 44.4 | 41.9 | extracted core | met |
+| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 54.9 | 55.7 | 54.5 | extracted core | met |
+| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −62.1 | −58.1 | −64.5 | extracted core | met |
+| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −62.3 | −60.3 | −58.9 | extracted core | met |
+| feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 7.7 | 7.1 | 8.3 | extracted core | met |
+| feedthrough with no mismatch (%) | ≤ 2 | 0.64 | 0.31 | 0.88 | extracted core | met |
+| gain spread over constant biases of 20 nA to 4 µA (dB) | ≤ 0.5 | 0.19 | 0.06 | 0.26 | extracted core | met |
+| attack t90 (ms) | ≤ 1 | 0.24 | 0.35 | 0.21 | extracted core | met |
+| attack overshoot (%) | ≤ 20 | 1.4 | 6.9 | 1.6 | extracted core | met |
+| start-up settling, held to the quiet floor (ms) | ≤ 2 | 0.45 | 0.74 | 0.27 | extracted core | met |
+| quiescent current (µA) | ≤ 4 at tt | 1.79 | 1.60 | 2.06 | extracted core | met |
+| input loop phase margin, 20 nA to 4 µA (deg) | ≥ 45 | 62.8 | 64.0 | 61.8 | extracted core | met |
+| detector loop phase margin (deg) | ≥ 45 | 84.0 | 83.2 | 85.0 | extracted core | met |
+| reference loop phase margin (deg) | ≥ 45 | 55.1 | 55.6 | 55.5 | extracted core | met |
+| pin headroom (mV) | ≥ 200 | 466 | 620 | 252 | extracted core | met |
+| THD at 2 µA, 1 kHz (dB, stretch) | ≤ −40 | −62.1 | −58.1 | −64.5 | extracted core | stretch, met |
+| SNR at 5 nA (dB, stretch) | ≥ 40 | 37.2 | 38.4 | 35.9 | extracted core | stretch, missed |
 
-The drawn core's own row (`signoff/faglog_core.toml`, the feedthrough testbench with the core from its sign-off netlist) is met on the schematic and waits for the layout. The span of the SNR over 10 nA to 2 µA and the agreement of the model with the transistors wait for the error-and-noise model. Two of the three planned faults (a coefficient sink at a quarter of its length, and a slip in one MIM unit of half B) are not made yet. The third, an input cell without its compensation capacitor, is planted by `signoff` and caught by the input loop row.
+The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.7 % at tt, 7.1 % at ss_cold and 8.3 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration at this revision, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row. The span of the SNR over 10 nA to 2 µA, the agreement of the model with the transistors and the planted coefficient-sink fault wait for the error-and-noise model.
 
-Every row also holds at the two crossings of the corners (`make crossings`, figures in `doc/crossings.rst`). Three departures from the ideal are known and not covered by a row. The response peaks 1.2 dB at tt, 0.9 dB at ss_cold and 1.4 dB at ff_hot above its DC gain at the floor bias (ac testbench, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets. With no input, out carries 4.0 nA at rest on a 21.65 nA bias at tt (operating point, schematic), because the two 80 nA bleed sinks of the output stage sit at drain voltages of 1.47 V and 0.90 V. About 0.1 ms after the power-up reset lets go, the supply current bursts to 64 µA at tt for about 0.1 ms while the ladder's first node settles (note on the power-up reset); env and the start-up row are not affected.
+The schematic of the core reads higher in cutoff than the extracted core, because it holds no wiring on the ladder's nodes. The rows that moved most from the schematic are listed below, from the same commands on a copy of the configuration without the core's layout key.
 
-The design notes in `doc/` give the cell structure, the sizing from the feedthrough contributions and the noise contributions at 10 nA, and each design failure met with its cause and fix.
+| Row | tt | ss_cold | ff_hot | Netlist |
+|---|---|---|---|---|
+| cutoff, furthest of floor, 100 nA, 2 µA (Hz) | 6230 | 5344 | 6851 | schematic |
+| THD at 2 µA, 1 kHz (dB) | −64.6 | −60.5 | −66.5 | schematic |
+| THD at 2 µA, 5.5 kHz (dB) | −63.0 | −61.6 | −58.7 | schematic |
+| SNR at 10 nA (dB, .noise estimate) | 43.3 | 44.5 | 42.1 | schematic |
+
+Every row also holds at the two crossings of the corners (`make crossings`, figures in `doc/crossings.rst`). Four departures from the ideal are known and not covered by a row. The response of the extracted core peaks 1.6 dB at tt, 1.2 dB at ss_cold and 1.9 dB at ff_hot above its level at 100 Hz at the floor bias (ac testbench, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets, and about 0.3 dB of it from the drawn wiring. With no input, out carries 4.0 nA at rest on a 21.65 nA bias at tt (operating point, schematic, the revision before the core was drawn), because the two 80 nA bleed sinks of the output stage sit at drain voltages of 1.47 V and 0.90 V. About 0.1 ms after the power-up reset lets go, the supply current bursts to 64 µA at tt for about 0.1 ms while the ladder's first node settles (note on the power-up reset, schematic); env and the start-up row are not affected. The drawn core is 0.59 mm², three times the plan's target of 0.2 mm², because its transistors are not under the capacitor array (`doc/layout.rst`).
+
+The design notes in `doc/` give the cell structure, the layout, the sizing from the feedthrough contributions and the noise contributions at 10 nA, and each design failure met with its cause and fix.
 
 ## 4. Use
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, xschem and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, xschem, Magic and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Run the channel at typical and print its figures:
 
@@ -89,6 +98,11 @@ Run every bench once at the two crossings of the corners (outside CI, on a copy 
 
     make crossings
 
+Draw the core into `build/layout/faglog_core.gds`, and redraw the picture of it in `doc/` (KLayout's Python module, `PYTHON_EXE`):
+
+    make layout
+    make layout-png
+
 The test command alone is `make test`. The whole of `.ci/run` took 4 min 48 s on 8 cores (26 CPU-minutes), most of it the two sign-off runs. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
 
 ## 5. Layout of the repository
@@ -96,10 +110,11 @@ The test command alone is `make test`. The whole of `.ci/run` took 4 min 48 s on
 | Folder | Contents |
 |---|---|
 | xschem | leaf schematics and symbols, one block each |
+| layout | Magic script of the drawn core and the script of its picture |
 | spice | top level `faglog` in hand-written SPICE |
 | benches | ngspice testbenches, one per bench of `signoff/faglog.toml` |
 | meas | measurement code used as post scripts of the benches |
 | model | scripts that take the channel apart by device: noise and mismatch contributions |
 | tests | tests of the measurement code and scripts, their inputs in `tests/cases`, planted faults in `tests/faults` |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| doc | plan review and design notes |
+| signoff | sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
+| doc | plan review, the layout of the core and design notes |
