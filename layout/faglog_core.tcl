@@ -92,85 +92,57 @@ proc pairs {W L S G D m} {
     return [pair $ua $ub $m]
 }
 
+# Units of one size between two dummies. Each spec is {S G D m} for a
+# device of both halves, or {S G D m shared} for one device of the core.
+proc group {W L body args} {
+    set out [dummy $W $L $body]
+    foreach spec $args {
+        lassign $spec S G D m shared
+        if {$shared eq ""} {
+            set out [concat $out [pairs $W $L $S $G $D $m]]
+        } else {
+            for {set i 0} {$i < $m} {incr i} { lappend out [list $W $L $S $G $D] }
+        }
+    }
+    return [concat $out [dummy $W $L $body]]
+}
+
 # rows from the bottom, each {class body units}
 set ROWS {}
 
-# translinear units, nfet_01v8 16/4 ------------------------------
-# compressor MIN (16 units a half)
-lappend ROWS [list n vss [concat \
-    [dummy 16 4 vss] \
-    [pairs 16 4 lref l%h in%h 16] \
-    [dummy 16 4 vss]]]
-# expander E (20 units a half)
-lappend ROWS [list n vss [concat \
-    [dummy 16 4 vss] \
-    [pairs 16 4 lref g3%h out%h 20] \
-    [dummy 16 4 vss]]]
-# input coupling N1IN, diodes D1 to D3, reference SR
-lappend ROWS [list n vss [concat \
-    [dummy 16 4 vss] \
-    [pairs 16 4 c1%h l%h n1in%hk 4] \
-    [pairs 16 4 c1%h g1%h g1%h 2] \
-    [pairs 16 4 c2%h g2%h g2%h 2] \
-    [pairs 16 4 c3%h g3%h g3%h 2] \
-    [list {16 4 ptr vrr pt} {16 4 ptr vrr pt}] \
-    [dummy 16 4 vss]]]
-# couplings N12, N21, N23, N32; reference follower R2 (20/0.5)
-lappend ROWS [list n vss [concat \
-    [dummy 16 4 vss] \
-    [pairs 16 4 c1%h g2%h n12%hk 2] \
-    [pairs 16 4 c2%h g1%h n21%hk 2] \
-    [pairs 16 4 c2%h g3%h n23%hk 2] \
-    [pairs 16 4 c3%h g2%h n32%hk 2] \
-    [dummy 16 4 vss] \
-    [dummy 20 0.5 vss] \
-    [list {20 0.5 vss vrs lref}] \
-    [dummy 20 0.5 vss]]]
+# translinear units, nfet_01v8 16/4: compressor, expander
+lappend ROWS [list n vss [group 16 4 vss {lref l%h in%h 16}]]
+lappend ROWS [list n vss [group 16 4 vss {lref g3%h out%h 20}]]
 
-# coefficient sinks, nfet_01v8 12/20 ------------------------------
-lappend ROWS [list n vss [concat \
-    [dummy 12 20 vss] \
-    [pairs 12 20 vss nc sc_s1%h 4] \
-    [pairs 12 20 vss nc sc_s2%h 2] \
-    [dummy 12 20 vss]]]
-lappend ROWS [list n vss [concat \
-    [dummy 12 20 vss] \
-    [pairs 12 20 vss nc sc_s3%h 4] \
-    [list {12 20 vss nc sc_st} {12 20 vss nc sc_st}] \
-    [dummy 12 20 vss]]]
-# lag-compensation loss at node 2: three sinks in series
-lappend ROWS [list n vss [concat \
-    [dummy 12 20 vss] \
-    [pairs 12 20 sl1%h nc c2%h 2] \
-    [pairs 12 20 sl2%h nc sl1%h 2] \
-    [pairs 12 20 vss nc sl2%h 2] \
-    [dummy 12 20 vss]]]
+# input coupling, node diodes, reference unit
+lappend ROWS [list n vss [group 16 4 vss \
+    {c1%h l%h n1in%hk 4} {c1%h g1%h g1%h 2} {c2%h g2%h g2%h 2} {c3%h g3%h g3%h 2} \
+    {ptr vrr pt 2 shared}]]
 
-# sign-inversion mirror sinks 12/12 and sink cascodes 12/1.25 ------
+# couplings; reference follower R2
 lappend ROWS [list n vss [concat \
-    [dummy 12 12 vss] \
-    [pairs 12 12 vss b12%h sc_nc12%h 2] \
-    [pairs 12 12 vss b12%h sc_nd12%h 2] \
-    [pairs 12 12 vss b23%h sc_nc23%h 2] \
-    [pairs 12 12 vss b23%h sc_nd23%h 2] \
-    [dummy 12 12 vss] \
-    [dummy 12 1.25 vss] \
-    [pairs 12 1.25 sc_s1%h nc c1%h 4] \
-    [pairs 12 1.25 sc_s2%h nc c2%h 2] \
-    [pairs 12 1.25 sc_s3%h nc c3%h 4] \
-    [list {12 1.25 sc_st nc ptr} {12 1.25 sc_st nc ptr}] \
-    [dummy 12 1.25 vss]]]
+    [group 16 4 vss {c1%h g2%h n12%hk 2} {c2%h g1%h n21%hk 2} {c2%h g3%h n23%hk 2} {c3%h g2%h n32%hk 2}] \
+    [group 20 0.5 vss {vss vrs lref 1 shared}]]]
 
-# mirror self-cascode uppers 48/3 ---------------------------------
+# coefficient sinks, nfet_01v8 12/20
+lappend ROWS [list n vss [group 12 20 vss {vss nc sc_s1%h 4} {vss nc sc_s2%h 2}]]
+lappend ROWS [list n vss [group 12 20 vss {vss nc sc_s3%h 4} {vss nc sc_st 2 shared}]]
+
+# lag-compensation loss at node 2, three sinks in series
+lappend ROWS [list n vss [group 12 20 vss {sl1%h nc c2%h 2} {sl2%h nc sl1%h 2} {vss nc sl2%h 2}]]
+
+# sign-inversion mirror sinks 12/12, sink cascodes 12/1.25
 lappend ROWS [list n vss [concat \
-    [dummy 48 3 vss] \
-    [pairs 48 3 sc_nc12%h b12%h b12%h 2] \
-    [pairs 48 3 sc_nd12%h b12%h c1%h 2] \
-    [pairs 48 3 sc_nc23%h b23%h b23%h 2] \
-    [pairs 48 3 sc_nd23%h b23%h c2%h 2] \
-    [dummy 48 3 vss]]]
+    [group 12 12 vss {vss b12%h sc_nc12%h 2} {vss b12%h sc_nd12%h 2} \
+                     {vss b23%h sc_nc23%h 2} {vss b23%h sc_nd23%h 2}] \
+    [group 12 1.25 vss {sc_s1%h nc c1%h 4} {sc_s2%h nc c2%h 2} {sc_s3%h nc c3%h 4} \
+                       {sc_st nc ptr 2 shared}]]]
 
-# native cascodes nfet_05v0_nvt 10/0.9, gated by the half's pin ------
+# mirror self-cascode uppers 48/3
+lappend ROWS [list n vss [group 48 3 vss \
+    {sc_nc12%h b12%h b12%h 2} {sc_nd12%h b12%h c1%h 2} {sc_nc23%h b23%h b23%h 2} {sc_nd23%h b23%h c2%h 2}]]
+
+# native cascodes nfet_05v0_nvt 10/0.9, gated by the half's pin, A B then B A
 lassign [ab 10 0.9 n1in%hk in%h vdd] k1a k1b
 lassign [ab 10 0.9 n21%hk in%h vdd] k2a k2b
 lassign [ab 10 0.9 n32%hk in%h vdd] k3a k3b
@@ -181,38 +153,17 @@ lappend ROWS [list v vss [concat \
     [list $k1a $k1b $k2b $k2a $k3a $k3b $k4b $k4a $k5a $k5b] \
     [dummy 10 0.9 vss]]]
 
-# tuning sources pfet_01v8 24/20 and their cascodes 24/1 -----------
+# tuning sources pfet_01v8 24/20, their cascodes 24/1
+lappend ROWS [list p vdd [group 24 20 vdd {vdd pt p1%hx 2} {vdd pt p2%hx 2}]]
 lappend ROWS [list p vdd [concat \
-    [dummy 24 20 vdd] \
-    [pairs 24 20 vdd pt p1%hx 2] \
-    [pairs 24 20 vdd pt p2%hx 2] \
-    [dummy 24 20 vdd]]]
-lappend ROWS [list p vdd [concat \
-    [dummy 24 20 vdd] \
-    [pairs 24 20 vdd pt p3%hx 2] \
-    [list {24 20 vdd pt ptx} {24 20 vdd pt ptx}] \
-    [dummy 24 20 vdd] \
-    [dummy 24 1 vdd] \
-    [pairs 24 1 p1%hx pt g1%h 2] \
-    [pairs 24 1 p2%hx pt g2%h 2] \
-    [pairs 24 1 p3%hx pt g3%h 2] \
-    [list {24 1 ptx pt pt} {24 1 ptx pt pt}] \
-    [dummy 24 1 vdd]]]
+    [group 24 20 vdd {vdd pt p3%hx 2} {vdd pt ptx 2 shared}] \
+    [group 24 1 vdd {p1%hx pt g1%h 2} {p2%hx pt g2%h 2} {p3%hx pt g3%h 2} {ptx pt pt 2 shared}]]]
 
-# sign-inversion mirrors pfet_01v8 10/10 under 10/0.62 -------------
+# sign-inversion mirrors pfet_01v8 10/10 under 10/0.62
 lappend ROWS [list p vdd [concat \
-    [dummy 10 10 vdd] \
-    [pairs 10 10 vdd a12%h pa12%hx 2] \
-    [pairs 10 10 vdd a12%h pb12%hx 4] \
-    [pairs 10 10 vdd a23%h pa23%hx 2] \
-    [pairs 10 10 vdd a23%h pb23%hx 4] \
-    [dummy 10 10 vdd] \
-    [dummy 10 0.62 vdd] \
-    [pairs 10 0.62 pa12%hx a12%h a12%h 2] \
-    [pairs 10 0.62 pb12%hx a12%h b12%h 4] \
-    [pairs 10 0.62 pa23%hx a23%h a23%h 2] \
-    [pairs 10 0.62 pb23%hx a23%h b23%h 4] \
-    [dummy 10 0.62 vdd]]]
+    [group 10 10 vdd {vdd a12%h pa12%hx 2} {vdd a12%h pb12%hx 4} {vdd a23%h pa23%hx 2} {vdd a23%h pb23%hx 4}] \
+    [group 10 0.62 vdd {pa12%hx a12%h a12%h 2} {pb12%hx a12%h b12%h 4} \
+                       {pa23%hx a23%h a23%h 2} {pb23%hx a23%h b23%h 4}]]]
 
 # ------------------------------------------------------------ capacitor array
 # Columns 1 to 8 each hold an upper and a lower segment of 10 units. A
