@@ -103,7 +103,7 @@ Draw the core into `build/layout/faglog_core.gds`, and redraw the picture of it 
     make layout
     make layout-png
 
-The test command alone is `make test`. The whole of `.ci/run` took 4 min 48 s on 8 cores (26 CPU-minutes), most of it the two sign-off runs. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
+The test command alone is `make test`. The whole of `.ci/run` took 19 min 41 s on 8 cores, most of it the two sign-off runs: the benches of the channel, which now simulate the extracted core, took 12 min of it. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
 
 ## 5. Layout of the repository
 
