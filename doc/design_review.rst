@@ -285,8 +285,8 @@ capacitor units of 29.2 um and no shields. Its findings are listed below.
        the transistor rows fill half of their 0.161 mm2 block. With no
        transistor under the capacitors, about 0.27 mm2 is the least that
        packing can give.
-     - Open. The target needs the transistor rows under the capacitor
-       array, where the kit's rule capm.10 keeps every unit and its li and
+     - Open, and the core is now 0.59 mm2 with its shields. The target
+       needs the transistor rows under the capacitor array, where the kit's rule capm.10 keeps every unit and its li and
        metal 1 wholly under one capacitor unit or in the gaps, and the
        48/3 units would be split. The reviewer estimates 0.17 to 0.19 mm2
        for that floorplan. No row of the specification limits the area.
