@@ -37,13 +37,13 @@ below from left to right.
 ==================
 
 Every device of the schematic is drawn as its m unit devices, each with its
-own diffusion, gate and contacts, in the schematic's W and L. Units are
-placed in rows of one height. The units of the two halves of a device
-alternate in A B B A order along the row, so that A and B share a centroid
-and see the same neighbours, and each row ends in a dummy unit on the body
-net. The native cascodes have one unit a half and alternate A B, B A. A
-body tap stripe fills each gap between two units (note on body taps in the
-drawn core). The rows are listed below from the bottom.
+own diffusion, gate and contacts, in the schematic's W and L. Units of one
+size are placed side by side in a row, between two dummy units on the body
+net. The units of the two halves of a device alternate in A B B A order, so
+that A and B share a centroid and see the same neighbours. The native
+cascodes have one unit a half and alternate A B, B A. A body tap stripe
+fills each gap between two units (note on body taps in the drawn core). The
+rows are listed below from the bottom.
 
 .. list-table:: Transistor rows
    :header-rows: 1
@@ -137,7 +137,7 @@ vss.
 =========
 
 Source, drain and gate of each unit rise on metal 1 into the channel above
-the row and drop onto the metal 2 track of their net. Tracks that leave the
+the row, where a via joins each to the metal 2 track of its net. Tracks that leave the
 row end on the net's metal 3 trunk. A vss shield runs between every two
 tracks, between every two trunks and between every two capacitor buses,
 because coupling between the ladder's nodes raised the distortion (note on
