@@ -64,7 +64,7 @@ The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst
 
 The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.7 % at tt, 7.1 % at ss_cold and 8.3 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration at this revision, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row. The span of the SNR over 10 nA to 2 µA, the agreement of the model with the transistors and the planted coefficient-sink fault wait for the error-and-noise model.
 
-The schematic of the core reads about 3.5 % higher in cutoff than the extracted core, because it holds no wiring on the ladder's nodes, and its distortion is up to 2 dB lower. The rows below were also run on the schematic of this revision, with the same commands on a copy of the configuration without the core's layout key (top level of this revision, which has no wire estimate on the core's nets).
+The schematic of the core reads about 3.5 % higher in cutoff than the extracted core, because it holds no wiring on the ladder's nodes, and its distortion is up to 2.5 dB lower. The rows below were also run on the schematic of this revision, with the same commands on a copy of the configuration without the core's layout key (top level of this revision, which has no wire estimate on the core's nets).
 
 | Row | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|
