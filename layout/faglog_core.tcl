@@ -18,6 +18,22 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# square vias of the least drawn size, centred on x y
+array set VIA {via1 0.13 via2 0.14 via3 0.16 via4 0.59}
+
+proc via {layer x y} {
+    global VIA
+    set h $VIA($layer)
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# metal 1 from ybot up to a via onto the metal 2 track at yt
+proc riser {x ybot yt} {
+    rect m1 [expr {$x - 0.115}] $ybot [expr {$x + 0.115}] [expr {$yt + 0.19}]
+    rect m1 [expr {$x - 0.16}] [expr {$yt - 0.19}] [expr {$x + 0.16}] [expr {$yt + 0.19}]
+    via via1 $x $yt
+}
+
 # ------------------------------------------------------------ unit device
 # Classes: n nfet_01v8, p pfet_01v8, v nfet_05v0_nvt. The gap between units
 # holds a body tap stripe, because a tap only under the row leaves the top of
@@ -229,6 +245,7 @@ foreach n $trunknets {
     incr k
 }
 set XT1 [expr {$XT0 + 0.3 + ($k - 1) * $TP + 0.3}]
+set xv [dict get $trunkx vss]
 # trunk spans
 set tspan [dict create]
 proc tgrow {n y} {
@@ -285,20 +302,14 @@ foreach row $ROWS {
         foreach {xc ybot n} [list $xs_ [expr {$y0 + 0.04}] $S \
                                   $xg_ [expr {$y0 + $W + 0.19}] $G \
                                   $xd_ [expr {$y0 + 0.04}] $D] {
-            set yt [expr {$ych + [dict get $trk $n] * $TRACK}]
-            rect m1 [expr {$xc - 0.115}] $ybot [expr {$xc + 0.115}] [expr {$yt + 0.19}]
-            rect m1 [expr {$xc - 0.16}] [expr {$yt - 0.19}] [expr {$xc + 0.16}] [expr {$yt + 0.19}]
-            rect via1 [expr {$xc - 0.13}] [expr {$yt - 0.13}] [expr {$xc + 0.13}] [expr {$yt + 0.13}]
+            riser $xc $ybot [expr {$ych + [dict get $trk $n] * $TRACK}]
             dict lappend vias $n $xc
         }
         incr i
     }
     # rail up to the body track
     set xc [expr {$right - 0.4}]
-    set yt [expr {$ych + [dict get $trk $body] * $TRACK}]
-    rect m1 [expr {$xc - 0.115}] [expr {$y0 - 0.995}] [expr {$xc + 0.115}] [expr {$yt + 0.19}]
-    rect m1 [expr {$xc - 0.16}] [expr {$yt - 0.19}] [expr {$xc + 0.16}] [expr {$yt + 0.19}]
-    rect via1 [expr {$xc - 0.13}] [expr {$yt - 0.13}] [expr {$xc + 0.13}] [expr {$yt + 0.13}]
+    riser $xc [expr {$y0 - 0.995}] [expr {$ych + [dict get $trk $body] * $TRACK}]
     dict lappend vias $body $xc
     # tracks out to the trunks
     dict for {n xl} $vias {
@@ -308,16 +319,15 @@ foreach row $ROWS {
         if {[dict exists $trunkx $n]} {
             set xt [dict get $trunkx $n]
             set xb [expr {$xt + 0.35}]
-            rect via2 [expr {$xt - 0.14}] [expr {$yt - 0.14}] [expr {$xt + 0.14}] [expr {$yt + 0.14}]
+            via via2 $xt $yt
             tgrow $n $yt
         }
         rect m2 $xa [expr {$yt - 0.16}] $xb [expr {$yt + 0.16}]
     }
-    set xv [dict get $trunkx vss]
     for {set t 1} {$t < 2 * [llength $nets] - 1} {incr t 2} {
         set yt [expr {$ych + $t * $TRACK}]
         rect m2 $X0 [expr {$yt - 0.16}] [expr {$xv + 0.35}] [expr {$yt + 0.16}]
-        rect via2 [expr {$xv - 0.14}] [expr {$yt - 0.14}] [expr {$xv + 0.14}] [expr {$yt + 0.14}]
+        via via2 $xv $yt
         tgrow vss $yt
     }
     set y [expr {$ych + (2 * [llength $nets] - 2) * $TRACK + 0.5 + 0.6 + 1.1}]
@@ -334,7 +344,6 @@ set nrow [expr {$NROW + 2}]
 set XC1 [expr {$XC0 + $ncol * $CP}]
 set YC1 [expr {$YC0 + $nrow * $CP}]
 # bottom-plate sheet on vss
-set xv [dict get $trunkx vss]
 rect m3 $XC0 $YC0 $XC1 $YC1
 rect m3 [expr {$xv - 0.3}] $YC0 $XC0 [expr {$YC0 + 40.0}]
 tgrow vss [expr {$YC0 + 20.0}]
@@ -356,7 +365,7 @@ for {set c 0} {$c < $ncol} {incr c} {
             # dummy top plate to the sheet beside the unit
             rect mimcc [expr {$xl + 0.5}] [expr {$yb + 0.5}] [expr {$xl + 1.5}] [expr {$yb + 1.5}]
             rect m4 [expr {$xl - 0.76}] [expr {$yb + 0.4}] [expr {$xl + 1.6}] [expr {$yb + 1.6}]
-            rect via3 [expr {$xl - 0.66}] [expr {$yb + 0.84}] [expr {$xl - 0.34}] [expr {$yb + 1.16}]
+            via via3 [expr {$xl - 0.5}] [expr {$yb + 1.0}]
         }
     }
 }
@@ -371,13 +380,13 @@ for {set c 1} {$c <= 8} {incr c} {
     set n [lindex $CAP_LOWER [expr {$c - 1}]]
     set yv [expr {[capy 0] + $CU / 2.0}]
     rect m4 [expr {$xm - 1.5}] [expr {$yv - 1.2}] [expr {$xm + 1.5}] [expr {[capy $NLOW] + $CU - 0.4}]
-    rect via4 [expr {$xm - 0.59}] [expr {$yv - 0.59}] [expr {$xm + 0.59}] [expr {$yv + 0.59}]
+    via via4 $xm $yv
     dict lappend exits $n [list $xm $yv bot]
     # upper segment
     set n [lindex $CAP_UPPER [expr {$c - 1}]]
     set yv [expr {[capy [expr {$NROW + 1}]] + $CU / 2.0}]
     rect m4 [expr {$xm - 1.5}] [expr {[capy [expr {$NLOW + 1}]] + 0.4}] [expr {$xm + 1.5}] [expr {$yv + 1.2}]
-    rect via4 [expr {$xm - 0.59}] [expr {$yv - 0.59}] [expr {$xm + 0.59}] [expr {$yv + 0.59}]
+    via via4 $xm $yv
     dict lappend exits $n [list $xm $yv top]
 }
 # metal 4 buses above and below the array, between vss shields over an
@@ -389,7 +398,7 @@ for {set k 0} {$k <= $nbus} {incr k} {
     foreach ys [list [expr {$busy_top + ($k - 0.5) * $BP}] [expr {$busy_bot - ($k - 0.5) * $BP}]] {
         rect m4 $XT0 [expr {$ys - 0.3}] $XC1 [expr {$ys + 0.3}]
         for {set xs [expr {$XC0 + 5.0}]} {$xs < $XC1 - 2.0} {set xs [expr {$xs + 20.0}]} {
-            rect via3 [expr {$xs - 0.16}] [expr {$ys - 0.16}] [expr {$xs + 0.16}] [expr {$ys + 0.16}]
+            via via3 $xs $ys
         }
     }
 }
@@ -404,18 +413,18 @@ foreach n $CAP_NETS {
         lassign $e xm yv side
         if {$side eq "top"} {
             rect m5 [expr {$xm - 1.2}] [expr {$yv - 1.2}] [expr {$xm + 1.2}] [expr {$yt + 1.2}]
-            rect via4 [expr {$xm - 0.59}] [expr {$yt - 0.59}] [expr {$xm + 0.59}] [expr {$yt + 0.59}]
+            via via4 $xm $yt
             if {$xm > $xe_t} { set xe_t $xm }
         } else {
             rect m5 [expr {$xm - 1.2}] [expr {$yb - 1.2}] [expr {$xm + 1.2}] [expr {$yv + 1.2}]
-            rect via4 [expr {$xm - 0.59}] [expr {$yb - 0.59}] [expr {$xm + 0.59}] [expr {$yb + 0.59}]
+            via via4 $xm $yb
             if {$xm > $xe_b} { set xe_b $xm }
         }
     }
     rect m4 [expr {$xt - 0.8}] [expr {$yt - 0.8}] [expr {$xe_t + 1.2}] [expr {$yt + 0.8}]
     rect m4 [expr {$xt - 0.8}] [expr {$yb - 0.8}] [expr {$xe_b + 1.2}] [expr {$yb + 0.8}]
     foreach yy [list $yt $yb] {
-        rect via3 [expr {$xt - 0.16}] [expr {$yy - 0.16}] [expr {$xt + 0.16}] [expr {$yy + 0.16}]
+        via via3 $xt $yy
         tgrow $n $yy
     }
     incr k
@@ -426,15 +435,14 @@ set ytop [expr {max($YBLK, $YC1) + 2.0}]
 
 # vss shields between the trunks, tied to a metal 4 strap under the field
 set ystrap [expr {$busy_bot - $nbus * $BP - 2.5}]
-set xv [dict get $trunkx vss]
 rect m4 $XT0 [expr {$ystrap - 0.8}] [expr {$xv + 0.8}] [expr {$ystrap + 0.8}]
-rect via3 [expr {$xv - 0.16}] [expr {$ystrap - 0.16}] [expr {$xv + 0.16}] [expr {$ystrap + 0.16}]
+via via3 $xv $ystrap
 tgrow vss $ystrap
 dict for {n xt} $trunkx {
     if {$n eq "vss"} { continue }
     set xs [expr {$xt + $TP / 2.0}]
     rect m3 [expr {$xs - 0.2}] [expr {$ystrap - 0.5}] [expr {$xs + 0.2}] $ytop
-    rect via3 [expr {$xs - 0.16}] [expr {$ystrap - 0.16}] [expr {$xs + 0.16}] [expr {$ystrap + 0.16}]
+    via via3 $xs $ystrap
 }
 
 dict for {n xt} $trunkx {

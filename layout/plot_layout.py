@@ -1,3 +1,6 @@
+# -----------------------------------------------------------------------------
+# plot_layout.py  Picture of the drawn core for the documentation
+# -----------------------------------------------------------------------------
 """Draw the core layout into a small PNG for the documentation.
 
     python3 layout/plot_layout.py build/layout/faglog_core.gds doc/faglog_core_layout.png
