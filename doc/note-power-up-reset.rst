@@ -76,6 +76,9 @@ peaks at 64 uA at tt and 16 uA at ff_hot and stays above 3 uA for about
 0.1 ms (near 1.1 ms and 0.9 ms), then settles at the quiescent 1.79 uA and
 2.06 uA. env stays at its floor throughout (schematic, transient of the
 startup deck with the supply current and core nodes saved, the revision
-before the core was drawn).
+before the core was drawn). On the extracted core the same transient at tt
+peaks at 52 uA at 1.17 ms, stays above 3 uA from 1.04 ms to 1.26 ms and
+settles at 1.78 uA, with env at its floor (scratch transient of the startup
+deck, 100 us ramp, this revision).
 This large-signal mode of the negative coupling is not limited by any
 device yet, and no testbench but this scratch run shows it.

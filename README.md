@@ -73,7 +73,7 @@ The schematic of the core reads about 3.5 % higher in cutoff than the extracted 
 | THD at 2 µA, 5.5 kHz (dB) | −63.0 | −61.6 | −58.7 | schematic |
 | SNR at 10 nA (dB, .noise estimate) | 43.3 | 44.5 | 42.1 | schematic |
 
-Every row also holds at the two crossings of the corners (`make crossings`, figures in `doc/crossings.rst`). Four departures from the ideal are known and not covered by a row. The response of the extracted core peaks 1.6 dB at tt, 1.2 dB at ss_cold and 1.9 dB at ff_hot above its level at 100 Hz at the floor bias (ac testbench, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets, and about 0.3 dB of it from the drawn wiring. With no input, out carries 4.0 nA at rest on a 21.65 nA bias at tt (operating point, schematic, the revision before the core was drawn), because the two 80 nA bleed sinks of the output stage sit at drain voltages of 1.47 V and 0.90 V. About 0.1 ms after the power-up reset lets go, the supply current bursts to 64 µA at tt for about 0.1 ms while the ladder's first node settles (note on the power-up reset, schematic); env and the start-up row are not affected. The drawn core is 0.59 mm², three times the plan's target of 0.2 mm², because its transistors are not under the capacitor array (`doc/layout.rst`).
+Every row also holds at the two crossings of the corners (`make crossings`, figures in `doc/crossings.rst`). Four departures from the ideal are known and not covered by a row. The response of the extracted core peaks 1.6 dB at tt, 1.2 dB at ss_cold and 1.9 dB at ff_hot above its level at 100 Hz at the floor bias (ac testbench, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets, and about 0.3 dB of it from the drawn wiring. With no input, out carries 4.0 nA at rest on a 21.65 nA bias at tt (3.96 nA on the extracted core, scratch transient of the startup deck powered from the start), because the two 80 nA bleed sinks of the output stage sit at drain voltages of 1.47 V and 0.90 V. About 0.1 ms after the power-up reset lets go, the supply current bursts while the ladder's first node settles (note on the power-up reset): to 64 µA for about 0.1 ms on the schematic at tt, and to 52 µA, above 3 µA from 1.04 ms to 1.26 ms, on the extracted core (scratch transient of the startup deck with a 100 µs ramp at tt). env and the start-up row are not affected. The drawn core is 0.59 mm², three times the plan's target of 0.2 mm², because its transistors are not under the capacitor array (`doc/layout.rst`).
 
 The design notes in `doc/` give the cell structure, the layout, the sizing from the feedthrough contributions and the noise contributions at 10 nA, and each design failure met with its cause and fix.
 
