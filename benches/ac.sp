@@ -1,4 +1,4 @@
-* ac: differential response at the floor and at two constant biases
+* ac: differential response at the floor and at five constant biases
 
 .include $ROOT/spice/faglog.spice
 .include $ROOT/benches/env.inc
@@ -30,11 +30,29 @@ ac dec 40 100 100k
 let iout = i(vsout)
 wrdata ac_100n.txt iout
 
+alter iibias dc = 300n
+op
+ac dec 40 100 100k
+let iout = i(vsout)
+wrdata ac_300n.txt iout
+
+alter iibias dc = 1u
+op
+ac dec 40 100 100k
+let iout = i(vsout)
+wrdata ac_1u.txt iout
+
 alter iibias dc = 2u
 op
 ac dec 40 100 100k
 let iout = i(vsout)
 wrdata ac_2u.txt iout
+
+alter iibias dc = 4u
+op
+ac dec 40 100 100k
+let iout = i(vsout)
+wrdata ac_4u.txt iout
 .endc
 
 .end
