@@ -332,3 +332,98 @@ capacitor units of 29.2 um and no shields. Its findings are listed below.
        a half B net is above 4 fF (note on coupling in the drawn core).
      - thd bench at every corner; extracted netlist.
 
+
+6. Review of the model plan
+===========================
+
+The plan for the error-and-noise model, its fault and the datasheet was read
+against the specification and the extracted core before the model was
+built. The review also read the ac, feedthrough and THD waveforms of a clean
+CI run. Its findings and what covers each are listed below. Figures named
+here come from ``signoff sim`` runs on the extracted core with the other
+cells as schematics, at the revision that added the model.
+
+.. list-table:: Findings of the review of the model plan
+   :header-rows: 1
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - M1
+     - high
+     - Feedthrough sensitivities taken device by device on the extracted
+       core (319 MOS, two whole-channel operating points of about 5 s
+       each) would cost about 70 CPU-minutes a corner, and the fault reruns
+       the bench.
+     - One threshold offset per group of matched units, on the blocks. The
+       filter deck's offsets start from node voltages of the same run
+       (.nodeset), so an operating point takes 5 Newton iterations and
+       0.07 s instead of about 600 and 1 s. The whole model bench, with its
+       two transistor reference runs, took 3.6 CPU-minutes at tt when run
+       alone.
+     - model bench time (command.log of each corner); CI time in the README.
+   * - M2
+     - high
+     - One unit of a half-A coefficient sink at a quarter of its length
+       moves the SNR at 10 nA by only 1 to 2 dB, and an honest model keeps
+       agreeing, so no locked model row fails.
+     - Own row model_feedthrough on the model's predicted feedthrough
+       (at most 10 %). The slip is a patch to the layout script, so the
+       extracted core carries it.
+     - fault-short-coefficient-sink, caught by spec:model_feedthrough
+       (36.8 % at tt, systematic part -30.4 %; span still met at 41.7 dB).
+   * - M3
+     - medium
+     - The span row's minimum falls at 10 nA, where the detector sits on
+       its floor, so no row tests an amplitude where the bias follows the
+       signal, and span_db ends wherever the sweep ends.
+     - Transistor reference at 2 uA in the model bench with its own row
+       model_agreement_2u (at most 1.5 dB); span_db is read down from
+       2 uA, the largest amplitude with a transistor run.
+     - own row model_agreement_2u at every corner.
+   * - M4
+     - medium
+     - The model's 3 sigma of the static change is not the row's
+       statistic (the peak magnitude with its transient), and no bench
+       records a release or sweeps itune.
+     - The feedthrough bench prints each sample's signed settled change
+       (settled_pct) and its output at rest (offset_rest_na), and the
+       datasheet sets the model's sigma beside the sigma of those 20
+       values. Characterization benches for release, tuning range and
+       supply rejection run outside CI (make characterization).
+     - datasheet tables and curves with their runs.
+   * - M5
+     - medium
+     - The ac bench measured the floor, 100 nA and 2 uA only. The cutoff
+       falls by about 3 % from the floor to 4 uA, so the 4 uA point
+       decides the row at ss_cold.
+     - The ac bench runs the floor, 100 nA, 300 nA, 1 uA, 2 uA and 4 uA.
+       ss_cold reads 5110 Hz at 4 uA, 0.2 % above the lower limit, so the
+       row is met without re-centring; the margins at both edges are in
+       the README.
+     - cutoff row at every corner.
+   * - M6
+     - low
+     - The README put the peaking at the floor bias, but it is about the
+       same at every bias (1.59 to 1.71 dB at tt), because the
+       sign-inversion mirrors carry the coupling current, which does not
+       follow the bias.
+     - The ac bench prints peaking_db, the largest over its six biases,
+       and the README and datasheet state it that way.
+     - ac bench, figure peaking_db (no row).
+   * - M7
+     - low
+     - The output's offset at rest was stated for the nominal circuit only.
+     - The feedthrough bench prints offset_rest_na (out before the step)
+       for every sample, so its spread over the 20 samples is known.
+     - feedthrough bench, figure offset_rest_na (no row).
+   * - M8
+     - low
+     - In a configuration of kind models the tool's table says "on the
+       schematic" for every row, although the core is simulated from its
+       Magic extraction.
+     - Documents state the netlist of each figure as it is: the extracted
+       core with the other cells as schematics.
+     - README and datasheet tables.

@@ -140,8 +140,10 @@ xcore   vdd 0 inp inn la lb outa outb lref vrs nc vrr       faglog_core
 xina    vdd 0 inp la lref cpai cla vrr itune                faglog_input
 xinb    vdd 0 inn lb lref cpbi clb vrr itune                faglog_input
 xdet    vdd 0 cpa cpb cla clb det hold hold itune pb        faglog_detector
-xbias   vdd 0 det ibias dyn inp inn env itune pb            faglog_biasmirror
+xbias   vdd 0 det ibias dyn bpa bpb env itune pb            faglog_biasmirror
 xout    vdd 0 oa ob out vcas                                faglog_output
+vbpa    bpa    inp    0
+vbpb    bpb    inn    0
 vcpa    cpai   cpa    0
 vcpb    cpbi   cpb    0
 vsa     oa     outa   0
@@ -323,7 +325,8 @@ def run_filter(work):
         control += [f"alter iibias dc = {bias:g}", "op",
                     *echo(f"op {tag(bias)}", [("o", "i(vsout)"), ("ya", "i(vsa)"), ("yb", "i(vsb)"),
                                                ("ca", "i(vcpa)"), ("cb", "i(vcpb)"),
-                                               ("va", "v(inp)"), ("vb", "v(inn)")])]
+                                               ("va", "v(inp)"), ("vb", "v(inn)"),
+                                               ("ia", "i(vbpa)"), ("ib", "i(vbpb)")])]
         if bias in STEP:
             control.append(f"print all > nodes_{tag(bias)}.txt")
     for bias in NOISE_BIASES:
@@ -337,7 +340,7 @@ def run_filter(work):
                     "destroy all", f"noise v(sense) iinp {NOISE_SWEEP} 1",
                     "setplot noise1", f"wrdata noise_{name}.txt all", "destroy all"]
     lines = simulate(work, deck("filter at constant biases", FILTER.format(pins=PINS), control))
-    ops = printed(lines, "op", 7)
+    ops = printed(lines, "op", 9)
     missing = [tag(bias) for bias in points if tag(bias) not in ops]
     if missing:
         raise MeasError(f"filter: no operating point at {', '.join(missing)}")
@@ -570,10 +573,11 @@ def figures(folder):
 
     # bias feedthrough
     first, second = tag(STEP[0]), tag(STEP[1])
+    # each half's output over the bias mirror's copy into its pin
     for bias in STEP:
-        o, ya, yb = ops[tag(bias)][:3]
-        result[f"gain_a_{tag(bias)}"] = ya / bias
-        result[f"gain_b_{tag(bias)}"] = yb / bias
+        _out, ya, yb, _ca, _cb, _va, _vb, ia, ib = ops[tag(bias)]
+        result[f"gain_a_{tag(bias)}"] = ya / ia
+        result[f"gain_b_{tag(bias)}"] = yb / ib
     step = STEP[1]
     out_low, out_high = ops[first][0], ops[second][0]
     systematic = channel.systematic_feedthrough(out_low, out_high, step)
