@@ -121,7 +121,8 @@ def groups(cells, instance, cell, merge):
 # Decks
 # =============================================================================
 
-PINS = """\
+SUPPLY = """\
+xtune   vdd 0 itune pb nc vrr vcas lref vrs                 faglog_tune
 vdd     vdd    0      {vdd}
 emid    mid    0      vdd 0 0.5
 bitune  vdd    itune  i = 100n*(temper+273.15)/300.15
@@ -132,10 +133,16 @@ cw_pb   pb     0      80f
 cw_vcas vcas   0      20f
 """
 
+SENSE = """\
+vsout   out    mid    0
+cout    out    0      2p
+cw_out  out    0      50f
+hsense  sense  0      vsout  1
+"""
+
 FILTER = """\
 * filter at a constant bias: the bias mirror feeds the pins, the output stage
 * loads the core and the detector loads the copies
-xtune   vdd 0 itune pb nc vrr vcas lref vrs                 faglog_tune
 xcore   vdd 0 inp inn la lb outa outb lref vrs nc vrr       faglog_core
 xina    vdd 0 inp la lref cpai cla vrr itune                faglog_input
 xinb    vdd 0 inn lb lref cpbi clb vrr itune                faglog_input
@@ -148,7 +155,7 @@ vcpa    cpai   cpa    0
 vcpb    cpbi   cpb    0
 vsa     oa     outa   0
 vsb     ob     outb   0
-{pins}
+{supply}
 vdynsrc dynsrc 0      0
 rdyn    dynsrc dyn    1k
 iibias  vdd    ibias  dc 20n
@@ -171,35 +178,27 @@ cw_cpa  cpa    0      40f
 cw_cpb  cpb    0      40f
 cw_cla  cla    0      40f
 cw_clb  clb    0      40f
-vsout   out    mid    0
-cout    out    0      2p
-cw_out  out    0      50f
-hsense  sense  0      vsout  1
+{sense}
 """
 
 OUTPUT = """\
 * output stage fed with the core's output currents
-xtune   vdd 0 itune pb nc vrr vcas lref vrs                 faglog_tune
 xout    vdd 0 oa ob out vcas                                faglog_output
-{pins}
+{supply}
 isa     oa     0      dc 20n ac 1
 isb     ob     0      dc 20n
 rsa     oa     0      1g
 csa     oa     0      1p
 rsb     ob     0      1g
 csb     ob     0      1p
-vsout   out    mid    0
-cout    out    0      2p
-cw_out  out    0      50f
-hsense  sense  0      vsout  1
+{sense}
 """
 
 MIRROR = """\
 * bias mirror and detector; the input stages hold the pins
-xtune   vdd 0 itune pb nc vrr vcas lref vrs                 faglog_tune
 xdet    vdd 0 cpa cpb cla clb det hold hold itune pb        faglog_detector
 xbias   vdd 0 det ibias dyn pina pinb env itune pb          faglog_biasmirror
-{pins}
+{supply}
 vdynsrc dynsrc 0      0
 rdyn    dynsrc dyn    1k
 iibias  vdd    ibias  dc 20n ac 1
@@ -339,7 +338,8 @@ def run_filter(work):
                     "alter iinp acmag = 1", "alter iinn acmag = 0",
                     "destroy all", f"noise v(sense) iinp {NOISE_SWEEP} 1",
                     "setplot noise1", f"wrdata noise_{name}.txt all", "destroy all"]
-    lines = simulate(work, deck("filter at constant biases", FILTER.format(pins=PINS), control))
+    circuit = FILTER.format(supply=SUPPLY, sense=SENSE)
+    lines = simulate(work, deck("filter at constant biases", circuit, control))
     ops = printed(lines, "op", 9)
     missing = [tag(bias) for bias in points if tag(bias) not in ops]
     if missing:
@@ -351,8 +351,8 @@ def run_filter_offsets(work, bias, devices):
     nodesets = node_voltages(work.parent / "filter" / f"nodes_{tag(bias)}.txt")
     control = [f"alter iibias dc = {bias:g}",
                *sensitivities(devices, lambda name: echo(f"out {name}", [("o", "i(vsout)")]))]
-    lines = simulate(work, deck(f"filter threshold offsets at {tag(bias)}", FILTER.format(pins=PINS),
-                                control, nodesets))
+    circuit = FILTER.format(supply=SUPPLY, sense=SENSE)
+    lines = simulate(work, deck(f"filter threshold offsets at {tag(bias)}", circuit, control, nodesets))
     return printed(lines, "out", 1)
 
 
@@ -369,7 +369,7 @@ def run_output(work, ops, devices):
         control += [f"alter isa dc = {ya:.9g}", f"alter isb dc = {yb:.9g}",
                     "destroy all", f"noise v(sense) isa {NOISE_SWEEP} 1",
                     "setplot noise1", f"wrdata noise_{tag(bias)}.txt all", "destroy all"]
-    lines = simulate(work, deck("output stage", OUTPUT.format(pins=PINS), control))
+    lines = simulate(work, deck("output stage", OUTPUT.format(supply=SUPPLY, sense=SENSE), control))
     return printed(lines, "out", 1)
 
 
@@ -397,7 +397,7 @@ def run_mirror(work, ops, devices, ratio):
                     f"alter vpin dc = {ops[tag(NOISE_BIASES[0])][5]:.9g}",
                     f"tran 2u {SETTLE[1]:g} 0 5u", "let ienv = i(vsenv)",
                     f"wrdata env_{index}.txt ienv", "destroy all"]
-    lines = simulate(work, deck("bias mirror and detector", MIRROR.format(pins=PINS, tone=TONE), control))
+    lines = simulate(work, deck("bias mirror and detector", MIRROR.format(supply=SUPPLY, tone=TONE), control))
     return printed(lines, "pins", 1)
 
 

@@ -38,12 +38,12 @@ The pins of the channel are listed below.
 
 ## 3. Results
 
-The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst`), and every bench of `signoff/faglog.toml` simulates its extracted netlist (Magic, capacitance only) with the other five cells as schematics and the hand-written top level. The figures below come from one `signoff sim signoff/faglog.toml BENCH --corner tt,ss_cold,ff_hot` run of each bench at this revision, with `--samples 20` for the feedthrough row and `--samples 0` for the others. None comes from a model. Rows marked open are listed with their reason in `signoff/pending`.
+The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst`), and every bench of `signoff/faglog.toml` simulates its extracted netlist (Magic, capacitance only) with the other five cells as schematics and the hand-written top level. The figures below come from one `signoff sim signoff/faglog.toml BENCH --corner tt,ss_cold,ff_hot` run of each bench, with `--samples 20` for the feedthrough row and `--samples 0` for the others. The cutoff and model rows were run at this revision. The other rows were run at the revision before it, which has the same circuit. The model rows come from the error-and-noise model (`model/`), whose parameters are block simulations of the same netlists at the same corner, and the rest from transistors. The datasheet, `doc/datasheet.rst`, gives every figure with its condition and run. Rows marked open are listed with their reason in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
 |---|---|---|---|---|---|---|
 | channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | −0.10 | 0.00 | 0.18 | extracted core | met |
-| cutoff, furthest of floor, 100 nA, 2 µA (Hz) | 5100 to 6900 | 5868 | 5161 | 6582 | extracted core | met |
+| cutoff, furthest of floor and 100 nA to 4 µA (Hz) | 5100 to 6900 | 5823 | 5110 | 6582 | extracted core | met |
 | SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 43.2 | 44.4 | 41.9 | extracted core | met |
 | SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 54.9 | 55.7 | 54.5 | extracted core | met |
 | THD at 2 µA, 1 kHz (dB) | ≤ −32 | −62.1 | −58.1 | −64.5 | extracted core | met |
@@ -61,8 +61,14 @@ The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst
 | pin headroom (mV) | ≥ 200 | 466 | 620 | 252 | extracted core | met |
 | THD at 2 µA, 1 kHz (dB, stretch) | ≤ −40 | −62.1 | −58.1 | −64.5 | extracted core | stretch, met |
 | SNR at 5 nA (dB, stretch) | ≥ 40 | 37.2 | 38.4 | 35.9 | extracted core | stretch, missed |
+| lowest SNR over 10 nA to 2 µA, dynamic bias (dB) | ≥ 40 | 43.1 | 44.3 | 41.8 | model | met |
+| model against transistor SNR at 10 nA (dB) | ≤ 1.5 | 0.10 | 0.07 | 0.13 | model, extracted core | met |
+| model against transistor SNR at 2 µA (dB) | ≤ 1.5 | 0.22 | 0.02 | 0.38 | model, extracted core | met |
+| predicted feedthrough, systematic + 3σ (%) | ≤ 10 | 7.6 | 8.1 | 7.2 | model | met |
 
-The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.7 % at tt, 7.1 % at ss_cold and 8.3 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration at this revision, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row. The span of the SNR over 10 nA to 2 µA, the agreement of the model with the transistors and the planted coefficient-sink fault wait for the error-and-noise model.
+The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.7 % at tt, 7.1 % at ss_cold and 8.3 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration at this revision, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row. The planted coefficient-sink fault (one unit of the node-1 sink of half A drawn at a quarter of its length) is caught by the model's predicted feedthrough, which reads 36.8 % at tt with it (`signoff sim` of the model bench on a patched copy), while the model and transistor SNR at 10 nA both fall by about 1.4 dB and still agree.
+
+The cutoff is 0.2 % above its lower limit at ss_cold and 4 µA and 4.6 % below its upper limit at ff_hot and the floor. The model's span of SNR at or above 40 dB, read down from 2 µA, is at least 49.0 dB at tt, 50.0 dB at ss_cold and 47.0 dB at ff_hot.
 
 The schematic of the core reads about 3.5 % higher in cutoff than the extracted core, because it holds no wiring on the ladder's nodes, and its distortion is up to 2.5 dB lower. The rows below were also run on the schematic of this revision, with the same commands on a copy of the configuration without the core's layout key (top level of this revision, which has no wire estimate on the core's nets).
 
@@ -73,7 +79,7 @@ The schematic of the core reads about 3.5 % higher in cutoff than the extracted 
 | THD at 2 µA, 5.5 kHz (dB) | −63.0 | −61.6 | −58.7 | schematic |
 | SNR at 10 nA (dB, .noise estimate) | 43.3 | 44.5 | 42.1 | schematic |
 
-Every row also holds at the two crossings of the corners (`make crossings`, figures in `doc/crossings.rst`). Four departures from the ideal are known and not covered by a row. The response of the extracted core peaks 1.6 dB at tt, 1.2 dB at ss_cold and 1.9 dB at ff_hot above its level at 100 Hz at the floor bias (ac testbench, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets, and about 0.3 dB of it from the drawn wiring. With no input, out carries 4.0 nA at rest on a 21.65 nA bias at tt (3.96 nA on the extracted core, scratch transient of the startup deck powered from the start), because the two 80 nA bleed sinks of the output stage sit at drain voltages of 1.47 V and 0.90 V. About 0.1 ms after the power-up reset lets go, the supply current bursts while the ladder's first node settles (note on the power-up reset): to 64 µA for about 0.1 ms on the schematic at tt, and to 52 µA, above 3 µA from 1.04 ms to 1.26 ms, on the extracted core (scratch transient of the startup deck with a 100 µs ramp at tt). env and the start-up row are not affected. The drawn core is 0.59 mm², three times the plan's target of 0.2 mm², because its transistors are not under the capacitor array (`doc/layout.rst`).
+Every row also holds at the two crossings of the corners (`make crossings`, figures in `doc/crossings.rst`). Four departures from the ideal are known and not covered by a row. The response of the extracted core peaks up to 1.71 dB at tt, 1.25 dB at ss_cold and 2.03 dB at ff_hot above its level at 100 Hz, about the same at every bias from the floor to 4 µA (ac testbench, figure peaking_db, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets, and about 0.3 dB of it from the drawn wiring. With no input, out carries 4.0 nA at rest on a 21.65 nA bias at tt (3.96 nA on the extracted core, scratch transient of the startup deck powered from the start), because the two 80 nA bleed sinks of the output stage sit at drain voltages of 1.47 V and 0.90 V. About 0.1 ms after the power-up reset lets go, the supply current bursts while the ladder's first node settles (note on the power-up reset): to 64 µA for about 0.1 ms on the schematic at tt, and to 52 µA, above 3 µA from 1.04 ms to 1.26 ms, on the extracted core (scratch transient of the startup deck with a 100 µs ramp at tt). env and the start-up row are not affected. The drawn core is 0.59 mm², three times the plan's target of 0.2 mm², because its transistors are not under the capacitor array (`doc/layout.rst`).
 
 The design notes in `doc/` give the cell structure, the layout, the sizing from the feedthrough contributions and the noise contributions at 10 nA, and each design failure met with its cause and fix.
 
@@ -114,7 +120,7 @@ The test command alone is `make test`. The whole of `.ci/run` took 19 min 41 s o
 | spice | top level `faglog` in hand-written SPICE |
 | benches | ngspice testbenches, one per bench of `signoff/faglog.toml` |
 | meas | measurement code used as post scripts of the benches |
-| model | scripts that take the channel apart by device: noise and mismatch contributions |
+| model | the error-and-noise model and its command bench, and scripts that take the channel apart by device |
 | tests | tests of the measurement code and scripts, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | signoff | sign-off configurations of the channel and of the drawn core, the locked limits and the pending list |
 | doc | plan review, the layout of the core and design notes |
