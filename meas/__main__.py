@@ -11,8 +11,8 @@ import numpy as np
 
 from .reader import MeasError, read
 from .signals import (cutoff, fundamental, inband_margin, loop_gain, magnitude_at,
-                      noise_rms, phase_margin, settle_time, settled_value, step_response,
-                      thd_db, time_mean, window)
+                      noise_rms, peaking, phase_margin, settle_time, settled_value,
+                      step_response, thd_db, time_mean, window)
 
 
 # =============================================================================
@@ -26,11 +26,18 @@ def channel(args, folder):
 
 
 def ac(args, folder):
-    figures = {}
-    for case in ("floor", "100n", "2u"):
+    cases = ("floor", "100n", "300n", "1u", "2u", "4u")
+    cutoffs = {}
+    peaks = {}
+    for case in cases:
         f, (iout,) = read(folder / f"ac_{case}.txt", [args.iout], kind="complex")
-        figures[f"fc_{case}_hz"] = cutoff(f, iout)
-    figures["fc_hz"] = max(figures.values(), key=lambda fc: abs(fc - args.target))
+        cutoffs[f"fc_{case}_hz"] = cutoff(f, iout)
+        peaks[f"peaking_{case}_db"] = peaking(iout)
+
+    figures = dict(cutoffs)
+    figures["fc_hz"] = max(cutoffs.values(), key=lambda fc: abs(fc - args.target))
+    figures.update(peaks)
+    figures["peaking_db"] = max(peaks.values())
     return figures
 
 
@@ -68,7 +75,12 @@ def feedthrough(args, folder):
     t, (iout,) = read(folder / "feed.txt", [args.iout])
     before = time_mean(t, iout, args.tstep - args.before, args.tstep)
     _, after = window(t, iout, args.tstep, args.tstep + args.window)
-    return {"peak_pct": 100 * np.max(np.abs(after - before)) / args.inew}
+    if t[-1] - args.last <= args.tstep:
+        raise MeasError(f"last span of {args.last:g} s reaches back to the step")
+    settled = time_mean(t, iout, t[-1] - args.last, t[-1])
+    return {"peak_pct":       100 * np.max(np.abs(after - before)) / args.inew,
+            "offset_rest_na": 1e9 * before,
+            "settled_pct":    100 * (settled - before) / args.inew}
 
 
 def attack(args, folder):
@@ -156,6 +168,124 @@ def phase_margins(prefix, inband=False):
 
 
 # =============================================================================
+# Characterization
+# =============================================================================
+
+def decay_time_constant(t, y, start, high, low, trim):
+    """Time constant of an exponential fall of y from high to low after start.
+
+    ln y is fitted by a straight line over the part of the fall that lies
+    between the fractions trim and 1 - trim of the way from ln high to
+    ln low. The release sink discharges the hold node at a constant current,
+    so env falls exponentially towards zero and stops where the detector
+    catches the new peak, not exponentially towards low.
+    """
+    if not 0 <= trim < 0.5:
+        raise MeasError(f"fit trim {trim:g} is outside 0..0.5")
+    if not high > low > 0:
+        raise MeasError(f"no fall from {high:g} to {low:g}")
+    upper = high * (low / high) ** trim
+    lower = high * (low / high) ** (1 - trim)
+
+    ts, ys = window(t, y, start, t[-1])
+    below_upper = np.flatnonzero(ys <= upper)
+    if len(below_upper) == 0:
+        raise MeasError(f"never falls below {upper:g}")
+    first = below_upper[0]
+    below_lower = np.flatnonzero(ys[first:] <= lower)
+    if len(below_lower) == 0:
+        raise MeasError(f"never falls below {lower:g}")
+    last = first + below_lower[0]
+    if last - first < 5:
+        raise MeasError(f"{last - first} samples in the fall from {upper:g} to {lower:g}")
+
+    slope = np.polyfit(ts[first:last + 1], np.log(ys[first:last + 1]), 1)[0]
+    if slope >= 0:
+        raise MeasError("ln y does not fall over the fit")
+    return -1 / slope
+
+
+def release(args, folder):
+    t, (ienv,) = read(folder / "release.txt", [args.ienv])
+    if not t[0] < args.tup < args.tdown < t[-1]:
+        raise MeasError(f"steps at {args.tup:g} s and {args.tdown:g} s do not lie in order "
+                        f"inside the data {t[0]:g}..{t[-1]:g}")
+
+    t_low, env_low = window(t, ienv, t[0], args.tup)
+    t_high, env_high = window(t, ienv, t[0], args.tdown)
+    before = settled_value(t_low, env_low, args.span, args.drift)
+    high = settled_value(t_high, env_high, args.span, args.drift)
+    after = settled_value(t, ienv, args.span, args.drift)
+    if high <= (1 + args.tol) * before:
+        raise MeasError(f"env at the high tone ({high:g}) is not above its level before ({before:g})")
+
+    # A release slower than the record can still look flat over two spans,
+    # so the low tone must also bring env back to its level before the steps.
+    if abs(after - before) > args.tol * before:
+        raise MeasError(f"env at the end ({after:g}) is not back to its level before ({before:g})")
+
+    t90, _ = step_response(t_high, env_high, args.tup, args.span)
+    release_time = settle_time(t, ienv, args.tdown, t[-1], args.tol)
+    tau = decay_time_constant(t, ienv, args.tdown, high, after, args.trim)
+    return {"env_before_na":  1e9 * before,
+            "env_high_na":    1e9 * high,
+            "env_after_na":   1e9 * after,
+            "attack_t90_ms":  1e3 * t90,
+            "release_ms":     1e3 * release_time,
+            "release_tau_ms": 1e3 * tau}
+
+
+def nano(tag):
+    """Current of a tag such as 25n or 37.5n, in A."""
+    if not tag.endswith("n"):
+        raise MeasError(f"tag {tag} is not in nA")
+    try:
+        return 1e-9 * float(tag[:-1])
+    except ValueError:
+        raise MeasError(f"tag {tag} is not a number of nA") from None
+
+
+def tuning(args, folder):
+    if args.reference not in args.tags:
+        raise MeasError(f"reference {args.reference} is not among the tags")
+    points = {}
+    for tag in args.tags:
+        file = folder / f"tuning_{tag}.txt"
+        f, (iout,) = read(file, [args.iout], kind="complex")
+        _, (floor, vinp, vlref) = read(file, ["floor", "vinp", "vlref"])
+        points[tag] = (nano(tag), cutoff(f, iout), 20 * np.log10(np.abs(iout[0])), floor[0],
+                       vinp[0] - vlref[0])
+
+    itune, fc, _, _, _ = points[args.reference]
+    slope = fc / itune
+    figures = {}
+    for tag, (itune, fc, gain, floor, headroom) in points.items():
+        name = tag.replace(".", "p")
+        figures[f"fc_{name}_hz"] = fc
+        figures[f"fc_ratio_{name}"] = fc / itune / slope
+        figures[f"gain_{name}_db"] = gain
+        figures[f"floor_{name}_na"] = 1e9 * floor
+        figures[f"headroom_{name}_mv"] = 1e3 * headroom
+    return figures
+
+
+def supply(args, folder):
+    if not args.cases or not args.freqs:
+        raise MeasError("--cases and --freqs must not be empty")
+    figures = {}
+    for case in args.cases:
+        f, currents = read(folder / f"supply_{case}.txt", [args.iout, args.ipin], kind="complex")
+        for where, current in zip(("out", "pin"), currents):
+            for freq in args.freqs:
+                figures[f"{where}_{case}_{freq:g}hz_na_per_v"] = 1e9 * magnitude_at(f, current, freq)
+            fs, magnitude = window(f, np.abs(current), args.flo, args.fhi)
+            worst = np.argmax(magnitude)
+            figures[f"{where}_{case}_max_na_per_v"] = 1e9 * magnitude[worst]
+            figures[f"{where}_{case}_max_hz"] = fs[worst]
+    return figures
+
+
+# =============================================================================
 # Command line
 # =============================================================================
 
@@ -189,7 +319,7 @@ BENCHES = {
                                              ("--periods", int, 10), ("--harmonics", int, 9)]),
     "feedthrough": (feedthrough,            [("--iout", str, "iout"), ("--tstep", float, 1e-3),
                                              ("--inew", float, 1e-6), ("--window", float, 2e-3),
-                                             ("--before", float, 0.1e-3)]),
+                                             ("--before", float, 0.1e-3), ("--last", float, 0.5e-3)]),
     "attack":      (attack,                 [("--ienv", str, "ienv"), ("--tstep", float, 2e-3),
                                              ("--final", float, 3e-3), ("--steps", integers, [1, 2])]),
     "startup":     (startup,                [("--ienv", str, "ienv"), ("--cases", words, ["fast", "slow"]),
@@ -204,6 +334,18 @@ BENCHES = {
                                              ("--tags", words, ["p50n", "n50n", "p2u", "n2u"])]),
     "pm_ref":      (phase_margins("pmref"), [("--va", str, "va"), ("--vb", str, "vb"), ("--ia", str, "ia"),
                                              ("--tags", words, ["20n", "4u"])]),
+    "release":     (release,                [("--ienv", str, "ienv"), ("--tup", float, 15e-3),
+                                             ("--tdown", float, 30e-3), ("--span", float, 2e-3),
+                                             ("--drift", float, 0.01), ("--tol", float, 0.1),
+                                             ("--trim", float, 0.2)]),
+    "tuning":      (tuning,                 [("--iout", str, "iout"),
+                                             ("--tags", words, ["25n", "37.5n", "50n", "75n", "100n",
+                                                                "125n", "150n"]),
+                                             ("--reference", str, "100n")]),
+    "supply":      (supply,                 [("--iout", str, "iout"), ("--ipin", str, "ipin"),
+                                             ("--cases", words, ["floor", "1u"]),
+                                             ("--freqs", floats, [100.0, 1e3, 1e4]),
+                                             ("--flo", float, 100.0), ("--fhi", float, 1e4)]),
 }
 
 

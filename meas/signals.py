@@ -231,3 +231,20 @@ def inband_margin(f, gain):
         fraction = log_magnitude[i] / (log_magnitude[i] - log_magnitude[i + 1])
         margins.append(180 + phase[i] + fraction * (phase[i + 1] - phase[i]))
     return min(margins)
+
+
+# =============================================================================
+# Peaking
+# =============================================================================
+
+def peaking(h):
+    """Largest |h| above its value at the lowest frequency, in dB, 0 if none.
+
+    h runs over rising frequency. The figure is the largest sample, so a
+    sweep of 40 points per decade may read the peak of a section with Q = 2
+    up to 0.05 dB low.
+    """
+    magnitude = np.abs(h)
+    if magnitude[0] <= 0:
+        raise MeasError("zero response at the lowest frequency")
+    return max(0.0, 20 * np.log10(np.max(magnitude) / magnitude[0]))

@@ -239,23 +239,91 @@ def test_thd_needs_two_harmonics(tmp_path, capsys):
 # AC response
 # =============================================================================
 
-@pytest.mark.parametrize("corners, worst", [((5e3, 6.5e3, 9e3), 9e3), ((3e3, 6.5e3, 7e3), 3e3)])
-def test_ac_cutoff(tmp_path, capsys, corners, worst):
-    f = np.logspace(1, 6, 251)
-    for case, corner, gain in zip(("floor", "100n", "2u"), corners, (2.0, 0.5, 1e-6)):
-        write(tmp_path / f"ac_{case}.txt", "frequency", f, iout=gain / (1 + 1j * f / corner))
+AC_CASES = ("floor", "100n", "300n", "1u", "2u", "4u")
+AC_GAINS = (2.0, 0.5, 1e-6, 3e-9, 1.0, 7.0)
+AC_SWEEP = np.logspace(2, 5, 121)
+
+# Second-order sections (f0, Q). In the first set the cutoff furthest from
+# 6 kHz lies below it, in the second above it, and in neither does it fall
+# on the bias that peaks most.
+AC_SETS = [((9.0e3, 0.5), (5.6e3, 0.7071), (6.5e3, 0.5), (4.9e3, 1.0), (4.2e3, 2.0), (4.6e3, 1.3)),
+           ((8.6e3, 0.5), (5.9e3, 0.7071), (5.0e3, 0.8), (4.6e3, 1.3), (6.0e3, 1.0), (4.1e3, 2.0))]
+
+
+def section(f, f0, q):
+    x = f / f0
+    return 1 / (1 - x ** 2 + 1j * x / q)
+
+
+def section_cutoff(f0, q):
+    """-3 dB frequency against DC: |H|^2 = 1/2 is a quadratic in (f/f0)^2."""
+    b = 2 - 1 / q ** 2
+    return f0 * math.sqrt((b + math.sqrt(b * b + 4)) / 2)
+
+
+def section_peaking(f0, q, f_low=100.0):
+    """Peak over the level at f_low in dB; a 40 points per decade sweep reads it up to 0.05 dB low."""
+    if q <= 1 / math.sqrt(2):
+        return 0.0
+    peak = q / math.sqrt(1 - 1 / (4 * q * q))
+    return 20 * math.log10(peak / abs(section(f_low, f0, q)))
+
+
+def ac_files(folder, sections, f=AC_SWEEP):
+    for case, (f0, q), gain in zip(AC_CASES, sections, AC_GAINS):
+        write(folder / f"ac_{case}.txt", "frequency", f, iout=gain * section(f, f0, q))
+
+
+@pytest.mark.parametrize("q, expected", [(0.5, 0.0), (0.7071, 0.0), (1.0, 1.2482), (2.0, 6.2988)])
+def test_peaking_second_order(q, expected):
+    assert section_peaking(6e3, q) == pytest.approx(expected, abs=1e-4)
+    assert expected - 0.05 <= signals.peaking(3e-7 * section(AC_SWEEP, 6e3, q)) <= expected + 1e-6
+
+
+def test_peaking_edges():
+    rising = 1 + 1j * AC_SWEEP / 1e3
+    assert signals.peaking(rising) == pytest.approx(20 * math.log10(abs(rising[-1]) / abs(rising[0])), abs=1e-9)
+    with pytest.raises(MeasError):
+        signals.peaking(np.concatenate(([0.0], rising[1:])))
+
+
+@pytest.mark.parametrize("sections", [AC_SETS[0], AC_SETS[0][::-1], AC_SETS[1], AC_SETS[1][::-1]])
+def test_ac_cutoff_and_peaking(tmp_path, capsys, sections):
+    ac_files(tmp_path, sections)
+    cutoffs = [section_cutoff(*pair) for pair in sections]
+    peaks = [section_peaking(*pair) for pair in sections]
+    assert max(peaks) > 6 and min(peaks) == 0
 
     status, figures = measure(capsys, "ac", tmp_path)
     assert status == 0
-    for case, corner in zip(("floor", "100n", "2u"), corners):
-        assert figures[f"fc_{case}_hz"] == pytest.approx(corner, rel=5e-3)
-    assert figures["fc_hz"] == pytest.approx(worst, rel=5e-3)
+    for case, fc, peak in zip(AC_CASES, cutoffs, peaks):
+        assert figures[f"fc_{case}_hz"] == pytest.approx(fc, rel=2e-3)
+        assert peak - 0.05 <= figures[f"peaking_{case}_db"] <= peak + 1e-4
+    assert figures["fc_hz"] == pytest.approx(max(cutoffs, key=lambda fc: abs(fc - 6e3)), rel=2e-3)
+    assert max(peaks) - 0.05 <= figures["peaking_db"] <= max(peaks) + 1e-4
 
 
-def test_ac_without_crossing_fails(tmp_path, capsys):
-    f = np.logspace(1, 6, 251)
-    for case in ("floor", "100n", "2u"):
-        write(tmp_path / f"ac_{case}.txt", "frequency", f, iout=1 / (1 + 1j * f / 2e6))
+def test_ac_worst_against_target(tmp_path, capsys):
+    ac_files(tmp_path, AC_SETS[1])
+    status, figures = measure(capsys, "ac", tmp_path, "--target", "4e3")
+    assert status == 0
+    assert figures["fc_hz"] == pytest.approx(section_cutoff(6.0e3, 1.0), rel=2e-3)
+    status, figures = measure(capsys, "ac", tmp_path, "--target", "7.5e3")
+    assert status == 0
+    assert figures["fc_hz"] == pytest.approx(section_cutoff(8.6e3, 0.5), rel=2e-3)
+
+
+@pytest.mark.parametrize("case", ["floor", "300n", "4u"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no crossing"])
+def test_ac_bad_file_fails(tmp_path, capsys, case, damage):
+    ac_files(tmp_path, AC_SETS[0])
+    path = tmp_path / f"ac_{case}.txt"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        shutil.copy(CASES / "garbled.txt", path)
+    else:
+        write(path, "frequency", AC_SWEEP, iout=1 / (1 + 1j * AC_SWEEP / 2e6))
     status, figures = measure(capsys, "ac", tmp_path)
     assert status == 2 and figures == {}
 
@@ -376,6 +444,37 @@ def test_feedthrough(tmp_path, capsys, seed, corners, values, expected):
     status, figures = measure(capsys, "feedthrough", tmp_path)
     assert status == 0
     assert figures["peak_pct"] == pytest.approx(expected, abs=1e-3)
+
+
+# Offset at rest and settled change in nA. The level before 0.85 ms and
+# the slow tail from 2.0 to 2.5 ms catch a baseline or a last span taken
+# from the wrong part of the record.
+@pytest.mark.parametrize("offset, change", [(4.0, -2.4), (-3.5, 1.7)])
+def test_feedthrough_offset_and_settled(tmp_path, capsys, offset, change):
+    rng = np.random.default_rng(17)
+    corners = [0, 0.8e-3, 0.85e-3, 1e-3, 1.02e-3, 1.08e-3, 1.3e-3, 2.0e-3, 2.5e-3, 3e-3]
+    values = [offset + 20, offset + 20, offset, offset, offset + 5, offset - 8,
+              offset + change + 3, offset + change + 1, offset + change, offset + change]
+    t = uneven(3e-3, 2e-6, rng, marks=corners)
+    write(tmp_path / "feed.txt", "time", t, iout=1e-9 * np.interp(t, corners, values))
+
+    status, figures = measure(capsys, "feedthrough", tmp_path, "--tstep", "1e-3", "--inew", "1e-6",
+                              "--window", "2e-3")
+    assert status == 0
+    assert figures["peak_pct"] == pytest.approx(0.8, abs=1e-4)
+    assert figures["offset_rest_na"] == pytest.approx(offset, abs=1e-4)
+    assert figures["settled_pct"] == pytest.approx(change / 10, abs=1e-5)
+
+    status, figures = measure(capsys, "feedthrough", tmp_path, "--last", "2e-3")
+    assert status == 2 and figures == {}
+
+
+@pytest.mark.parametrize("case", ["missing.txt", "empty.txt", "garbled.txt", "wrong_vector.txt"])
+def test_feedthrough_bad_file_fails(tmp_path, capsys, case):
+    if (CASES / case).exists():
+        shutil.copy(CASES / case, tmp_path / "feed.txt")
+    status, figures = measure(capsys, "feedthrough", tmp_path)
+    assert status == 2 and figures == {}
 
 
 def test_idle(tmp_path, capsys):
@@ -658,3 +757,229 @@ def test_inband_interpolates_the_crossover():
     assert signals.inband_margin(f, gain) == pytest.approx(two_pole_margin(300, 1e3, 2e5), abs=1.0)
     with pytest.raises(MeasError):
         signals.inband_margin(f, two_pole(f, 0.5, 1e3, 2e5))
+
+
+# =============================================================================
+# Release
+# =============================================================================
+
+RELEASE_UP = 15e-3
+RELEASE_DOWN = 30e-3
+
+
+def release_file(path, tau, rise=0.4e-3, low=500e-9, high=2e-6, stop=150e-3, seed=10):
+    """Floor, 500 nA until 15 ms, a linear rise to 2 uA, and an exponential fall from 30 ms.
+
+    The fall runs towards zero and stops at the low level, as the detector's
+    does. A 0.2 % ripple at 2 kHz rides on the whole record and is zero at
+    its end.
+    """
+    rng = np.random.default_rng(seed)
+    t = uneven(stop, 10e-6, rng, marks=[RELEASE_UP, RELEASE_UP + rise, RELEASE_DOWN])
+    rising = np.interp(t, [0, 0.5e-3, RELEASE_UP, RELEASE_UP + rise], [20e-9, low, low, high])
+    falling = np.maximum(low, high * np.exp(-(t - RELEASE_DOWN) / tau))
+    env = np.where(t < RELEASE_DOWN, rising, falling) * (1 + 0.002 * np.sin(2 * np.pi * 2e3 * t))
+    write(path, "time", t, ienv=env, iout=low * np.sin(2 * np.pi * 1e3 * t))
+
+
+@pytest.mark.parametrize("tau", [20e-3, 35e-3, 55e-3])
+def test_release(tmp_path, capsys, tau):
+    release_file(tmp_path / "release.txt", tau)
+    status, figures = measure(capsys, "release", tmp_path)
+    assert status == 0
+    assert figures["env_before_na"] == pytest.approx(500, rel=1e-3)
+    assert figures["env_high_na"] == pytest.approx(2000, rel=1e-3)
+    assert figures["env_after_na"] == pytest.approx(500, rel=1e-3)
+    assert figures["attack_t90_ms"] == pytest.approx(0.4 * 1300 / 1500, abs=0.005)
+    assert figures["release_ms"] == pytest.approx(1e3 * tau * math.log(2000 / 550), rel=0.01)
+    assert figures["release_tau_ms"] == pytest.approx(1e3 * tau, rel=0.02)
+
+
+# The fall starts 10 ms after the step, so a fit that reached the top would
+# read a release about 10 % slower.
+def test_decay_time_constant_ignores_the_ends():
+    from meas.__main__ import decay_time_constant
+    t = np.linspace(0, 0.2, 20001)
+    y = np.where(t < 0.02, 4.0, np.maximum(1.0, 4.0 * np.exp(-(t - 0.02) / 0.03)))
+    assert decay_time_constant(t, y, 0.01, 4.0, 1.0, 0.2) == pytest.approx(0.03, rel=1e-3)
+    assert decay_time_constant(t, y, 0.01, 4.0, 1.0, 0.0) > 0.032
+    with pytest.raises(MeasError):
+        decay_time_constant(t, y, 0.01, 1.0, 4.0, 0.2)
+    with pytest.raises(MeasError):
+        decay_time_constant(t, -y, 0.01, 4.0, 1.0, 0.2)
+
+
+def test_release_swapped_steps_fail(tmp_path, capsys):
+    rng = np.random.default_rng(11)
+    t = uneven(150e-3, 10e-6, rng, marks=[RELEASE_UP, RELEASE_DOWN])
+    env = np.interp(t, [0, 15e-3, 15.4e-3, 30e-3, 30.4e-3, 150e-3], [2e-6, 2e-6, 5e-7, 5e-7, 2e-6, 2e-6])
+    write(tmp_path / "release.txt", "time", t, ienv=env)
+    status, figures = measure(capsys, "release", tmp_path)
+    assert status == 2 and figures == {}
+
+
+@pytest.mark.parametrize("tau", [200e-3, 2.0])
+def test_release_unfinished_fails(tmp_path, capsys, tau):
+    release_file(tmp_path / "release.txt", tau)
+    status, figures = measure(capsys, "release", tmp_path)
+    assert status == 2 and figures == {}
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_release_bad_file_fails(tmp_path, capsys, damage):
+    if damage == "garbled":
+        shutil.copy(CASES / "garbled.txt", tmp_path / "release.txt")
+    status, figures = measure(capsys, "release", tmp_path)
+    assert status == 2 and figures == {}
+
+
+# =============================================================================
+# Tuning range
+# =============================================================================
+
+TUNING_TAGS = ("25n", "37.5n", "50n", "75n", "100n", "125n", "150n")
+
+
+def butterworth(f, fc):
+    s = 1j * f / fc
+    return 1 / ((1 + s) * (1 + s + s * s))
+
+
+def tuning_files(folder, cutoffs, tags=TUNING_TAGS, f=np.logspace(2, 5, 121)):
+    """Third-order Butterworth responses with the operating point as constant columns.
+
+    The passband gain runs from -1.3 dB at the first point up by 0.2 dB a point.
+    """
+    for index, (tag, fc) in enumerate(zip(tags, cutoffs)):
+        constant = np.ones(len(f))
+        gain = 10 ** ((-1.3 + 0.2 * index) / 20)
+        write(folder / f"tuning_{tag}.txt", "frequency", f, iout=gain * butterworth(f, fc),
+              floor=(5e-9 + 1e-9 * index) * constant, vinp=(0.65 + 0.03 * index) * constant,
+              vlref=0.30 * constant)
+
+
+# The first law is proportional but for a point 10 % high at each end; the
+# second bends down at both ends, so a reference other than 100 nA shows.
+@pytest.mark.parametrize("cutoffs, ratios", [
+    ((1650, 2250, 3000, 4500, 6000, 7500, 9900), (1.10, 1.0, 1.0, 1.0, 1.0, 1.0, 1.10)),
+    ((1200, 2025, 2850, 4410, 6000, 7125, 8100), (0.80, 0.90, 0.95, 0.98, 1.0, 0.95, 0.90)),
+])
+def test_tuning(tmp_path, capsys, cutoffs, ratios):
+    tuning_files(tmp_path, cutoffs)
+    status, figures = measure(capsys, "tuning", tmp_path)
+    assert status == 0
+    for index, (tag, fc, ratio) in enumerate(zip(TUNING_TAGS, cutoffs, ratios)):
+        name = tag.replace(".", "p")
+        assert figures[f"fc_{name}_hz"] == pytest.approx(fc, rel=5e-3)
+        assert figures[f"fc_ratio_{name}"] == pytest.approx(ratio, rel=5e-3)
+        assert figures[f"gain_{name}_db"] == pytest.approx(-1.3 + 0.2 * index, abs=1e-3)
+        assert figures[f"floor_{name}_na"] == pytest.approx(5 + index, rel=1e-6)
+        assert figures[f"headroom_{name}_mv"] == pytest.approx(350 + 30 * index, rel=1e-6)
+
+
+# A second-order response with Q = 2 peaks 6.3 dB, so a gain read at the
+# peak rather than at the lowest frequency shows.
+def test_tuning_gain_is_the_passband(tmp_path, capsys):
+    tuning_files(tmp_path, (1500, 2250, 3000, 4500, 6000, 7500, 9000))
+    f = np.logspace(2, 5, 121)
+    x = f / 2400
+    constant = np.ones(len(f))
+    write(tmp_path / "tuning_37.5n.txt", "frequency", f, iout=0.5 / (1 - x ** 2 + 0.5j * x),
+          floor=constant, vinp=constant, vlref=constant)
+    lowest = 0.5 / abs(1 - x[0] ** 2 + 0.5j * x[0])
+    status, figures = measure(capsys, "tuning", tmp_path)
+    assert status == 0
+    assert figures["gain_37p5n_db"] == pytest.approx(20 * math.log10(lowest), abs=1e-3)
+    assert figures["gain_25n_db"] == pytest.approx(-1.3, abs=1e-3)
+
+
+def test_tuning_reference_must_be_a_tag(tmp_path, capsys):
+    tuning_files(tmp_path, (1500, 2250, 3000, 4500, 6000, 7500, 9000))
+    status, figures = measure(capsys, "tuning", tmp_path, "--reference", "90n")
+    assert status == 2 and figures == {}
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no_floor", "no_crossing"])
+def test_tuning_bad_file_fails(tmp_path, capsys, damage):
+    tuning_files(tmp_path, (1500, 2250, 3000, 4500, 6000, 7500, 9000))
+    target = tmp_path / "tuning_37.5n.txt"
+    f = np.logspace(2, 5, 121)
+    if damage == "missing":
+        target.unlink()
+    elif damage == "garbled":
+        shutil.copy(CASES / "garbled.txt", target)
+    elif damage == "no_floor":
+        write(target, "frequency", f, iout=butterworth(f, 2250), vinp=np.ones(len(f)), vlref=np.ones(len(f)))
+    else:
+        constant = np.ones(len(f))
+        write(target, "frequency", f, iout=butterworth(f, 2e5), floor=constant, vinp=constant, vlref=constant)
+    status, figures = measure(capsys, "tuning", tmp_path)
+    assert status == 2 and figures == {}
+
+
+# =============================================================================
+# Supply rejection
+# =============================================================================
+
+SUPPLY_SWEEP = np.logspace(1, 5, 161)
+SUPPLY_PEAK = SUPPLY_SWEEP[108]
+
+
+def bandpass(f, f0, q):
+    return 1 / (1 + 1j * q * (f / f0 - f0 / f))
+
+
+def supply_transfers(f):
+    """out and pin currents per volt of each case.
+
+    floor: out rises with frequency (largest at 10 kHz) and pin falls
+    (largest at 100 Hz). 1u: out peaks inside the band at 5 kHz and pin
+    peaks higher outside it, at 30 kHz.
+    """
+    return {"floor": (3e-9 + 2j * np.pi * f * 1e-12, 8e-9 / (1 + 1j * f / 500)),
+            "1u":    (6e-9 + 40e-9 * bandpass(f, SUPPLY_PEAK, 3), 5e-9 + 90e-9 * bandpass(f, 3e4, 3))}
+
+
+def supply_files(folder, f=SUPPLY_SWEEP):
+    for case, (iout, ipin) in supply_transfers(f).items():
+        write(folder / f"supply_{case}.txt", "frequency", f, iout=iout, ipin=ipin)
+
+
+def test_supply(tmp_path, capsys):
+    supply_files(tmp_path)
+    status, figures = measure(capsys, "supply", tmp_path)
+    assert status == 0
+    assert SUPPLY_PEAK == pytest.approx(5012, rel=1e-3)
+
+    dense = np.logspace(2, 4, 20001)
+    for case, transfers in supply_transfers(dense).items():
+        for where, current in zip(("out", "pin"), transfers):
+            for freq, label in ((100, "100"), (1e3, "1000"), (1e4, "10000")):
+                expected = 1e9 * abs(supply_transfers(np.array([freq]))[case][where == "pin"][0])
+                assert figures[f"{where}_{case}_{label}hz_na_per_v"] == pytest.approx(expected, rel=2e-3)
+            worst = np.argmax(np.abs(current))
+            assert figures[f"{where}_{case}_max_na_per_v"] == pytest.approx(1e9 * abs(current[worst]), rel=2e-3)
+            assert figures[f"{where}_{case}_max_hz"] == pytest.approx(dense[worst], rel=0.03)
+
+    assert figures["out_floor_max_hz"] == pytest.approx(1e4, rel=1e-6)
+    assert figures["pin_floor_max_hz"] == pytest.approx(100, rel=1e-6)
+    assert figures["out_1u_max_hz"] == pytest.approx(5012, rel=1e-3)
+    assert figures["pin_1u_max_hz"] == pytest.approx(1e4, rel=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short_sweep", "real"])
+def test_supply_bad_file_fails(tmp_path, capsys, damage):
+    supply_files(tmp_path)
+    target = tmp_path / "supply_1u.txt"
+    if damage == "missing":
+        target.unlink()
+    elif damage == "garbled":
+        shutil.copy(CASES / "garbled.txt", target)
+    elif damage == "short_sweep":
+        f = np.logspace(2.5, 4, 61)
+        write(target, "frequency", f, iout=1e-9 * np.ones(len(f)) + 0j, ipin=1e-9 * np.ones(len(f)) + 1e-12j)
+    else:
+        f = SUPPLY_SWEEP
+        write(target, "frequency", f, iout=1e-9 * np.ones(len(f)), ipin=1e-9 * np.ones(len(f)))
+    status, figures = measure(capsys, "supply", tmp_path)
+    assert status == 2 and figures == {}
