@@ -496,8 +496,9 @@ def figures(folder):
         references = {amplitude: pool.submit(run_reference, folder / f"snr_{tag(amplitude)}", amplitude)
                       for amplitude in REFERENCES}
         ops = run_filter(folder / "filter")
-        # the copies sink current from the detector, so i(vcpa) is negative
-        ratios = {bias: -ops[tag(bias)][3] / bias for bias in NOISE_BIASES}
+        # copy current over the pin's bias current; the copies sink current
+        # from the detector, so i(vcpa) is negative
+        ratios = {bias: -ops[tag(bias)][3] / ops[tag(bias)][7] for bias in NOISE_BIASES}
         if min(ratios.values()) <= 0:
             raise MeasError(f"copy ratio {min(ratios.values()):g} is not positive")
 
