@@ -8,7 +8,7 @@ CONFIG   := signoff/faglog.toml
 BENCH    ?= channel
 CORNER   ?= tt
 
-.PHONY: netlist layout layout-png sim noise contributions crossings test signoff clean
+.PHONY: netlist layout layout-png sim noise contributions crossings characterization snr-sweep curves test signoff clean
 
 # ---------------------------------------------------------------- netlists
 
@@ -58,6 +58,30 @@ crossings: netlist layout
 	signoff sim build/crossings/faglog.toml channel ac snr10n snr2u thd feedthrough attack startup idle \
 		pm_input pm_detector pm_ref gain --corner ss_cold_caplow,ff_hot_lowsupply --samples 0 \
 		--out build/signoff/crossings
+
+# Release, tuning range and supply rejection for the datasheet, on a copy of
+# the configuration. They print figures only and are too long for CI.
+characterization: netlist layout
+	@mkdir -p build/characterization
+	cat $(CONFIG) benches/characterization.toml > build/characterization/faglog.toml
+	signoff sim build/characterization/faglog.toml release tuning supply --corner tt,ss_cold,ff_hot \
+		--samples 0 -j 2 --out build/signoff/characterization
+
+# Transistor SNR against the tone's amplitude, detector closed, and at 10 nA
+# and 2 uA on the bias held for a 2 uA peak, on a copy of the configuration.
+snr-sweep: netlist layout
+	@mkdir -p build/sweep
+	cat $(CONFIG) benches/sweep.toml > build/sweep/faglog.toml
+	signoff sim build/sweep/faglog.toml sweep_2n sweep_5n sweep_10n sweep_20n sweep_50n sweep_100n \
+		sweep_200n sweep_500n sweep_1u sweep_2u sweep_3u sweep_4u sweep_10n_constant sweep_2u_constant \
+		--corner tt,ff_hot --samples 0 -j 2 --out build/signoff/snr-sweep
+
+# Typical curves of the datasheet, drawn into doc/ from runs already in
+# build/signoff: ac, model, characterization, snr-sweep, and thd and
+# feedthrough runs of their own (folders in python3 doc/plot_curves.py --help).
+# A missing input stops it before anything is drawn.
+curves:
+	python3 doc/plot_curves.py
 
 test:
 	python3 -m pytest -q tests
