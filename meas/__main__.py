@@ -371,14 +371,19 @@ def run_folder(given):
     return Path(folder)
 
 
+def lines(figures):
+    """The "name = number" lines of a bench's figures, all of them finite."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasError(f"{name} is not finite")
+    return [f"{name} = {float(value):.6g}" for name, value in figures.items()]
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
     try:
         with np.errstate(divide="ignore", invalid="ignore"):
-            figures = args.function(args, run_folder(args.dir))
-        for name, value in figures.items():
-            if not np.isfinite(value):
-                raise MeasError(f"{name} is not finite")
+            printed = lines(args.function(args, run_folder(args.dir)))
     except MeasError as error:
         print(f"meas {args.bench}: {error}", file=sys.stderr)
         return 2
@@ -386,8 +391,7 @@ def main(argv=None):
         print(f"meas {args.bench}: {type(error).__name__}: {error}", file=sys.stderr)
         return 2
 
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.6g}")
+    print("\n".join(printed))
     return 0
 
 

@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas import MeasError, read                                  # noqa: E402
-from meas.__main__ import snr as transistor_snr                   # noqa: E402
+from meas.__main__ import lines, snr as transistor_snr            # noqa: E402
 from meas.signals import magnitude_at, time_mean                  # noqa: E402
 from model import channel                                         # noqa: E402
 from model.mismatch import AVT                                    # noqa: E402
@@ -616,15 +616,11 @@ def main():
         for variable in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
             if not os.environ.get(variable):
                 raise MeasError(f"{variable} is not set")
-        result = figures(Path(os.environ["SIGNOFF_DIR"]))
-        for name, value in result.items():
-            if not np.isfinite(value):
-                raise MeasError(f"{name} is not finite")
+        printed = lines(figures(Path(os.environ["SIGNOFF_DIR"])))
     except MeasError as error:
         print(f"model: {error}", file=sys.stderr)
         return 2
-    for name, value in result.items():
-        print(f"{name} = {float(value):.6g}")
+    print("\n".join(printed))
     return 0
 
 
