@@ -1,0 +1,846 @@
+=====================================================
+faglog: dynamically biased log-domain channel filter
+=====================================================
+
+1. Description
+==============
+
+faglog is a third-order Butterworth low-pass channel of 6 kHz for
+hearing-aid and wearable audio chips on SKY130. It is built as two matched
+halves of a log-domain ladder of saturated source-driven translinear cells
+in weak-inversion nfet_01v8 with cap_mim_m3_1 capacitors. A current-mode
+peak detector sets a common bias I_b that is added to the input of both
+halves, and the output stage takes the difference of the halves, so I_b
+cancels at the output. The channel stays linear and time-invariant while
+its internal currents follow the signal envelope, so the noise floor falls
+with the signal and the SNR holds at 40 dB or more over a 46 dB span of
+input amplitudes at a quiescent current of about 1.8 uA.
+
+The input and output are currents. The channel takes a differential input
+current of up to 4 uA peak, gives the filtered difference at ``out``, and
+gives a copy of the bias at ``env`` as a measure of the channel level. A
+constant-bias mode (``dyn`` low) holds I_b at the current fed into
+``ibias``.
+
+2. Block diagram
+================
+
+The signal path runs along the middle row and the bias path around it.
+
+::
+
+              itune --> [tune] --> bias lines pb, nc, vrr, vcas; gate of the reference sink
+
+   inp --> [input A] ==> [core half A] ==+
+                                         +==> [output] --> out = y_A - y_B
+   inn --> [input B] ==> [core half B] ==+
+              |  ^             ^
+   copies     |  | I_b         | I_b
+   and clamps v  |             |
+           [detector] --> [biasmirror] --> env (copy of I_b)
+                            ^   ^
+                      dyn --+   +-- ibias (used when dyn = 0)
+
+The blocks are listed below.
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Cell
+     - Function
+   * - faglog_core
+     - Both ladder halves: compressor, SD coupling pairs, node diodes,
+       expander, coefficient sinks and tuning sources, and 20, 40 and 20
+       MIM units of 28.35 um for C1, C2 and C3 of each half. Drawn and
+       extracted.
+   * - faglog_input
+     - One per half. A native source follower forces the pin current into
+       the compressor, with a 10 pF compensation capacitor. It copies the
+       compressor current to the detector and clamps the pin when the
+       half's demand goes negative.
+   * - faglog_detector
+     - Full-wave current-mode peak detector with fast attack, slow release
+       and a floor clamp on its hold node, and a power-on reset.
+   * - faglog_biasmirror
+     - Selects the detector or ibias, filters the ripple and copies I_b
+       into both pins and to env.
+   * - faglog_output
+     - Self-cascoded pfet_01v8_lvt mirror that sources y_A into out, where
+       y_B is sunk, with 80 nA bleeds at its input and output.
+   * - faglog_tune
+     - Derives every internal bias from itune.
+
+3. Pins
+=======
+
+The pins of the channel are listed below.
+
+.. list-table:: Pins
+   :header-rows: 1
+
+   * - Pin
+     - Kind
+     - Level
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     -
+   * - inp, inn
+     - current in
+     - 0.5 to 1.25 V
+     - plus and minus half of the differential input A
+   * - out
+     - current out
+     - held at vdd/2 by the next stage
+     - y_A - y_B, unity gain in the passband
+   * - env
+     - current out
+     - held at vdd/2 by the next stage
+     - copy of I_b
+   * - itune
+     - current in
+     - sunk by the channel
+     - 100 nA at 27 C, proportional to absolute temperature
+   * - ibias
+     - current in
+     - sunk by the channel
+     - constant bias when dyn = 0
+   * - dyn
+     - logic in
+     - 0 or vdd
+     - 1: the detector sets I_b; 0: ibias sets I_b
+
+4. Electrical characteristics
+=============================
+
+4.1 Rows of the specification
+-----------------------------
+
+The rows below are judged by the sign-off run of ``signoff/faglog.toml``
+in ``bash .ci/run`` on a clean clone of this revision (both configurations end in SIGNOFF PASS; 20 min 13 s on 8 cores). Every
+bench simulates the Magic extraction of the core (capacitance only) with
+the other five cells as schematics, at tt (1.8 V, 27 C), ss_cold (1.62 V,
+0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The
+model rows come from the error-and-noise model built on block simulations
+of the same netlists. The sign-off tool's own table says "on the schematic"
+for every row of this configuration, because the configuration is of kind
+models. The netlist column gives the netlist as it is.
+
+.. list-table:: Rows of the specification and own rows
+   :header-rows: 1
+   :widths: 18 34 10 8 8 8 14
+
+   * - Row
+     - Condition
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+   * - Channel gain (dB)
+     - 200 nA peak at 1 kHz, detector closed
+     - -1 to 1
+     - -0.10
+     - 0.00
+     - 0.18
+     - extracted core
+   * - Cutoff (Hz)
+     - -3 dB point furthest from 6 kHz of the floor and constant 100 nA, 300 nA, 1 uA, 2 uA and 4 uA
+     - 5100 to 6900
+     - 5823
+     - 5110
+     - 6582
+     - extracted core
+   * - SNR at 10 nA (dB)
+     - 1 kHz tone, noise 100 Hz to 6 kHz by .noise at the settled bias (estimate)
+     - >= 40
+     - 43.2
+     - 44.4
+     - 41.9
+     - extracted core
+   * - SNR at 2 uA (dB)
+     - as above
+     - >= 40
+     - 54.9
+     - 55.7
+     - 54.5
+     - extracted core
+   * - THD at 2 uA (dB)
+     - 1 kHz, detector closed
+     - <= -32
+     - -62.1
+     - -58.1
+     - -64.5
+     - extracted core
+   * - THD at 2 uA, band edge (dB)
+     - 5.5 kHz, detector closed (own row)
+     - <= -32
+     - -62.3
+     - -60.3
+     - -58.9
+     - extracted core
+   * - Bias feedthrough (%)
+     - 100 nA to 1 uA step, no input, peak of out in % of 1 uA, mean + 3 sigma of 20 samples
+     - <= 10
+     - 7.7
+     - 7.1
+     - 8.3
+     - extracted core
+   * - Feedthrough with no mismatch (%)
+     - as above, nominal devices (own row)
+     - <= 2
+     - 0.64
+     - 0.31
+     - 0.88
+     - extracted core
+   * - Gain spread (dB)
+     - 1 kHz gain at constant 20 nA to 4 uA, largest less smallest (own row)
+     - <= 0.5
+     - 0.19
+     - 0.06
+     - 0.26
+     - extracted core
+   * - Attack t90 (ms)
+     - 1:4 steps 50 to 200 nA and 500 nA to 2 uA, the slower
+     - <= 1
+     - 0.24
+     - 0.35
+     - 0.21
+     - extracted core
+   * - Attack overshoot (%)
+     - both 1:4 steps and quiet to 2 uA (own row)
+     - <= 20
+     - 1.4
+     - 6.9
+     - 1.6
+     - extracted core
+   * - Start-up (ms)
+     - 10 us, 100 us and 1 ms ramps, bias within 10 % of its floor
+     - <= 2
+     - 0.45
+     - 0.74
+     - 0.27
+     - extracted core
+   * - Quiescent current (uA)
+     - no input, itune included
+     - <= 4 at tt
+     - 1.79
+     - 1.60 (1)
+     - 2.06 (1)
+     - extracted core
+   * - Input loop phase margin (deg)
+     - 20 nA to 4 uA, 24 biases, crossover and in band
+     - >= 45
+     - 62.8
+     - 64.0
+     - 61.8
+     - extracted core
+   * - Detector loop phase margin (deg)
+     - DC inputs of +-50 nA and +-2 uA
+     - >= 45
+     - 84.0
+     - 83.2
+     - 85.0
+     - extracted core
+   * - Reference loop phase margin (deg)
+     - 20 nA and 4 uA (own row)
+     - >= 45
+     - 55.1
+     - 55.6
+     - 55.5
+     - extracted core
+   * - Pin headroom (mV)
+     - compressor drain to source, 20 nA to 4 uA (own row)
+     - >= 200
+     - 466
+     - 620
+     - 252
+     - extracted core
+   * - Lowest SNR, 10 nA to 2 uA (dB)
+     - dynamic bias, 20 amplitudes a decade
+     - >= 40
+     - 43.1
+     - 44.3
+     - 41.8
+     - model
+   * - Model against transistors at 10 nA (dB)
+     - absolute difference of SNR
+     - <= 1.5
+     - 0.10
+     - 0.07
+     - 0.13
+     - model, extracted core
+   * - Model against transistors at 2 uA (dB)
+     - absolute difference of SNR (own row)
+     - <= 1.5
+     - 0.14
+     - 0.07
+     - 0.21
+     - model, extracted core
+   * - Predicted feedthrough (%)
+     - systematic + 3 sigma of the matched groups (own row)
+     - <= 10
+     - 7.6
+     - 8.1
+     - 7.2
+     - model
+   * - THD at 2 uA, stretch (dB)
+     - 1 kHz
+     - <= -40
+     - -62.1
+     - -58.1
+     - -64.5
+     - extracted core
+   * - SNR at 5 nA, stretch (dB)
+     - snr method; missed
+     - >= 40
+     - 37.2
+     - 38.4
+     - 35.9
+     - extracted core
+
+(1) The quiescent current is judged at tt alone. The other two corners come
+from ``signoff sim signoff/faglog.toml idle --corner tt,ss_cold,ff_hot`` at
+this revision.
+
+The drawn core's own configuration (``signoff/faglog_core.toml``) runs the
+feedthrough testbench once more and passes DRC, LVS and extraction
+(core_feedthrough 7.7 %, 7.1 % and 8.3 %, area 591,548 um2). The three
+planted faults are each caught in the same sign-off runs: the input cell
+without its compensation capacitor by input_loop_pm (-8 to -17 deg), one
+MIM unit of half B slipped to a dummy's contact by LVS, and one unit of the
+node-1 coefficient sink of half A drawn at a quarter of its length by
+model_feedthrough (36.3 to 39.1 %).
+
+4.2 Other characteristics
+-------------------------
+
+The characteristics below carry no row. Each names its run.
+
+.. list-table:: Other characteristics
+   :header-rows: 1
+   :widths: 22 30 12 12 12 12
+
+   * - Characteristic
+     - Condition
+     - tt
+     - ss_cold
+     - ff_hot
+     - Run
+   * - Peaking (dB)
+     - largest of the six ac biases, above the 100 Hz level
+     - 1.71
+     - 1.25
+     - 2.03
+     - sign-off run, ac bench
+   * - Cutoff at the floor (Hz)
+     - dyn = 1, no input
+     - 6016
+     - 5330
+     - 6582
+     - sign-off run, ac bench
+   * - Offset at rest, nominal (nA)
+     - out with no input at a constant 100 nA
+     - 4.08
+     - 2.46
+     - 6.49
+     - sign-off run, feedthrough bench
+   * - Offset at rest, 20 samples (nA)
+     - mean and sigma
+     - 3.68, 3.42
+     - 2.11, 3.60
+     - 6.06, 3.31
+     - sign-off run, feedthrough bench
+   * - Settled change of out, 20 samples (%)
+     - 100 nA to 1 uA step, mean and sigma
+     - 0.18, 2.50
+     - 0.06, 2.72
+     - 0.31, 2.30
+     - sign-off run, feedthrough bench
+   * - Settled change, model (%)
+     - systematic part and sigma_F
+     - 0.21, 2.46
+     - 0.09, 2.67
+     - 0.37, 2.29
+     - sign-off run, model bench
+   * - Span of SNR >= 40 dB (dB)
+     - read down from 2 uA, at least
+     - 49.0
+     - 50.0
+     - 47.0
+     - sign-off run, model bench
+   * - SNR at 10 nA, bias held for 2 uA (dB)
+     - model; transistors in brackets
+     - 8.7 (8.9)
+     - 9.6
+     - 8.2 (8.4)
+     - sign-off run, model bench; make snr-sweep
+   * - Attack t90, 500 nA to 2 uA (ms)
+     - release bench, up step
+     - 0.24
+     - 0.35
+     - 0.21
+     - make characterization
+   * - Release to within 10 % (ms)
+     - 2 uA to 500 nA
+     - 42.8
+     - 52.0
+     - 34.9
+     - make characterization
+   * - Release time constant (ms)
+     - fit of ln env over the fall
+     - 33.4
+     - 40.5
+     - 27.5
+     - make characterization
+   * - Cutoff at itune 25 nA, 100 nA, 150 nA (Hz)
+     - floor bias
+     - 1645, 6016, 8821
+     - 1470, 5330, 7788
+     - 1798, 6582, 9659
+     - make characterization
+   * - Supply rejection at the floor (nA/V)
+     - out pin current per volt of vdd, 100 Hz, 1 kHz, largest to 10 kHz
+     - 3.4, 3.6, 13.9
+     - 3.3, 3.5, 13.6
+     - 3.4, 3.6, 13.6
+     - make characterization
+   * - Supply rejection at 1 uA (nA/V)
+     - as above, constant bias
+     - 5.7, 6.7, 33.8
+     - 6.3, 7.4, 29.9
+     - 5.4, 6.5, 42.9
+     - make characterization
+   * - Quiescent current (uA)
+     - no input, itune included
+     - 1.79
+     - 1.60
+     - 2.06
+     - signoff sim of the idle bench
+   * - Supply burst at power-up (uA)
+     - peak, 100 us ramp, tt only
+     - 52
+     -
+     -
+     - scratch startup transient
+   * - Area (mm2)
+     - drawn core, 827 x 715 um
+     - 0.59
+     -
+     -
+     - sign-off run, lvs
+
+The model's sigma_F and the sigma of the 20 samples' settled change agree
+within 2 % at every corner. The row's own statistic, the peak magnitude of
+the change with its transient, is a different figure: its mean + 3 sigma
+is 7.7 %, 7.1 % and 8.3 %. The supply figures are the current into the out
+pin alone. The next stage's 2 pF load follows vdd/2 and draws 63 nA/V more
+at 10 kHz, which is the next stage's own current. The noise figures of the
+snr method hold the channel at the bias read from env, and at dyn = 0 the
+bias runs 1 to 1.6 % above the ibias that it is given (snr sweep, tt and
+ff_hot), so the SNR estimates read about 0.1 dB low.
+
+5. Typical curves
+=================
+
+The curves are drawn by ``doc/plot_curves.py`` (``make curves``) from the
+run folders named under each, all on the Magic extraction of the core with
+the other five cells as schematics. The model curves come from the model
+bench. Each picture names its runs in its footer.
+
+.. figure:: curve_response.png
+   :width: 100 %
+
+   Differential response at the floor and at constant biases of 100 nA to
+   4 uA, at the three corners (ac bench, ``signoff sim``, run folder
+   build/signoff/acft). The lower row shows the passband.
+
+.. figure:: curve_snr.png
+   :width: 90 %
+
+   SNR against the tone's peak amplitude at tt and ff_hot: the model with
+   dynamic bias and with the bias held at its 2 uA value (model bench, run
+   folder build/signoff/model3), and the transistor points of the snr
+   method (``make snr-sweep``, run folder build/signoff/snr-sweep). Every
+   transistor point is drawn, including those below 40 dB.
+
+.. figure:: curve_attack.png
+   :width: 90 %
+
+   env after the tone steps from 500 nA to 2 uA at 15 ms and back at 30 ms,
+   at the three corners (release bench, ``make characterization``, run
+   folder build/signoff/characterization).
+
+.. figure:: curve_spectrum.png
+   :width: 90 %
+
+   Spectrum of out for a 2 uA peak tone at 1 kHz with the detector closed,
+   ten whole periods from 10 ms, no window, at tt (thd bench, run folder
+   build/signoff/curves-thd).
+
+.. figure:: curve_feedthrough.png
+   :width: 90 %
+
+   out after the bias steps from 100 nA to 1 uA, for the 20 mismatch
+   samples and the nominal circuit at ff_hot, the worst corner of the row
+   (feedthrough bench, run folders build/signoff/curves-feed and
+   curves-feed0).
+
+.. figure:: curve_tuning.png
+   :width: 90 %
+
+   Cutoff at the floor bias against itune from 25 nA to 150 nA (tuning
+   bench, run folder build/signoff/characterization).
+
+.. figure:: curve_supply.png
+   :width: 90 %
+
+   Current into the out pin per volt of vdd at the floor and at a constant
+   1 uA bias (supply bench, run folder build/signoff/characterization). The
+   next stage's 2 pF load current is left out.
+
+6. Theory of operation
+======================
+
+6.1 Dynamic bias
+----------------
+
+Each half carries I_b + u and I_b - u, with u = A/2 for a differential
+input of peak A. In a log-domain filter the largest signal that a half can
+carry is set by its bias, and its output noise by the currents in its
+translinear devices. With a constant bias, one I_b sets both, so a bias
+large enough for 2 uA leaves a 10 nA tone at about 9 dB SNR (section 6.3).
+The detector makes I_b follow the envelope instead::
+
+    I_b = max(I_floor, k A + I_0)
+
+With it, the devices carry little current and make little noise at small
+inputs.
+I_floor is about 20 nA at 27 C (PTAT), and k is close to 1, which is a
+margin of 2 on the half's peak u. That margin is set by the ladder: the
+first state peaks at 1.58 times its DC value near the cutoff, and the
+integral of its impulse response is 1.85 times its DC value, so a smaller
+margin cuts off the trough half for tones near 6 kHz.
+
+6.2 Cancellation
+----------------
+
+The bias enters both halves equally and leaves through the output stage's
+subtraction. When I_b moves, each half's output moves by its own gain times
+the change, and the difference cancels only as far as the two gains agree.
+The static bias feedthrough is therefore the difference of the halves'
+gains, set by the matching of every coefficient sink, tuning source, pair,
+mirror, compressor and expander, and of the output mirror and the bias
+copies into the pins. Every such device is sized from its share of the
+feedthrough and drawn as interleaved A and B units that share a centroid.
+The remaining transient part comes from the two halves' time constants and
+the output mirror's delay.
+
+6.3 Error-and-noise model
+-------------------------
+
+The model (``model/channel.py``) predicts the SNR against amplitude with
+dynamic and with constant bias, and the bias feedthrough from mismatch. It
+takes its parameters from block simulations that the model bench
+(``model/bench.py``, bench ``model`` of the sign-off configuration) makes at
+each corner on the same netlists as every other bench. Each block runs in a
+deck of its own with its neighbours as loads, and only its own devices'
+noise is counted there.
+
+.. list-table:: Block decks of the model
+   :header-rows: 1
+
+   * - Deck
+     - Circuit
+     - Gives
+   * - filter
+     - tuning cell, both input cells, the core, the output stage as its
+       load, the detector as the copies' load, and the bias mirror feeding
+       the pins at a constant ibias
+     - noise of the core, input and tuning cells and the pin sources at
+       15 nA, 40 nA, 200 nA, 1 uA and 4 uA; the pin-to-out transfer and the
+       gain at 1 kHz; out and each half's output at 100 nA and 1 uA; the
+       detector copies' ratio
+   * - filter offsets
+     - the filter deck at 100 nA and at 1 uA, started from its own node
+       voltages
+     - change of out for a 1 mV threshold offset of each group of matched
+       units of the core and of each input cell device
+   * - output
+     - tuning cell and the output stage, fed with the core's output
+       currents
+     - noise of the output stage at the five biases; change of out for a
+       1 mV offset of each device
+   * - bias mirror and detector
+     - tuning cell, detector and bias mirror, the pins held at the filter
+       deck's pin voltage
+     - noise of the pin copies' difference at the five biases; change of
+       that difference for a 1 mV offset of each device; env after 10 ms
+       of a 1 kHz tone of 0, 50 nA, 200 nA, 1 uA, 2 uA and 4 uA carried by
+       the detector copies
+
+The bias follows the detector's law above, with I_floor the bias at no
+input and k and I_0 fitted to the points at least 1.5 times the floor. Each
+block's output noise density is taken at the five biases I_j and follows a
+power of the bias between them::
+
+    S_blk(f, I_b) = S_blk(f, I_j) (I_b / I_j)^n_j(f),
+    n_j(f) = ln(S_blk(f, I_j+1) / S_blk(f, I_j)) / ln(I_j+1 / I_j).
+
+The exponent lies between 1, for the shot noise of currents that follow
+I_b, and 2, for a fixed tuning current carried to the output with a gain
+I_b / I_tun and for flicker noise. The core's noise goes as about
+I_b^1.87 from 15 nA to 4 uA, and a quadratic in I_b fitted it only within
+30 % in power (note on the block decks of the noise model). The bias
+mirror's noise is taken at the pins and reaches out through the pin transfer abs(H(f, I_b)),
+and the other blocks are taken at out. The SNR of a tone of peak A is::
+
+    SNR(A) = (G A)^2 / 2 / integral from 100 Hz to 6 kHz of sum_blk |T_blk|^2 S_blk(f, I_b(A)) df,
+
+with G the gain at 1 kHz. With constant bias, I_b is held at the value that
+the detector settles to for a 2 uA tone.
+
+The static feedthrough of a bias step from 100 nA to 1 uA is::
+
+    F = (out(1 uA) - out(100 nA)) / 1 uA,
+
+and its spread is::
+
+    sigma_F = sqrt(sum_g (dF/dV_T,g  A_VT / sqrt(W_g L_g))^2),
+
+summed over every group g of matched units, each with its total gate area
+and the kit's threshold mismatch coefficient A_VT (3.356 mV um for
+nfet_01v8, 5.856 for pfet_01v8, 10.89 for pfet_01v8_lvt). The model gives
+abs(F) + 3 sigma_F as its predicted feedthrough. This is the settled change,
+whereas the feedthrough row takes the peak magnitude with its transient
+over 20 samples, so the two are compared through the sigma of the 20
+samples' settled change (section 4).
+
+6.4 Model parameters
+--------------------
+
+The parameters below come from the model bench at each corner, run as
+``signoff sim signoff/faglog.toml model --corner tt,ss_cold,ff_hot`` at this
+revision, on the extracted core with the other cells as schematics. The
+noise columns give each block's output noise from 100 Hz to 6 kHz at the
+bias that the law gives for a 10 nA tone.
+
+.. list-table:: Detector law and noise at the floor
+   :header-rows: 1
+
+   * - Corner
+     - I_floor (nA)
+     - k
+     - I_0 (nA)
+     - Worst fit error (%)
+     - Core (pA)
+     - Output (pA)
+     - Pin copies (pA)
+     - Input (pA)
+     - Tuning (pA)
+   * - tt
+     - 21.65
+     - 0.993
+     - 4.0
+     - 2.1
+     - 41.0
+     - 26.6
+     - 7.0
+     - 4.9
+     - 4.3
+   * - ss_cold
+     - 18.91
+     - 0.918
+     - 2.0
+     - 1.4
+     - 35.0
+     - 24.1
+     - 5.8
+     - 4.4
+     - 3.7
+   * - ff_hot
+     - 25.70
+     - 1.067
+     - 6.5
+     - 2.7
+     - 49.9
+     - 29.9
+     - 8.9
+     - 5.4
+     - 5.0
+
+The core and the output stage make almost all of the noise at the floor.
+At 2 uA the core gives 2.5 to 2.8 nA rms and every other block less than
+0.1 nA. The feedthrough prediction is listed below with the halves' gains
+(out of each half over the bias copy into its pin).
+
+.. list-table:: Predicted bias feedthrough
+   :header-rows: 1
+
+   * - Corner
+     - Gain A, B at 100 nA
+     - Gain A, B at 1 uA
+     - Systematic F (%)
+     - sigma_F (%)
+     - abs(F) + 3 sigma_F (%)
+   * - tt
+     - 0.9957, 0.9953
+     - 0.9815, 0.9809
+     - 0.21
+     - 2.46
+     - 7.59
+   * - ss_cold
+     - 0.9976, 0.9972
+     - 0.9934, 0.9931
+     - 0.09
+     - 2.67
+     - 8.10
+   * - ff_hot
+     - 1.0353, 1.0347
+     - 1.0117, 1.0110
+     - 0.37
+     - 2.29
+     - 7.23
+
+The largest groups at tt are the sign-inversion mirrors of the two negative
+couplings (pfet_01v8 10/10, 0.52 % of sigma_F each), the input coupling
+units (16/4, 0.47 %), the output mirror (0.41 %), the node diodes and
+coupling pairs (16/4, 0.40 %) and the bias copies into the pins (0.38 %).
+The bench writes the whole list, group by group, to model_feedthrough.txt
+in its run folder.
+
+7. Layout
+=========
+
+The filter core is drawn by a Magic script (``layout/faglog_core.tcl``,
+``make layout``) and signed off on its own configuration with the kit's
+DRC decks, LVS against its schematic and extraction. It is 827 x 715 um
+(0.59 mm2): 13 rows of unit transistors, a field of metal 3 trunks, and an
+array of 160 MIM units of 28.35 um in a ring of 60 dummies. Every matched
+pair of the two halves is drawn as A B B A units between dummies, and the
+two segments of each node capacitor are point images about the array
+centre, so that the A and B capacitors of every node share a centroid. A
+vss shield runs between every two tracks, trunks and capacitor buses. The
+other five cells are not drawn yet and are simulated as schematics with
+estimated wire loads. The layout is described in the layout document
+(``doc/layout.rst``).
+
+.. image:: faglog_core_layout.png
+   :width: 100 %
+
+8. Application
+==============
+
+8.1 Tuning current
+------------------
+
+The cutoff is set by itune, which the channel sinks from a PTAT source of
+100 nA at 27 C. Every coefficient current of the core is a copy of it, and
+a PTAT itune keeps the cutoff flat over temperature against the thermal
+voltage of the translinear cells. The cutoff follows itune about as
+itune^0.94 (section 4), and the channel meets its pin headroom and gain
+at every corner for itune from 75 nA to 150 nA. Below about 57 nA at
+ff_hot the pin headroom falls under 200 mV, and at 25 nA the passband gain
+there is 1.3 dB low, so the channel is not specified below 75 nA. Part of
+the rise of fc/itune at 25 nA comes from the testbench's 1 GOhm across the
+itune source, which adds about 1.3 nA. A source impedance of 1 GOhm in
+parallel with 1 pF was used in every testbench.
+
+8.2 Next stage
+--------------
+
+out and env are current outputs. The next stage must hold both near vdd/2
+(the testbenches hold them at vdd/2 with 2 pF) and follow the supply, since
+the output stage's pfet mirror works from vdd. out carries y_A - y_B plus
+an offset at rest of a few nanoamperes (section 9).
+
+8.3 Power-up
+------------
+
+The detector's hold capacitor is referred to vss, so the bias powers up
+below the floor and the floor path charges it to the floor. A power-on
+reset holds the peak comparators low during supply ramps of up to 0.5 ms.
+The bias is within 10 % of its floor within 0.74 ms of the ramp at every
+corner for ramps of 10 us, 100 us and 1 ms (startup row). About 0.1 ms after
+the reset lets go, the supply current bursts while the ladder's first node
+settles: to 52 uA at tt, above 3 uA from 1.04 ms to 1.26 ms, on the
+extracted core (scratch transient of the startup deck with a 100 us ramp
+at tt). The supply must carry that burst. env is not affected.
+
+9. Known departures
+===================
+
+The departures below from the ideal channel are known. None is covered by
+a row of the specification.
+
+* Peaking. The response rises up to 1.71 dB at tt, 1.25 dB at ss_cold and
+  2.03 dB at ff_hot above its 100 Hz level before the band edge, about the
+  same at every bias from the floor to 4 uA (ac bench, figure peaking_db).
+  It comes from the lag of the sign-inversion mirrors of the two negative
+  couplings, which a loss of a third of the tuning current at node 2 only
+  partly offsets, and about 0.3 dB of it from the drawn wiring.
+* Offset at rest. With no input, out carries a few nanoamperes, because the
+  two 80 nA bleed sinks of the output stage sit at different drain
+  voltages (section 4).
+* Onset from quiet. At ss_cold, a 500 nA tone starting from quiet
+  overshoots its settled bias by about 17 % and comes back at the release
+  rate over about 7 ms (release bench at ss_cold, first 15 ms). The
+  overshoot row covers the two 1:4 steps and the onset from quiet to 2 uA,
+  which read at most 6.9 %.
+* Stopband floor. Above about 30 kHz the response stops falling at 55 to
+  80 dB below the passband, at every corner and on the schematic core as
+  well (ac bench). It has not been traced to a device.
+* Power-up burst. The supply current bursts to about 52 uA for about
+  0.2 ms after the power-on reset lets go (section 8.3).
+* Area. The core is 0.59 mm2 against a target of 0.2 mm2, because its
+  transistors are not under the capacitor array.
+* SNR at 5 nA. The stretch row is missed by 1.6 to 4.1 dB (section 4).
+* Schematic against layout. The core's schematic carries no wiring on the
+  ladder's nodes and reads about 3.5 % higher in cutoff than the extracted
+  core, which is the netlist that every figure here comes from.
+
+10. What was run and what was not
+=================================
+
+Every figure in this datasheet comes from ngspice runs of the extracted
+core with the other five cells as schematics, or from the model built on
+those runs. The runs are listed below.
+
+.. list-table:: Runs behind the figures
+   :header-rows: 1
+
+   * - Run
+     - What it gives
+   * - ``bash .ci/run`` on a clean clone (signoff run of both
+       configurations)
+     - every row of section 4 at tt, ss_cold and ff_hot, the feedthrough
+       rows with 20 mismatch samples, and the three planted faults
+   * - ``signoff sim`` of the ac, model, thd and feedthrough benches
+       (ff_hot and ss_cold with 20 samples)
+     - the curves of section 5, the model parameters of section 6.4 and
+       the spread of the settled change and of the offset at rest
+   * - ``make characterization``
+     - release, tuning range and supply rejection at the three corners
+   * - ``make snr-sweep``
+     - transistor SNR at 14 points at tt and ff_hot
+   * - ``make crossings`` (an earlier revision with the same circuit)
+     - every row at the two crossings of the corners (crossings document)
+   * - scratch transients of the startup deck at tt
+     - the supply-current burst at power-up
+
+The characterization benches take one core each: the release bench 3.6 to
+4.0 minutes a corner (a 150 ms record), the tuning bench 19 to 33 s and the
+supply bench 11 to 14 s. A point of the SNR sweep takes 33 to 53 s, and a
+held-bias point 61 to 68 s, because it runs two transients. The model bench
+takes about 3.3 CPU-minutes a corner, most of it in the two transistor
+references.
+
+The following were not run. No part of the channel other than the core is
+drawn, so the input, detector, bias mirror, output and tuning cells carry
+estimated wire loads and no extracted parasitics. The model bench, the SNR
+sweep and the characterization benches were not run at the crossings, and
+the SNR sweep not at ss_cold. No mismatch samples were run on the ac,
+attack, THD or SNR benches, and none on the model, which predicts the
+spread instead. Noise is a .noise estimate at a held bias, since ngspice
+has no periodic noise analysis.

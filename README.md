@@ -38,7 +38,7 @@ The pins of the channel are listed below.
 
 ## 3. Results
 
-The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst`), and every bench of `signoff/faglog.toml` simulates its extracted netlist (Magic, capacitance only) with the other five cells as schematics and the hand-written top level. The figures below come from one `signoff sim signoff/faglog.toml BENCH --corner tt,ss_cold,ff_hot` run of each bench, with `--samples 20` for the feedthrough row and `--samples 0` for the others. The cutoff and model rows were run at this revision. The other rows were run at the revision before it, which has the same circuit. The model rows come from the error-and-noise model (`model/`), whose parameters are block simulations of the same netlists at the same corner, and the rest from transistors. The datasheet, `doc/datasheet.rst`, gives every figure with its condition and run. Rows marked open are listed with their reason in `signoff/pending`.
+The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst`), and every bench of `signoff/faglog.toml` simulates its extracted netlist (Magic, capacitance only) with the other five cells as schematics and the hand-written top level. The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of this revision, with 20 mismatch samples for the feedthrough row, except the quiescent current at ss_cold and ff_hot, which comes from `signoff sim signoff/faglog.toml idle --corner tt,ss_cold,ff_hot`. The model rows come from the error-and-noise model (`model/`), whose parameters are block simulations of the same netlists at the same corner, and the rest from transistors. The datasheet, `doc/datasheet.rst`, gives every figure with its condition and run. No row is open, and `signoff/pending` is empty.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -63,14 +63,14 @@ The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst
 | SNR at 5 nA (dB, stretch) | ≥ 40 | 37.2 | 38.4 | 35.9 | extracted core | stretch, missed |
 | lowest SNR over 10 nA to 2 µA, dynamic bias (dB) | ≥ 40 | 43.1 | 44.3 | 41.8 | model | met |
 | model against transistor SNR at 10 nA (dB) | ≤ 1.5 | 0.10 | 0.07 | 0.13 | model, extracted core | met |
-| model against transistor SNR at 2 µA (dB) | ≤ 1.5 | 0.22 | 0.02 | 0.38 | model, extracted core | met |
+| model against transistor SNR at 2 µA (dB) | ≤ 1.5 | 0.14 | 0.07 | 0.21 | model, extracted core | met |
 | predicted feedthrough, systematic + 3σ (%) | ≤ 10 | 7.6 | 8.1 | 7.2 | model | met |
 
-The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.7 % at tt, 7.1 % at ss_cold and 8.3 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration at this revision, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row. The planted coefficient-sink fault (one unit of the node-1 sink of half A drawn at a quarter of its length) is caught by the model's predicted feedthrough, which reads 36.8 % at tt with it (`signoff sim` of the model bench on a patched copy), while the model and transistor SNR at 10 nA both fall by about 1.4 dB and still agree.
+The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.7 % at tt, 7.1 % at ss_cold and 8.3 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration in the same CI run, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row. The planted coefficient-sink fault (one unit of the node-1 sink of half A drawn at a quarter of its length) is caught by the model's predicted feedthrough, which reads 36.3 % to 39.1 % over the corners with it, while the model and transistor SNR at 10 nA both fall by about 1.4 dB and still agree (`signoff sim` of the model bench on a patched copy at tt).
 
 The cutoff is 0.2 % above its lower limit at ss_cold and 4 µA and 4.6 % below its upper limit at ff_hot and the floor. The model's span of SNR at or above 40 dB, read down from 2 µA, is at least 49.0 dB at tt, 50.0 dB at ss_cold and 47.0 dB at ff_hot.
 
-The schematic of the core reads about 3.5 % higher in cutoff than the extracted core, because it holds no wiring on the ladder's nodes, and its distortion is up to 2.5 dB lower. The rows below were also run on the schematic of this revision, with the same commands on a copy of the configuration without the core's layout key (top level of this revision, which has no wire estimate on the core's nets).
+The schematic of the core reads about 3.5 % higher in cutoff than the extracted core, because it holds no wiring on the ladder's nodes, and its distortion is up to 2.5 dB lower. The rows below were also run on the schematic at revision 1ff4cb8, whose circuit this revision keeps, with `signoff sim` on a copy of the configuration without the core's layout key (top level of that revision, which has no wire estimate on the core's nets).
 
 | Row | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|
@@ -115,7 +115,7 @@ Draw the core into `build/layout/faglog_core.gds`, and redraw the picture of it 
     make layout
     make layout-png
 
-The test command alone is `make test`. The whole of `.ci/run` took 19 min 41 s on 8 cores, most of it the two sign-off runs: the benches of the channel, which now simulate the extracted core, took 12 min of it. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
+The test command alone is `make test`. The whole of `.ci/run` took 20 min 13 s on 8 cores on a clean clone with an empty HOME, most of it the two sign-off runs: the benches of the channel took 12.5 min and its two planted faults 4 min. It used 119 CPU-minutes, so a machine of 2 cores needs about an hour. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
 
 ## 5. Layout of the repository
 
