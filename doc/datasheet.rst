@@ -704,9 +704,10 @@ At 2 uA the core gives 2.5 to 2.8 nA rms and every other block less than
      - 7.23
 
 The largest groups at tt are the sign-inversion mirrors of the two negative
-couplings (pfet_01v8 10/10, 0.52 % of sigma_F each), the input coupling
-units (16/4, 0.47 %), the output mirror (0.41 %), the node diodes and
-coupling pairs (16/4, 0.40 %) and the bias copies into the pins (0.38 %).
+couplings (pfet_01v8 10/10, 0.52 % rms of feedthrough each), the input
+coupling units (16/4, 0.47 %), the output mirror (0.41 %), the node diodes
+and coupling pairs (16/4, 0.40 %) and the bias copies into the pins
+(0.38 %).
 The bench writes the whole list, group by group, to model_feedthrough.txt
 in its run folder.
 
@@ -833,8 +834,8 @@ The characterization benches take one core each: the release bench 3.6 to
 4.0 minutes a corner (a 150 ms record), the tuning bench 19 to 33 s and the
 supply bench 11 to 14 s. A point of the SNR sweep takes 33 to 53 s, and a
 held-bias point 61 to 68 s, because it runs two transients. The model bench
-takes about 3.3 CPU-minutes a corner, most of it in the two transistor
-references.
+takes about 3.3 CPU-minutes a corner, about half of it in the two
+transistor references.
 
 The following were not run. No part of the channel other than the core is
 drawn, so the input, detector, bias mirror, output and tuning cells carry
