@@ -8,7 +8,7 @@ CONFIG   := signoff/faglog.toml
 BENCH    ?= channel
 CORNER   ?= tt
 
-.PHONY: netlist layout layout-png sim noise contributions crossings characterization snr-sweep curves test signoff clean
+.PHONY: netlist layout layout-png sim noise contributions crossings characterization snr-sweep curve-runs curves test signoff clean
 
 # ---------------------------------------------------------------- netlists
 
@@ -76,10 +76,16 @@ snr-sweep: netlist layout
 		sweep_200n sweep_500n sweep_1u sweep_2u sweep_3u sweep_4u sweep_10n_constant sweep_2u_constant \
 		--corner tt,ff_hot --samples 0 -j 2 --out build/signoff/snr-sweep
 
-# Typical curves of the datasheet, drawn into doc/ from runs already in
-# build/signoff: ac, model, characterization, snr-sweep, and thd and
-# feedthrough runs of their own (folders in python3 doc/plot_curves.py --help).
-# A missing input stops it before anything is drawn.
+# Runs behind the typical curves that no other target makes.
+curve-runs: netlist layout
+	signoff sim $(CONFIG) ac model --corner tt,ss_cold,ff_hot -j 2 --out build/signoff/curves-ac-model
+	signoff sim $(CONFIG) thd --corner tt --out build/signoff/curves-thd
+	signoff sim $(CONFIG) feedthrough --corner ff_hot --samples 20 -j 2 --out build/signoff/curves-feed
+	signoff sim $(CONFIG) feedthrough --corner ff_hot --samples 0 --out build/signoff/curves-feed0
+
+# Typical curves of the datasheet, drawn into doc/ from the runs of
+# curve-runs, characterization and snr-sweep. A missing input stops it
+# before anything is drawn.
 curves:
 	python3 doc/plot_curves.py
 

@@ -454,15 +454,16 @@ bench. Each picture names its runs in its footer.
    :width: 100 %
 
    Differential response at the floor and at constant biases of 100 nA to
-   4 uA, at the three corners (ac bench, ``signoff sim``, run folder
-   build/signoff/acft). The lower row shows the passband.
+   4 uA, at the three corners (ac bench, ``make curve-runs``, run folder
+   build/signoff/curves-ac-model). The lower row shows the passband.
 
 .. figure:: curve_snr.png
    :width: 90 %
 
    SNR against the tone's peak amplitude at tt and ff_hot: the model with
-   dynamic bias and with the bias held at its 2 uA value (model bench, run
-   folder build/signoff/model3), and the transistor points of the snr
+   dynamic bias and with the bias held at its 2 uA value (model bench,
+   ``make curve-runs``, run folder build/signoff/curves-ac-model), and the
+   transistor points of the snr
    method (``make snr-sweep``, run folder build/signoff/snr-sweep). Every
    transistor point is drawn, including those below 40 dB.
 
@@ -477,16 +478,16 @@ bench. Each picture names its runs in its footer.
    :width: 90 %
 
    Spectrum of out for a 2 uA peak tone at 1 kHz with the detector closed,
-   ten whole periods from 10 ms, no window, at tt (thd bench, run folder
-   build/signoff/curves-thd).
+   ten whole periods from 10 ms, no window, at tt (thd bench,
+   ``make curve-runs``, run folder build/signoff/curves-thd).
 
 .. figure:: curve_feedthrough.png
    :width: 90 %
 
    out after the bias steps from 100 nA to 1 uA, for the 20 mismatch
    samples and the nominal circuit at ff_hot, the worst corner of the row
-   (feedthrough bench, run folders build/signoff/curves-feed and
-   curves-feed0).
+   (feedthrough bench, ``make curve-runs``, run folders
+   build/signoff/curves-feed and curves-feed0).
 
 .. figure:: curve_tuning.png
    :width: 90 %
@@ -621,9 +622,9 @@ samples' settled change (section 4).
 6.4 Model parameters
 --------------------
 
-The parameters below come from the model bench at each corner, run as
-``signoff sim signoff/faglog.toml model --corner tt,ss_cold,ff_hot`` at this
-revision, on the extracted core with the other cells as schematics. The
+The parameters below come from the model bench at each corner in the
+sign-off run of section 4.1, on the extracted core with the other cells as
+schematics. ``make curve-runs`` gives the same figures. The
 noise columns give each block's output noise from 100 Hz to 6 kHz at the
 bias that the law gives for a 10 nA tone.
 
@@ -818,10 +819,9 @@ those runs. The runs are listed below.
        configurations)
      - every row of section 4 at tt, ss_cold and ff_hot, the feedthrough
        rows with 20 mismatch samples, and the three planted faults
-   * - ``signoff sim`` of the ac, model, thd and feedthrough benches
-       (ff_hot and ss_cold with 20 samples)
-     - the curves of section 5, the model parameters of section 6.4 and
-       the spread of the settled change and of the offset at rest
+   * - ``make curve-runs`` (``signoff sim`` of the ac, model, thd and
+       feedthrough benches)
+     - the curves of section 5
    * - ``make characterization``
      - release, tuning range and supply rejection at the three corners
    * - ``make snr-sweep``

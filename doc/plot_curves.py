@@ -436,8 +436,8 @@ def parser():
     top = argparse.ArgumentParser(prog="python3 doc/plot_curves.py",
                                   description="Draw the typical curves of the channel from sign-off runs.",
                                   formatter_class=argparse.ArgumentDefaultsHelpFormatter)
-    top.add_argument("--ac", default="build/signoff/acft", help="run of bench ac")
-    top.add_argument("--model", default="build/signoff/model3", help="run of bench model")
+    top.add_argument("--ac", default="build/signoff/curves-ac-model", help="run of bench ac")
+    top.add_argument("--model", default="build/signoff/curves-ac-model", help="run of bench model")
     top.add_argument("--snr-sweep", default="build/signoff/snr-sweep", help="run of the sweep benches")
     top.add_argument("--characterization", default="build/signoff/characterization",
                      help="run of benches release, tuning and supply")

@@ -104,10 +104,11 @@ Run every bench once at the two crossings of the corners (outside CI, on a copy 
 
     make crossings
 
-Run the characterization benches of the datasheet (release, tuning range, supply rejection; about 8 minutes on two cores), the transistor SNR sweep from 2 nA to 4 µA at tt and ff_hot (about 11 minutes on two cores), and redraw the datasheet's curves from those runs and from `signoff sim` runs of the ac, model, thd and feedthrough benches (`python3 doc/plot_curves.py --help` names the folders):
+Run the characterization benches of the datasheet (release, tuning range, supply rejection; about 8 minutes on two cores), the transistor SNR sweep from 2 nA to 4 µA at tt and ff_hot (about 11 minutes on two cores), make the runs of the ac, model, thd and feedthrough benches that the curves read (about 10 minutes on two cores), and redraw the datasheet's curves from all of them (`python3 doc/plot_curves.py --help` names the folders):
 
     make characterization
     make snr-sweep
+    make curve-runs
     make curves
 
 Draw the core into `build/layout/faglog_core.gds`, and redraw the picture of it in `doc/` (KLayout's Python module, `PYTHON_EXE`):
