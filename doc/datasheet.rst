@@ -792,8 +792,10 @@ a row of the specification.
   overshoot row covers the two 1:4 steps and the onset from quiet to 2 uA,
   which read at most 6.9 %.
 * Stopband floor. Above about 30 kHz the response stops falling at 55 to
-  80 dB below the passband, at every corner and on the schematic core as
-  well (ac bench). It has not been traced to a device.
+  80 dB below the passband, at every corner (ac bench), and on the
+  schematic core at tt as well (a ``signoff sim`` of the ac bench on a copy
+  of the configuration without the core's layout key). It has not been
+  traced to a device.
 * Power-up burst. The supply current bursts to about 52 uA for about
   0.2 ms after the power-on reset lets go (section 8.3).
 * Area. The core is 0.59 mm2 against a target of 0.2 mm2, because its
