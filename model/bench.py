@@ -503,8 +503,7 @@ def figures(folder):
             raise MeasError(f"copy ratio {min(ratios.values()):g} is not positive")
 
         def ratio(bias):
-            points = sorted(ratios)
-            return float(np.interp(np.log(bias), np.log(points), [ratios[p] for p in points]))
+            return float(channel.transfer(list(ratios), list(ratios.values()), bias))
 
         low = pool.submit(run_filter_offsets, folder / "offsets_low", STEP[0], filter_groups)
         high = pool.submit(run_filter_offsets, folder / "offsets_high", STEP[1], filter_groups)
@@ -537,8 +536,7 @@ def figures(folder):
             blocks[block if carried is None else f"{block}_pins"] = (NOISE_BIASES, psd, carried)
 
     def gain(bias):
-        order = np.argsort(NOISE_BIASES)
-        return float(np.interp(np.log(bias), np.log(np.array(NOISE_BIASES)[order]), gains[order]))
+        return float(channel.transfer(NOISE_BIASES, gains, bias))
 
     def snr(amplitude, bias):
         power, shares = channel.output_noise(frequency, blocks, bias)

@@ -108,15 +108,16 @@ def integrate(frequency, psd, band=BAND):
 def transfer(biases, magnitudes, bias):
     """|T| at a bias, interpolated in log bias between the measured biases.
 
-    magnitudes holds one row per bias. Outside the measured biases the end
-    row is used, since the transfer flattens there.
+    magnitudes holds one row, or one value, per bias. Outside the measured
+    biases the end row is used, since the transfer flattens there.
     """
     biases = np.asarray(biases, dtype=float)
     magnitudes = np.asarray(magnitudes, dtype=float)
     order = np.argsort(biases)
     where = np.log(np.clip(bias, biases.min(), biases.max()))
-    return np.array([np.interp(where, np.log(biases[order]), row)
-                     for row in magnitudes[order].T]).T
+    rows = magnitudes[order].reshape(len(biases), -1)
+    found = np.array([np.interp(where, np.log(biases[order]), column) for column in rows.T])
+    return found.reshape(magnitudes.shape[1:])
 
 
 # =============================================================================

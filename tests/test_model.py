@@ -89,6 +89,8 @@ def test_transfer_interpolates_in_log_bias():
     assert channel.transfer((10e-9, 1e-6), rows, 100e-9) == pytest.approx([2.0, 4.0])
     assert channel.transfer((1e-6, 10e-9), rows[::-1], 100e-9) == pytest.approx([2.0, 4.0])
     assert channel.transfer((10e-9, 1e-6), rows, 1e-3) == pytest.approx([3.0, 6.0])
+    assert channel.transfer((10e-9, 1e-6), [1.0, 3.0], 100e-9) == pytest.approx(2.0)
+    assert channel.transfer((1e-6, 10e-9), [3.0, 1.0], 1e-12) == pytest.approx(1.0)
 
 
 # =============================================================================
