@@ -119,7 +119,7 @@ The pins of the channel are listed below.
 
 The rows below are judged by the sign-off run of ``signoff/faglog.toml``
 in ``bash .ci/run`` on a clean clone of this revision (both configurations
-end in SIGNOFF PASS, in 20 min 26 s on 8 cores). Every
+end in SIGNOFF PASS, in 20 min 55 s on 8 cores). Every
 bench simulates the Magic extraction of the core (capacitance only) with
 the other five cells as schematics, at tt (1.8 V, 27 C), ss_cold (1.62 V,
 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The

@@ -116,7 +116,7 @@ Draw the core into `build/layout/faglog_core.gds`, and redraw the picture of it 
     make layout
     make layout-png
 
-The test command alone is `make test`. The whole of `.ci/run` took 20 min 26 s on 8 cores on a clean clone with an empty HOME, most of it the two sign-off runs: the benches of the channel took 12.2 min and its two planted faults 4.2 min. It used 122 CPU-minutes, so a machine of 2 cores needs about an hour. An earlier run of the same circuit, benches and model took 18 min 21 s. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
+The test command alone is `make test`. The whole of `.ci/run` took 20 min 55 s on 8 cores on a clean clone with an empty HOME, most of it the two sign-off runs: the benches of the channel took 12.5 min and its two planted faults 4.5 min. It used 121 CPU-minutes, so a machine of 2 cores needs about an hour. Earlier runs of the same circuit, benches and model took 18 min 21 s to 20 min 26 s. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
 
 ## 5. Layout of the repository
 
