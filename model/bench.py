@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from meas import MeasError, read                                  # noqa: E402
-from meas.__main__ import lines, snr as transistor_snr            # noqa: E402
+from meas.benches import lines, snr as transistor_snr             # noqa: E402
 from meas.signals import magnitude_at, time_mean                  # noqa: E402
 from model import channel                                         # noqa: E402
 from model.mismatch import AVT                                    # noqa: E402

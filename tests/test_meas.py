@@ -798,7 +798,7 @@ def test_release(tmp_path, capsys, tau):
 # The fall starts 10 ms after the step, so a fit that reached the top would
 # read a release about 10 % slower.
 def test_decay_time_constant_ignores_the_ends():
-    from meas.__main__ import decay_time_constant
+    from meas.benches import decay_time_constant
     t = np.linspace(0, 0.2, 20001)
     y = np.where(t < 0.02, 4.0, np.maximum(1.0, 4.0 * np.exp(-(t - 0.02) / 0.03)))
     assert decay_time_constant(t, y, 0.01, 4.0, 1.0, 0.2) == pytest.approx(0.03, rel=1e-3)
