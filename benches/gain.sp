@@ -1,4 +1,4 @@
-* gain: 1 kHz differential gain at constant biases from the floor to 4 uA
+* gain: 1 kHz differential gain at constant biases from half the floor to 4 uA
 
 .include $ROOT/spice/faglog.spice
 .include $ROOT/benches/env.inc
@@ -15,7 +15,7 @@ iinn    mid    inn    dc 0 ac 0.5 180
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach tag 20n 50n 100n 300n 1u 2u 4u
+foreach tag 8n 13n 20n 50n 100n 300n 1u 2u 4u
   alter iibias dc = $tag
   op
   ac dec 20 100 10k
