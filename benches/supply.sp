@@ -1,4 +1,4 @@
-* supply: out current per volt of vdd at the floor and at a constant 1 uA bias
+* supply: out current per volt of vdd, 100 Hz to 100 kHz, at the floor and at 1 uA
 
 .include $ROOT/spice/faglog.spice
 .include $ROOT/benches/env.inc
@@ -25,7 +25,7 @@ set wr_vecnames
 
 * floor, detector closed
 op
-ac dec 40 100 10k
+ac dec 40 100 100k
 let iout = i(vsout)
 let ipin = i(vspin)
 wrdata supply_floor.txt iout ipin
@@ -34,7 +34,7 @@ wrdata supply_floor.txt iout ipin
 alter vdynsrc dc = 0
 alter iibias dc = 1u
 op
-ac dec 40 100 10k
+ac dec 40 100 100k
 let iout = i(vsout)
 let ipin = i(vspin)
 wrdata supply_1u.txt iout ipin

@@ -73,8 +73,8 @@ BENCHES = {
                                              ("--reference", str, "100n")]),
     "supply":      (supply,                 [("--iout", str, "iout"), ("--ipin", str, "ipin"),
                                              ("--cases", words, ["floor", "1u"]),
-                                             ("--freqs", floats, [100.0, 1e3, 1e4]),
-                                             ("--flo", float, 100.0), ("--fhi", float, 1e4)]),
+                                             ("--freqs", floats, [100.0, 1e3, 1e4, 1e5]),
+                                             ("--flo", float, 100.0), ("--fhi", float, 1e5)]),
 }
 
 

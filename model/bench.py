@@ -31,10 +31,12 @@ from model.mismatch import AVT                                    # noqa: E402
 from model.noise import load, parent                              # noqa: E402
 
 # ------------------------------------------------------------ operating points
-NOISE_BIASES = (15e-9, 40e-9, 200e-9, 1e-6, 4e-6)
+NOISE_BIASES = (5e-9, 15e-9, 40e-9, 200e-9, 1e-6, 4e-6)
 STEP         = (100e-9, 1e-6)
-DETECTOR     = (0.0, 50e-9, 200e-9, 1e-6, 2e-6, 4e-6)
+DETECTOR     = (0.0, 5e-9, 10e-9, 20e-9, 50e-9, 200e-9, 1e-6, 2e-6, 4e-6)
 REFERENCES   = (10e-9, 2e-6)
+PRINTED      = (5e-9, 10e-9, 2e-6)
+QUIET        = 15e-9
 SWEEP        = np.unique(np.concatenate((np.geomspace(1e-9, 4e-6, 73), REFERENCES)))
 TONE         = 1e3
 OFFSET_V     = 1e-3
@@ -225,9 +227,12 @@ cw_hold hold   0      10f
 vsenv   env    mid    0
 cenv    env    0      2p
 cw_env  env    0      50f
-* the difference of the two copies reaches out through the halves
+* the difference of the two copies reaches out through the halves, and
+* their common part only through the halves' mismatch
 hsa     sa     0      vpina  1
 hsense  sense  sa     vpinb  -1
+hca     ca     0      vpina  1
+hcommon common ca     vpinb  1
 """
 
 
@@ -390,15 +395,27 @@ def run_mirror(work, ops, devices, ratio):
     # every alter, so the sources are set again after it.
     control.append("save i(vsenv)")
     for index, amplitude in enumerate(DETECTOR):
-        common = max(amplitude, NOISE_BIASES[0])
+        common = max(amplitude, QUIET)
         control += [f"alterparam ratio = {ratio(common):.9g}", f"alterparam bias = {common:g}",
                     f"alterparam amp = {amplitude:g}", "reset",
                     f"alter vdynsrc dc = {os.environ['SIGNOFF_VDD']}", "alter iibias dc = 0",
-                    f"alter vpin dc = {ops[tag(NOISE_BIASES[0])][5]:.9g}",
+                    f"alter vpin dc = {ops[tag(QUIET)][5]:.9g}",
                     f"tran 2u {SETTLE[1]:g} 0 5u", "let ienv = i(vsenv)",
                     f"wrdata env_{index}.txt ienv", "destroy all"]
+
+    # detector closed at its floor with no tone: the noise that it and the
+    # mirror's shared path put on both pins alike
+    control += [f"alterparam ratio = {ratio(QUIET):.9g}", f"alterparam bias = {QUIET:g}",
+                "alterparam amp = 0", "reset", f"alter vdynsrc dc = {os.environ['SIGNOFF_VDD']}",
+                "alter iibias dc = 0", f"alter vpin dc = {ops[tag(QUIET)][5]:.9g}", "op",
+                *echo("closed floor", [("e", "i(vsenv)")]),
+                "destroy all", f"noise v(common) iibias {NOISE_SWEEP} 1",
+                "setplot noise1", "wrdata noise_closed.txt all", "destroy all"]
     lines = simulate(work, deck("bias mirror and detector", MIRROR.format(supply=SUPPLY, tone=TONE), control))
-    return printed(lines, "pins", 1)
+    closed = printed(lines, "closed", 1)
+    if "floor" not in closed:
+        raise MeasError("mirror: no operating point with the detector closed")
+    return printed(lines, "pins", 1), closed["floor"][0]
 
 
 # ------------------------------------------------------------ transistor reference
@@ -417,12 +434,12 @@ def run_reference(work, amplitude):
 # Model parameters from the runs
 # =============================================================================
 
-def block_densities(folder, blocks):
-    """Frequency and, per counted block, power density rows over the noise biases."""
+def block_densities(folder, blocks, runs=None):
+    """Frequency and, per counted block, power density rows over the noise biases (or named runs)."""
     frequency = None
     rows = {}
-    for bias in NOISE_BIASES:
-        f, vectors = load(folder / f"noise_{tag(bias)}.txt")
+    for run in runs or [tag(bias) for bias in NOISE_BIASES]:
+        f, vectors = load(folder / f"noise_{run}.txt")
         if frequency is not None and (len(f) != len(frequency) or not np.allclose(f, frequency)):
             raise MeasError(f"{folder.name}: noise runs have different frequencies")
         frequency = f
@@ -444,8 +461,8 @@ def block_densities(folder, blocks):
 
 
 def pin_transfer(folder, frequency):
-    """|H| from one pin to out (the halves' mean) and the differential gain at the tone."""
-    magnitudes, gains = [], []
+    """|H| from one pin to out (the halves' mean), |H| of a current into both pins, and the gain at the tone."""
+    magnitudes, commons, gains = [], [], []
     for bias in NOISE_BIASES:
         f, (a,) = read(folder / f"pin_a_{tag(bias)}.txt", ["h"], kind="complex")
         _, (b,) = read(folder / f"pin_b_{tag(bias)}.txt", ["h"], kind="complex")
@@ -454,8 +471,9 @@ def pin_transfer(folder, frequency):
             raise MeasError("the transfer does not span the noise run's frequencies")
         differential = (a - b) / 2
         magnitudes.append(np.interp(np.log(frequency), np.log(f), np.abs(differential)))
+        commons.append(np.interp(np.log(frequency), np.log(f), np.abs(a + b)))
         gains.append(magnitude_at(f, differential, TONE))
-    return np.array(magnitudes), np.array(gains)
+    return np.array(magnitudes), np.array(commons), np.array(gains)
 
 
 def detector_points(folder):
@@ -508,7 +526,7 @@ def figures(folder):
         low = pool.submit(run_filter_offsets, folder / "offsets_low", STEP[0], filter_groups)
         high = pool.submit(run_filter_offsets, folder / "offsets_high", STEP[1], filter_groups)
         stage = pool.submit(run_output, folder / "output", ops, output)
-        pins = run_mirror(folder / "mirror", ops, mirror, ratio)
+        pins, closed_floor = run_mirror(folder / "mirror", ops, mirror, ratio)
         low, high, stage = low.result(), high.result(), stage.result()
         measured = {amplitude: future.result() for amplitude, future in references.items()}
 
@@ -525,7 +543,7 @@ def figures(folder):
     frequency, filter_rows = block_densities(folder / "filter", FILTER_BLOCKS)
     _, output_rows = block_densities(folder / "output", OUTPUT_BLOCKS)
     _, mirror_rows = block_densities(folder / "mirror", MIRROR_BLOCKS)
-    transfer_rows, gains = pin_transfer(folder / "filter", frequency)
+    transfer_rows, common_rows, gains = pin_transfer(folder / "filter", frequency)
 
     def reach(bias):
         return channel.transfer(NOISE_BIASES, transfer_rows, bias)
@@ -543,8 +561,11 @@ def figures(folder):
         return channel.snr_db(amplitude, gain(bias), power), power, shares
 
     # SNR against amplitude
-    dynamic = channel.bias(SWEEP, floor, slope, offset)
-    constant = float(channel.bias(2e-6, floor, slope, offset))
+    def settled(amplitude):
+        return channel.measured_bias(amplitude, DETECTOR, env, slope, offset)
+
+    dynamic = settled(SWEEP)
+    constant = float(settled(2e-6))
     snr_dynamic = np.array([snr(a, b)[0] for a, b in zip(SWEEP, dynamic)])
     snr_constant = np.array([snr(a, constant)[0] for a in SWEEP])
     np.savetxt(folder / "model_snr.txt", np.column_stack((SWEEP, dynamic, snr_dynamic, snr_constant)),
@@ -556,13 +577,14 @@ def figures(folder):
     if span is not None:
         result["span_db"] = span
 
-    for amplitude in REFERENCES:
+    for amplitude in PRINTED:
         name = amplitude_name(amplitude)
-        bias = float(channel.bias(amplitude, floor, slope, offset))
+        bias = float(settled(amplitude))
         model, power, shares = snr(amplitude, bias)
         result[f"ib_model_{name}_na"] = 1e9 * bias
         result[f"snr_model_{name}_db"] = model
-        result[f"snr_tran_{name}_db"] = measured[amplitude]
+        if amplitude in measured:
+            result[f"snr_tran_{name}_db"] = measured[amplitude]
         result[f"snr_const_{name}_db"] = snr(amplitude, constant)[0]
         for block, share in sorted(shares.items()):
             result[f"noise_{block}_{name}_pa"] = 1e12 * math.sqrt(share)
@@ -594,6 +616,17 @@ def figures(folder):
     result["feedthrough_sys_pct"] = systematic
     result["feedthrough_sigma_pct"] = sigma
     result["feedthrough_pct"] = abs(systematic) + 3 * sigma
+
+    # detector noise, common to both pins, at the floor: what the halves'
+    # nominal difference passes, and a bound from the predicted feedthrough
+    if abs(closed_floor / floor - 1) > 0.1:
+        raise MeasError(f"detector closed at rest holds env at {closed_floor:g} A, off its floor {floor:g} A")
+    _, closed_rows = block_densities(folder / "mirror", {"xdet": "detector"}, ["closed"])
+    per_pin = closed_rows["detector"][0] / 4
+    common = channel.transfer(NOISE_BIASES, common_rows, floor)
+    result["noise_detector_pins_pa"] = 1e12 * math.sqrt(channel.integrate(frequency, per_pin))
+    result["noise_detector_out_pa"] = 1e12 * math.sqrt(channel.integrate(frequency, per_pin * common ** 2))
+    result["noise_detector_bound_pa"] = result["noise_detector_pins_pa"] * result["feedthrough_pct"] / 100
 
     contributions = sorted(zip(every, sensitivity, sigmas), key=lambda item: -abs(item[1] * item[2]))
     with open(folder / "model_feedthrough.txt", "w") as table:

@@ -42,6 +42,27 @@ def bias(amplitude, floor, slope, offset):
     return np.maximum(floor, slope * np.asarray(amplitude, dtype=float) + offset)
 
 
+def measured_bias(amplitude, amplitudes, biases, slope, offset):
+    """Settled bias for a tone of peak amplitude (A), read from tone runs.
+
+    Between the tones that were run, the bias is interpolated linearly in
+    amplitude, which follows the law above the floor and the rounded knee
+    where the law meets the floor. Above the largest tone the fitted law
+    holds.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    biases = np.asarray(biases, dtype=float)
+    if len(amplitudes) < 2 or len(amplitudes) != len(biases):
+        raise MeasError("two or more detector points are needed, one bias each")
+    if amplitudes[0] != 0 or np.any(np.diff(amplitudes) <= 0):
+        raise MeasError("detector points must start at no tone and rise")
+    if not np.all(np.isfinite(biases)) or np.any(biases <= 0):
+        raise MeasError("a detector bias is not positive")
+    amplitude = np.asarray(amplitude, dtype=float)
+    return np.where(amplitude <= amplitudes[-1], np.interp(amplitude, amplitudes, biases),
+                    slope * amplitude + offset)
+
+
 def fit_detector(amplitudes, biases, floor, above=1.5):
     """Slope, offset and worst relative error of the law above the floor.
 

@@ -332,7 +332,7 @@ def test_ac_bad_file_fails(tmp_path, capsys, case, damage):
 # Gain over bias
 # =============================================================================
 
-GAIN_TAGS = ("20n", "50n", "100n", "300n", "1u", "2u", "4u")
+GAIN_TAGS = ("8n", "13n", "20n", "50n", "100n", "300n", "1u", "2u", "4u")
 
 
 def gain_files(folder, gains_db, tags=GAIN_TAGS, f=np.logspace(2, 4, 41)):
@@ -343,9 +343,9 @@ def gain_files(folder, gains_db, tags=GAIN_TAGS, f=np.logspace(2, 4, 41)):
         write(folder / f"gain_{tag}.txt", "frequency", f, iout=10 ** (gain_db / 20) / at_1k * pole)
 
 
-@pytest.mark.parametrize("gains_db", [(0.9, 0.6, 0.4, 0.2, 0.0, -0.1, -0.2),
-                                      (-0.2, -0.1, 0.0, 0.2, 0.4, 0.6, 0.9),
-                                      (0.1, 0.0, -6.0, 0.2, 0.3, 0.2, 0.1)])
+@pytest.mark.parametrize("gains_db", [(1.3, 1.1, 0.9, 0.6, 0.4, 0.2, 0.0, -0.1, -0.2),
+                                      (-0.2, -0.1, 0.0, 0.2, 0.4, 0.6, 0.9, 1.1, 1.3),
+                                      (0.1, 0.0, 0.1, 0.0, -6.0, 0.2, 0.3, 0.2, 0.1)])
 def test_gain_spread(tmp_path, capsys, gains_db):
     gain_files(tmp_path, gains_db, f=np.logspace(2, 4, 37))
     status, figures = measure(capsys, "gain", tmp_path)
@@ -356,15 +356,15 @@ def test_gain_spread(tmp_path, capsys, gains_db):
 
 
 def test_gain_missing_or_short_fails(tmp_path, capsys):
-    gain_files(tmp_path, [0.0] * 6, tags=GAIN_TAGS[:-1])
+    gain_files(tmp_path, [0.0] * 8, tags=GAIN_TAGS[:-1])
     status, figures = measure(capsys, "gain", tmp_path)
     assert status == 2 and figures == {}
 
-    gain_files(tmp_path, [0.0] * 7, f=np.logspace(3.2, 4, 41))
+    gain_files(tmp_path, [0.0] * 9, f=np.logspace(3.2, 4, 41))
     status, figures = measure(capsys, "gain", tmp_path)
     assert status == 2 and figures == {}
 
-    gain_files(tmp_path, [0.0] * 7)
+    gain_files(tmp_path, [0.0] * 9)
     shutil.copy(CASES / "garbled.txt", tmp_path / "gain_1u.txt")
     status, figures = measure(capsys, "gain", tmp_path)
     assert status == 2 and figures == {}
@@ -932,9 +932,9 @@ def bandpass(f, f0, q):
 def supply_transfers(f):
     """out and pin currents per volt of each case.
 
-    floor: out rises with frequency (largest at 10 kHz) and pin falls
-    (largest at 100 Hz). 1u: out peaks inside the band at 5 kHz and pin
-    peaks higher outside it, at 30 kHz.
+    floor: out rises with frequency (largest at 100 kHz) and pin falls
+    (largest at 100 Hz). 1u: out peaks inside the audio band at 5 kHz and
+    pin peaks higher above it, at 30 kHz.
     """
     return {"floor": (3e-9 + 2j * np.pi * f * 1e-12, 8e-9 / (1 + 1j * f / 500)),
             "1u":    (6e-9 + 40e-9 * bandpass(f, SUPPLY_PEAK, 3), 5e-9 + 90e-9 * bandpass(f, 3e4, 3))}
@@ -951,23 +951,23 @@ def test_supply(tmp_path, capsys):
     assert status == 0
     assert SUPPLY_PEAK == pytest.approx(5012, rel=1e-3)
 
-    dense = np.logspace(2, 4, 20001)
+    dense = np.logspace(2, 5, 30001)
     for case, transfers in supply_transfers(dense).items():
         for where, current in zip(("out", "pin"), transfers):
-            for freq, label in ((100, "100"), (1e3, "1000"), (1e4, "10000")):
+            for freq, label in ((100, "100"), (1e3, "1000"), (1e4, "10000"), (1e5, "100000")):
                 expected = 1e9 * abs(supply_transfers(np.array([freq]))[case][where == "pin"][0])
                 assert figures[f"{where}_{case}_{label}hz_na_per_v"] == pytest.approx(expected, rel=2e-3)
             worst = np.argmax(np.abs(current))
             assert figures[f"{where}_{case}_max_na_per_v"] == pytest.approx(1e9 * abs(current[worst]), rel=2e-3)
             assert figures[f"{where}_{case}_max_hz"] == pytest.approx(dense[worst], rel=0.03)
 
-    assert figures["out_floor_max_hz"] == pytest.approx(1e4, rel=1e-6)
+    assert figures["out_floor_max_hz"] == pytest.approx(1e5, rel=1e-6)
     assert figures["pin_floor_max_hz"] == pytest.approx(100, rel=1e-6)
     assert figures["out_1u_max_hz"] == pytest.approx(5012, rel=1e-3)
-    assert figures["pin_1u_max_hz"] == pytest.approx(1e4, rel=1e-6)
+    assert figures["pin_1u_max_hz"] == pytest.approx(3e4, rel=0.03)
 
 
-@pytest.mark.parametrize("damage", ["missing", "garbled", "short_sweep", "real"])
+@pytest.mark.parametrize("damage", ["missing", "garbled", "short_sweep", "audio_only", "real"])
 def test_supply_bad_file_fails(tmp_path, capsys, damage):
     supply_files(tmp_path)
     target = tmp_path / "supply_1u.txt"
@@ -976,7 +976,10 @@ def test_supply_bad_file_fails(tmp_path, capsys, damage):
     elif damage == "garbled":
         shutil.copy(CASES / "garbled.txt", target)
     elif damage == "short_sweep":
-        f = np.logspace(2.5, 4, 61)
+        f = np.logspace(2.5, 5, 101)
+        write(target, "frequency", f, iout=1e-9 * np.ones(len(f)) + 0j, ipin=1e-9 * np.ones(len(f)) + 1e-12j)
+    elif damage == "audio_only":
+        f = np.logspace(1, 4, 121)
         write(target, "frequency", f, iout=1e-9 * np.ones(len(f)) + 0j, ipin=1e-9 * np.ones(len(f)) + 1e-12j)
     else:
         f = SUPPLY_SWEEP

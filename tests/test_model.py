@@ -108,6 +108,27 @@ def test_detector_law_recovered():
     assert channel.bias(1e-6, 21e-9, slope, offset) == pytest.approx(0.985e-6, rel=1e-6)
 
 
+def test_measured_bias_follows_the_tone_runs():
+    amplitudes = [0, 10e-9, 50e-9, 1e-6]
+    biases = [20e-9, 22e-9, 54e-9, 1.004e-6]
+    assert channel.measured_bias(50e-9, amplitudes, biases, 1.0, 4e-9) == pytest.approx(54e-9)
+    assert channel.measured_bias(5e-9, amplitudes, biases, 1.0, 4e-9) == pytest.approx(21e-9)
+    assert channel.measured_bias(30e-9, amplitudes, biases, 1.0, 4e-9) == pytest.approx(38e-9)
+    # above the last tone the law holds, not the last point
+    assert channel.measured_bias(2e-6, amplitudes, biases, 1.0, 4e-9) == pytest.approx(2.004e-6)
+    assert channel.measured_bias(4e-6, amplitudes, biases, 0.5, 4e-9) == pytest.approx(2.004e-6)
+
+
+@pytest.mark.parametrize("amplitudes, biases", [([10e-9, 50e-9], [22e-9, 54e-9]),
+                                                ([0, 50e-9, 10e-9], [20e-9, 54e-9, 22e-9]),
+                                                ([0, 10e-9], [20e-9, float("nan")]),
+                                                ([0, 10e-9], [20e-9, -22e-9]),
+                                                ([0, 10e-9, 50e-9], [20e-9, 22e-9])])
+def test_measured_bias_needs_ordered_points(amplitudes, biases):
+    with pytest.raises(MeasError):
+        channel.measured_bias(20e-9, amplitudes, biases, 1.0, 4e-9)
+
+
 def test_detector_law_ignores_floor_points():
     amplitudes = np.array([5e-9, 10e-9, 200e-9, 1e-6, 4e-6])
     biases = np.array([21e-9, 21e-9, 400e-9, 2e-6, 8e-6])
