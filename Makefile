@@ -64,7 +64,7 @@ crossings: netlist layout
 characterization: netlist layout
 	@mkdir -p build/characterization
 	cat $(CONFIG) benches/characterization.toml > build/characterization/faglog.toml
-	signoff sim build/characterization/faglog.toml release tuning supply --corner tt,ss_cold,ff_hot \
+	signoff sim build/characterization/faglog.toml release tuning supply supply_pb --corner tt,ss_cold,ff_hot \
 		--samples 0 -j 2 --out build/signoff/characterization
 
 # Transistor SNR against the tone's amplitude, detector closed, and at 10 nA
