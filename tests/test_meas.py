@@ -332,7 +332,7 @@ def test_ac_bad_file_fails(tmp_path, capsys, case, damage):
 # Gain over bias
 # =============================================================================
 
-GAIN_TAGS = ("20n", "50n", "100n", "300n", "1u", "2u", "4u")
+GAIN_TAGS = ("8n", "13n", "20n", "50n", "100n", "300n", "1u", "2u", "4u")
 
 
 def gain_files(folder, gains_db, tags=GAIN_TAGS, f=np.logspace(2, 4, 41)):
@@ -343,9 +343,9 @@ def gain_files(folder, gains_db, tags=GAIN_TAGS, f=np.logspace(2, 4, 41)):
         write(folder / f"gain_{tag}.txt", "frequency", f, iout=10 ** (gain_db / 20) / at_1k * pole)
 
 
-@pytest.mark.parametrize("gains_db", [(0.9, 0.6, 0.4, 0.2, 0.0, -0.1, -0.2),
-                                      (-0.2, -0.1, 0.0, 0.2, 0.4, 0.6, 0.9),
-                                      (0.1, 0.0, -6.0, 0.2, 0.3, 0.2, 0.1)])
+@pytest.mark.parametrize("gains_db", [(1.2, 1.0, 0.9, 0.6, 0.4, 0.2, 0.0, -0.1, -0.2),
+                                      (-0.3, -0.2, -0.2, -0.1, 0.0, 0.2, 0.4, 0.6, 0.9),
+                                      (0.1, 0.1, 0.1, 0.0, -6.0, 0.2, 0.3, 0.2, 0.1)])
 def test_gain_spread(tmp_path, capsys, gains_db):
     gain_files(tmp_path, gains_db, f=np.logspace(2, 4, 37))
     status, figures = measure(capsys, "gain", tmp_path)
@@ -356,15 +356,15 @@ def test_gain_spread(tmp_path, capsys, gains_db):
 
 
 def test_gain_missing_or_short_fails(tmp_path, capsys):
-    gain_files(tmp_path, [0.0] * 6, tags=GAIN_TAGS[:-1])
+    gain_files(tmp_path, [0.0] * 8, tags=GAIN_TAGS[:-1])
     status, figures = measure(capsys, "gain", tmp_path)
     assert status == 2 and figures == {}
 
-    gain_files(tmp_path, [0.0] * 7, f=np.logspace(3.2, 4, 41))
+    gain_files(tmp_path, [0.0] * 9, f=np.logspace(3.2, 4, 41))
     status, figures = measure(capsys, "gain", tmp_path)
     assert status == 2 and figures == {}
 
-    gain_files(tmp_path, [0.0] * 7)
+    gain_files(tmp_path, [0.0] * 9)
     shutil.copy(CASES / "garbled.txt", tmp_path / "gain_1u.txt")
     status, figures = measure(capsys, "gain", tmp_path)
     assert status == 2 and figures == {}
