@@ -66,7 +66,8 @@ The blocks are listed below.
        into both pins and to env.
    * - faglog_output
      - Self-cascoded pfet_01v8_lvt mirror that sources y_A into out, where
-       y_B is sunk, with 80 nA bleeds at its input and output.
+       y_B is sunk, with 20 nA bleeds in strong inversion at its input and
+       output.
    * - faglog_tune
      - Derives every internal bias from itune.
 

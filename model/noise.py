@@ -28,9 +28,9 @@ from meas.signals import window                                   # noqa: E402
 from model.mismatch import CORNERS, header                        # noqa: E402
 
 # settled bias, integrated noise and signal of the snr10n bench (schematic, this revision)
-SETTLED = {"tt":      (21.65e-9, 4.8495e-11, 7.0868e-9),
-           "ss_cold": (18.91e-9, 4.2444e-11, 7.1039e-9),
-           "ff_hot":  (25.70e-9, 5.7275e-11, 7.2840e-9)}
+SETTLED = {"tt":      (21.65e-9, 4.1844e-11, 7.0964e-9),
+           "ss_cold": (18.91e-9, 3.6106e-11, 7.1148e-9),
+           "ff_hot":  (25.70e-9, 5.0305e-11, 7.2916e-9)}
 
 SWEEP     = "dec 40 50 10k"
 BAND      = (100.0, 6000.0)
