@@ -310,6 +310,10 @@ ss_cold and 0.73 nA at ff_hot (mean of the snr5n transients over the last
 2 ms), against about 4 nA at tt before. The long sinks hardly change their
 current with the 0.36 to 0.84 V between the drain voltages of pg and out.
 
+The error-and-noise model bench at tt (run ``a3_model_tt``) gives the
+output stage 10.28 pA at 10 nA, and its rows hold: model_agreement 0.12 dB,
+model_agreement_2u 0.14 dB and model_feedthrough 7.77 %.
+
 At ss_cold with a 3 uA bias the smaller mirror needs 45 mV more gate drive,
 so pg sits at 0.93 V against 0.97 V, and the cascode CA keeps 0.40 V
 of drain voltage above outa (scratch operating point). The THD at 2 uA is
