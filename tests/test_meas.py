@@ -333,6 +333,7 @@ def test_ac_bad_file_fails(tmp_path, capsys, case, damage):
 # =============================================================================
 
 GAIN_TAGS = ("20n", "50n", "100n", "300n", "1u", "2u", "4u")
+GAIN_OPTIONS = ("--tags", ",".join(GAIN_TAGS))
 
 
 def gain_files(folder, gains_db, tags=GAIN_TAGS, f=np.logspace(2, 4, 41)):
@@ -348,7 +349,7 @@ def gain_files(folder, gains_db, tags=GAIN_TAGS, f=np.logspace(2, 4, 41)):
                                       (0.1, 0.0, -6.0, 0.2, 0.3, 0.2, 0.1)])
 def test_gain_spread(tmp_path, capsys, gains_db):
     gain_files(tmp_path, gains_db, f=np.logspace(2, 4, 37))
-    status, figures = measure(capsys, "gain", tmp_path)
+    status, figures = measure(capsys, "gain", tmp_path, *GAIN_OPTIONS)
     assert status == 0
     for tag, gain_db in zip(GAIN_TAGS, gains_db):
         assert figures[f"gain_{tag}_db"] == pytest.approx(gain_db, abs=2e-3)
@@ -357,16 +358,16 @@ def test_gain_spread(tmp_path, capsys, gains_db):
 
 def test_gain_missing_or_short_fails(tmp_path, capsys):
     gain_files(tmp_path, [0.0] * 6, tags=GAIN_TAGS[:-1])
-    status, figures = measure(capsys, "gain", tmp_path)
+    status, figures = measure(capsys, "gain", tmp_path, *GAIN_OPTIONS)
     assert status == 2 and figures == {}
 
     gain_files(tmp_path, [0.0] * 7, f=np.logspace(3.2, 4, 41))
-    status, figures = measure(capsys, "gain", tmp_path)
+    status, figures = measure(capsys, "gain", tmp_path, *GAIN_OPTIONS)
     assert status == 2 and figures == {}
 
     gain_files(tmp_path, [0.0] * 7)
     shutil.copy(CASES / "garbled.txt", tmp_path / "gain_1u.txt")
-    status, figures = measure(capsys, "gain", tmp_path)
+    status, figures = measure(capsys, "gain", tmp_path, *GAIN_OPTIONS)
     assert status == 2 and figures == {}
 
 

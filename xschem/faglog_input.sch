@@ -20,7 +20,7 @@ T {log line follower} 140 -460 0 0 0.5 0.5 {layer=8}
 L 4 140 -428 660 -428 {}
 C {sky130_fd_pr/nfet_05v0_nvt.sym} 200 -300 0 0 {name=SF
 W=10
-L=0.9
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
