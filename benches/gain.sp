@@ -15,7 +15,7 @@ iinn    mid    inn    dc 0 ac 0.5 180
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach tag 4n 6n 8n 13n 20n 50n 100n 300n 1u 2u 4u
+foreach tag 3n 4n 6n 8n 13n 20n 50n 100n 300n 1u 2u 4u
   alter iibias dc = $tag
   op
   ac dec 20 100 10k

@@ -30,16 +30,16 @@ def words(text):
     return [item for item in text.split(",") if item]
 
 
-INPUT_BIASES = words("4n,5n,6.3n,8n,10n,13n,16n,20n,25n,32n,40n,50n,63n,79n,100n,126n,158n,200n,251n,316n,"
-                     "398n,501n,631n,794n,1000n,1259n,1585n,1995n,2512n,3162n,4000n")
+INPUT_BIASES = words("3n,4n,5n,6.3n,8n,10n,13n,16n,20n,25n,32n,40n,50n,63n,79n,100n,126n,158n,200n,251n,"
+                     "316n,398n,501n,631n,794n,1000n,1259n,1585n,1995n,2512n,3162n,4000n")
 
 BENCHES = {
     "channel":     (channel,                [("--iout", str, "iout"), ("--freq", float, 1e3),
                                              ("--amp", float, 200e-9), ("--periods", int, 5)]),
     "ac":          (ac,                     [("--iout", str, "iout"), ("--target", float, 6e3)]),
     "gain":        (gain,                   [("--iout", str, "iout"), ("--freq", float, 1e3),
-                                             ("--tags", words, ["4n", "6n", "8n", "13n", "20n", "50n", "100n", "300n", "1u", "2u",
-                                                                "4u"])]),
+                                             ("--tags", words, ["3n", "4n", "6n", "8n", "13n", "20n", "50n", "100n", "300n", "1u",
+                                                                "2u", "4u"])]),
     "snr":         (snr,                    [("--iout", str, "iout"), ("--noise", str, "onoise_spectrum"),
                                              ("--freq", float, 1e3), ("--amp", float, 10e-9),
                                              ("--periods", int, 5), ("--flo", float, 100.0),

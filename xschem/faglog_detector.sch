@@ -553,7 +553,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1040 780 0 0 {name=MHFT
 W=16
 L=1
 nf=1
-mult=8
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -576,7 +576,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1040 1040 0 0 {name=MHF
 W=8
 L=8
 nf=1
-mult=8
+mult=12
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -594,7 +594,7 @@ N 1060 1070 1060 1100 {lab=vss}
 C {devices/lab_pin.sym} 1060 1100 0 1 {name=l99 sig_type=std_logic lab=vss}
 N 1060 1040 1140 1040 {lab=vss}
 C {devices/lab_pin.sym} 1140 1040 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {8 units, twice I_det against one pb unit, so the floor is half a pb unit} 940 1115 0 0 0.2 0.2 {}
+T {12 units, three times I_det against one pb unit, floor a third of pb} 940 1115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 780 0 0 {name=MHOT
 W=16
 L=1
@@ -663,7 +663,7 @@ N 1900 750 1900 720 {lab=vdd}
 C {devices/lab_pin.sym} 1900 720 0 1 {name=l111 sig_type=std_logic lab=vdd}
 N 1900 780 1980 780 {lab=vdd}
 C {devices/lab_pin.sym} 1980 780 0 1 {name=l112 sig_type=std_logic lab=vdd}
-T {one pb unit, 10 nA floor with MHF} 1780 855 0 0 0.2 0.2 {}
+T {one pb unit, about 7 nA floor with MHF} 1780 855 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2300 780 0 0 {name=CH model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X
 }
 N 2300 750 2300 720 {lab=hold}
