@@ -40,9 +40,10 @@ N 220 -300 330 -300 {lab=vss}
 C {devices/lab_pin.sym} 330 -300 2 0 {name=l3 sig_type=std_logic lab=vss}
 N 180 -300 160 -300 {lab=in}
 C {devices/lab_pin.sym} 160 -300 0 0 {name=l4 sig_type=std_logic lab=in}
-T {thick-oxide native follower, pin within
-0.25 V of log, leaves 0.2 V on the compressor
-at ff, 70 C and on the pfet copy at ss, 0 C} 140 -234 0 0 0.22 0.22 {}
+T {thick-oxide native follower, long past the
+roll-off so the pin sits 0.07 to 0.3 V above log,
+0.2 V on the compressor at 3 nA at ff, 70 C and
+on the pfet copy at 4 uA at ss, 0 C} 140 -234 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -50 0 0 {name=SB
 W=2
 L=8
