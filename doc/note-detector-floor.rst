@@ -356,10 +356,10 @@ run is named.
      - 0.46, 0.75, 0.28
    * - cutoff (ac), Hz
      - 5100 to 6900
-     -
+     - 5850
      - 5133
-     -
-     - 5110
+     - 6647
+     - 5823, 5110, 6582
    * - thd_2u (thd), dB
      - <= -32
      -
@@ -369,21 +369,51 @@ run is named.
    * - detector_loop_pm (pm_detector), deg
      - >= 45
      - 84.8
+     - 83.9
+     - 85.6
+     - 84.0, 83.2, 85.0
+   * - snr_2u (snr2u), dB
+     - >= 40
+     -
+     - 55.73
+     - 54.54
+     - 55.7, 54.5
+   * - channel (channel), dB
+     - -1 to 1
      -
      -
-     - 84.0
+     - 0.196
+     - 0.18
+   * - feedthrough (feedthrough), 3 sigma of 20 samples, %
+     - <= 10
+     -
+     -
+     - 8.37
+     - 8.3
+   * - feedthrough_nominal (feedthrough), %
+     - <= 2
+     -
+     -
+     - 0.886
+     - 0.88
    * - idle_current (idle), uA
      - <= 4
      - 1.68
      -
      -
-     -
+     - 1.79
    * - model_agreement (model), dB
      - <= 1.5
      - 0.71
      - 0.25
      - 1.12
      -
+   * - span (model), lowest SNR 10 nA to 2 uA, dB
+     - >= 40
+     - 45.2
+     - 46.7
+     - 43.9
+     - 43.1, 44.3, 41.8
 
 The snr_5n row is met at tt and ss_cold and missed by 0.27 dB at ff_hot,
 where 37.9 pA of output noise stands against the 35.4 pA that the row

@@ -203,3 +203,7 @@ The figures of this note were taken with the core as it stood when each
 change was made. With the present core the input loop's lowest margin is
 62.4 deg at tt, 63.8 deg at ss_cold and 61.4 deg at ff_hot (schematic,
 ``signoff sim`` of pm_input, this revision).
+
+The follower was later lengthened to 10/2 for the lower detector floor, as
+described in the design note Detector floor and law at small tones,
+section 1.
