@@ -18,7 +18,7 @@ iinn    mid    inn    0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach tag 20n 4u
+foreach tag 3n 20n 4u
   alter iibias dc = $tag
   alter vprobe acmag = 1
   alter iprobe acmag = 0

@@ -372,6 +372,12 @@ run is named.
      - 83.9
      - 85.6
      - 84.0, 83.2, 85.0
+   * - ref_loop_pm (pm_ref), deg
+     - >= 45
+     - 55.1
+     - 55.6
+     - 55.5
+     - 55.1, 55.6, 55.5
    * - snr_2u (snr2u), dB
      - >= 40
      -
@@ -414,6 +420,16 @@ run is named.
      - 46.7
      - 43.9
      - 43.1, 44.3, 41.8
+
+The lowest floor is now below the 20 nA at which the reference-node loop
+was judged, so its testbench also runs at 3 nA, where the margin is 72.4,
+69.2 and 76.6 deg at tt, ss_cold and ff_hot. The lowest margin stays at
+20 nA.
+
+Over 20 mismatch samples at ss_cold the cutoff moved with a sigma of
+130 Hz at every bias (run a2-ac-ss-mc). In three samples the floor, not
+4 uA, gave the lowest cutoff, by at most 26 Hz, so the lower floor adds
+little to the spread that the filter already has.
 
 The snr_5n row is met at tt and ss_cold and missed by 0.27 dB at ff_hot,
 where 37.9 pA of output noise stands against the 35.4 pA that the row

@@ -63,7 +63,7 @@ BENCHES = {
     "pm_detector": (phase_margins("pmdet"), [("--va", str, "va"), ("--vb", str, "vb"), ("--ia", str, "ia"),
                                              ("--tags", words, ["p50n", "n50n", "p2u", "n2u"])]),
     "pm_ref":      (phase_margins("pmref"), [("--va", str, "va"), ("--vb", str, "vb"), ("--ia", str, "ia"),
-                                             ("--tags", words, ["20n", "4u"])]),
+                                             ("--tags", words, ["3n", "20n", "4u"])]),
     "release":     (release,                [("--ienv", str, "ienv"), ("--tup", float, 15e-3),
                                              ("--tdown", float, 30e-3), ("--span", float, 2e-3),
                                              ("--drift", float, 0.01), ("--tol", float, 0.1),
