@@ -287,11 +287,11 @@ would raise the crossover at the floor but lower the phase margin near
 
 The figures of this revision are listed below (extracted core with the
 other cells as schematics, ``signoff sim`` of each testbench, run folders
-a2-BENCH-CORNER under build/signoff, and a2-pmin-ss for pm_input at
-ss_cold). The previous figures are those of the datasheet, except where a
-run is named.
+named a2-TESTBENCH-CORNER under build/signoff). The previous figures are
+those of the datasheet and of the design note Input headroom and loop gain
+at ff and 70 C.
 
-.. list-table:: Rows met by the lower floor
+.. list-table:: Rows with the lower floor
    :header-rows: 1
 
    * - Row (testbench)
@@ -320,16 +320,16 @@ run is named.
      - 21.65, 18.91, 25.70
    * - headroom (pm_input), mV
      - >= 200
-     -
+     - 491.4
      - 631.5
      - 291.8
-     - 620, 252 from 20 nA
+     - 466, 620, 252 from 20 nA
    * - input_loop_pm (pm_input), deg
      - >= 45
-     -
+     - 63.3
      - 64.5
      - 62.3
-     -
+     - 62.4, 63.8, 61.4
    * - gain_spread (gain), dB
      - <= 0.5
      - 0.164
@@ -338,16 +338,16 @@ run is named.
      - 0.19, 0.06, 0.26 from 20 nA
    * - attack (attack), t90 ms
      - <= 1
-     -
+     - 0.245
      - 0.362
      - 0.209
-     - 0.36, 0.21
+     - 0.24, 0.36, 0.21
    * - overshoot (attack), %
      - <= 20
-     -
+     - 1.20
      - 5.65
      - 1.37
-     - 6.3, 1.6
+     - 1.4, 6.3, 1.6
    * - startup (startup), ms
      - <= 2
      - 0.71
