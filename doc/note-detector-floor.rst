@@ -287,9 +287,9 @@ would raise the crossover at the floor but lower the phase margin near
 
 The figures of this revision are listed below (extracted core with the
 other cells as schematics, ``signoff sim`` of each testbench, run folders
-named a2-TESTBENCH-CORNER under build/signoff). The previous figures are
-those of the datasheet and of the design note Input headroom and loop gain
-at ff and 70 C.
+under build/signoff named a2- followed by the testbench and corner). The
+previous figures are those of the datasheet and of the design note Input
+headroom and loop gain at ff and 70 C.
 
 .. list-table:: Rows with the lower floor
    :header-rows: 1
