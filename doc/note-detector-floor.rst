@@ -165,10 +165,10 @@ a2-model-CORNER).
 
 k fell by about 1 % at every corner, which fits the higher pin: the
 compressor now has more drain voltage than its copy CP, so the copy ratio is
-a little smaller. I_0 fell by less than 0.5 nA. The model's bias for a 10 nA tone is k A + I_0 (13.5,
-10.9 and 16.6 nA), above the 10.7, 9.5 and 11.9 nA that the transistor
-channel settles to in 12 ms, so the model reads the SNR at 10 nA 0.7, 0.3
-and 1.1 dB low at tt, ss_cold and ff_hot.
+a little smaller. I_0 fell by less than 0.5 nA. The model's bias for a
+10 nA tone is k A + I_0 (13.5, 10.9 and 16.6 nA), above the 10.7, 9.5 and
+11.9 nA that the transistor channel settles to in 12 ms, so the model reads
+the SNR at 10 nA 0.7, 0.3 and 1.1 dB low at tt, ss_cold and ff_hot.
 
 3. Attempts
 ===========
