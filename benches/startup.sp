@@ -18,27 +18,35 @@ iinn    mid    inn    0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vsenv)
+save i(vsenv) i(vdd)
+
+* The ramps keep a step of at most 10 us throughout, ten points on a
+* supply-current pulse 0.1 ms wide. env is needed up to 20 ms for the
+* settling time. A first step of 0.5 us keeps the ramps out of long runs of
+* rejected steps that 1 us and 5 us run into at some corners; with 5 us a
+* comparator left floating can also land low by chance.
 
 * fast ramp
-tran 5u 22m 0 20u uic
+tran 0.5u 20.2m 0 10u uic
 let ienv = i(vsenv)
-wrdata startup_fast.txt ienv
+let ivdd = i(vdd)
+wrdata startup_fast.txt ienv ivdd
 
-* 100 us ramp, too slow for a short reset pulse to cover. Keep the 1 us
-* first step: with 5 us a comparator left floating can land low by chance.
+* 100 us ramp, too slow for a short reset pulse to cover
 alterparam tramp = 100u
 reset
-tran 1u 22m 0 20u uic
+tran 0.5u 20.2m 0 10u uic
 let ienv = i(vsenv)
-wrdata startup_mid.txt ienv
+let ivdd = i(vdd)
+wrdata startup_mid.txt ienv ivdd
 
 * slow ramp
 alterparam tramp = 1m
 reset
-tran 5u 22m 0 20u uic
+tran 0.5u 20.2m 0 10u uic
 let ienv = i(vsenv)
-wrdata startup_slow.txt ienv
+let ivdd = i(vdd)
+wrdata startup_slow.txt ienv ivdd
 
 * floor at the quiet operating point
 alterparam powered = 1

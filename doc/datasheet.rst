@@ -68,7 +68,8 @@ The blocks are listed below.
      - Self-cascoded pfet_01v8_lvt mirror that sources y_A into out, where
        y_B is sunk, with 80 nA bleeds at its input and output.
    * - faglog_tune
-     - Derives every internal bias from itune.
+     - Derives every internal bias from itune, and holds lref at vss and
+       the input clamps off until the core's node sources conduct.
 
 3. Pins
 =======
@@ -223,6 +224,13 @@ models. The netlist column gives the netlist as it is.
      - 0.74
      - 0.27
      - extracted core
+   * - Peak supply current at power-up (uA)
+     - same ramps, whole transient (own row) (2)
+     - <= 10
+     - 2.79
+     - 2.57
+     - 4.59
+     - extracted core
    * - Quiescent current (uA)
      - no input, itune included
      - <= 4 at tt
@@ -304,6 +312,10 @@ models. The netlist column gives the netlist as it is.
 (1) The quiescent current is judged at tt alone. The other two corners come
 from ``signoff sim signoff/faglog.toml idle --corner tt,ss_cold,ff_hot`` at
 this revision.
+
+(2) From ``signoff sim signoff/faglog.toml startup`` at each corner at this
+revision (note on the supply current at power-up), not yet from a
+clean-clone run.
 
 The drawn core's own configuration (``signoff/faglog_core.toml``) runs the
 feedthrough testbench once more and passes DRC, LVS and extraction
@@ -419,12 +431,12 @@ The characteristics below carry no row. Each names its run.
      - 1.60
      - 2.06
      - signoff sim of the idle bench
-   * - Supply burst at power-up (uA)
-     - peak, 100 us ramp, tt only
-     - 52
-     -
-     -
-     - scratch startup transient
+   * - Supply current while lref is held (uA)
+     - 10 us ramp, 0.1 to 0.8 ms
+     - 0.57 to 0.73
+     - 0.48 to 0.64
+     - 0.68 to 0.88
+     - signoff sim of the startup bench
    * - Area (mm2)
      - drawn core, 827 x 715 um
      - 0.59
@@ -765,11 +777,15 @@ The detector's hold capacitor is referred to vss, so the bias powers up
 below the floor and the floor path charges it to the floor. A power-on
 reset holds the peak comparators low during supply ramps of up to 0.5 ms.
 The bias is within 10 % of its floor within 0.74 ms of the ramp at every
-corner for ramps of 10 us, 100 us and 1 ms (startup row). About 0.1 ms after
-the reset lets go, the supply current bursts while the ladder's first node
-settles: to 52 uA at tt, above 3 uA from 1.04 ms to 1.26 ms, on the
-extracted core (scratch transient of the startup deck with a 100 us ramp
-at tt). The supply must carry that burst. env is not affected.
+corner for ramps of 10 us, 100 us and 1 ms (startup row).
+
+The core's node sources get their gate line from a sink on nc and come on
+0.4 to 1 ms after the sinks. Until a replica of that gate line has settled,
+the tuning cell holds lref at vss and switches the input clamps off, so the
+ladder's first node cannot sit above the other two when their sources
+arrive. The supply current peaks at 2.8 uA at tt, 2.6 uA at ss_cold and
+4.6 uA at ff_hot over the three ramps (power_up_peak row), about 20 us
+after lref is released (note on the supply current at power-up).
 
 9. Known departures
 ===================
@@ -796,8 +812,6 @@ a row of the specification.
   schematic core at tt as well (a ``signoff sim`` of the ac bench on a copy
   of the configuration without the core's layout key). It has not been
   traced to a device.
-* Power-up burst. The supply current bursts to about 52 uA for about
-  0.2 ms after the power-on reset lets go (section 8.3).
 * Area. The core is 0.59 mm2 against a target of 0.2 mm2, because its
   transistors are not under the capacitor array.
 * SNR at 5 nA. The stretch row is missed by 1.6 to 4.1 dB (section 4).
@@ -828,10 +842,11 @@ those runs. The runs are listed below.
      - release, tuning range and supply rejection at the three corners
    * - ``make snr-sweep``
      - transistor SNR at 14 points at tt and ff_hot
-   * - ``make crossings`` (an earlier revision with the same circuit)
+   * - ``make crossings`` (an earlier revision, before the hold of lref)
      - every row at the two crossings of the corners (crossings document)
-   * - scratch transients of the startup deck at tt
-     - the supply-current burst at power-up
+   * - ``signoff sim`` of the startup bench at each corner
+     - the power_up_peak row (section 4.1) and the supply current while
+       lref is held (section 4.2)
 
 The characterization benches take one core each: the release bench 3.6 to
 4.0 minutes a corner (a 150 ms record), the tuning bench 19 to 33 s and the
@@ -840,7 +855,11 @@ held-bias point 61 to 68 s, because it runs two transients. The model bench
 takes about 3.3 CPU-minutes a corner, about half of it in the two
 transistor references.
 
-The following were not run. No part of the channel other than the core is
+The following were not run. Since the hold of lref was added to the
+tuning cell, only the startup, idle and pm_ref benches have been run on
+this revision (``signoff sim`` at each corner). The other figures come from
+the previous revision, whose tuning line and operating point at rest this
+revision keeps. No part of the channel other than the core is
 drawn, so the input, detector, bias mirror, output and tuning cells carry
 estimated wire loads and no extracted parasitics. The model bench, the SNR
 sweep and the characterization benches were not run at the crossings, and

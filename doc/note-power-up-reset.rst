@@ -66,19 +66,11 @@ With the first-cut core, the first ladder state fell while the bias into
 each half was still near zero, its negative coupling pair conducted far
 above the unit current, and the supply current peaked at 181 uA at ff_hot
 after a 10 us ramp. With the present core the supply current after a 10 us
-ramp stays at 0.7 to 0.9 uA while the reset holds the detector. About
-0.1 ms after the reset lets go, node 1 of half A still falls from 0.30 V to
-0.14 V while node 2 sits at 0.32 V: the pair of the negative coupling from
-node 2 then conducts some hundred times its unit current, the mirror that
-turns it round pulls node 1 further down, and the pfet mirror's input node
-falls from 0.97 V to 0.43 V before the state recovers. The supply current
-peaks at 64 uA at tt and 16 uA at ff_hot and stays above 3 uA for about
-0.1 ms (near 1.1 ms and 0.9 ms), then settles at the quiescent 1.79 uA and
-2.06 uA. env stays at its floor throughout (schematic, transient of the
-startup deck with the supply current and core nodes saved, the revision
-before the core was drawn). On the extracted core the same transient at tt
-peaks at 52 uA at 1.17 ms, stays above 3 uA from 1.04 ms to 1.26 ms and
-settles at 1.78 uA, with env at its floor (scratch transient of the startup
-deck, 100 us ramp, this revision).
-This large-signal mode of the negative coupling is not limited by any
-device yet, and no testbench but this scratch run shows it.
+ramp stayed at 0.7 to 0.9 uA while the reset held the detector, and then
+burst to 52 uA at tt for about 0.1 ms (extracted core). The burst came
+0.1 ms after the reset let go only by coincidence. It also occurs on the
+1 ms ramp, where the reset never lifts, and it follows the arrival of the
+core's node sources, whose gate line settles 0.4 to 1 ms after the sinks.
+The tuning cell now holds lref at vss until then, and the startup
+testbench reports the peak supply current of every ramp (note on the
+supply current at power-up).

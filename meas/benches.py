@@ -105,7 +105,8 @@ def startup(args, folder):
 
     off_floor = []
     for case, ramp_end in zip(cases, args.ramp):
-        t, (ienv,) = read(folder / f"startup_{case}.txt", [args.ienv])
+        t, (ienv, ivdd) = read(folder / f"startup_{case}.txt", [args.ienv, args.ivdd])
+        figures[f"peak_{case}_ua"] = 1e6 * supply_peak(ivdd)
         figures[f"settle_{case}_ms"] = 1e3 * settle_time(t, ienv, ramp_end, args.tref, args.tol)
         reference = np.interp(args.tref, t, ienv)
         figures[f"env_{case}_na"] = 1e9 * reference
@@ -118,7 +119,16 @@ def startup(args, folder):
         print(f"meas {args.bench}: {reason}", file=sys.stderr)
     if not off_floor:
         figures["settle_ms"] = max(figures[f"settle_{case}_ms"] for case in cases)
+    figures["peak_ua"] = max(figures[f"peak_{case}_ua"] for case in cases)
     return figures
+
+
+def supply_peak(ivdd):
+    """Largest current drawn from a supply source, whose own current is negative when it delivers."""
+    drawn = -ivdd
+    if np.max(drawn) <= 0:
+        raise MeasError("the supply never delivers current; the vector may have the wrong sign")
+    return np.max(drawn)
 
 
 def idle(args, folder):

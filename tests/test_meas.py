@@ -333,6 +333,7 @@ def test_ac_bad_file_fails(tmp_path, capsys, case, damage):
 # =============================================================================
 
 GAIN_TAGS = ("20n", "50n", "100n", "300n", "1u", "2u", "4u")
+GAIN_OPTIONS = ("--tags", ",".join(GAIN_TAGS))
 
 
 def gain_files(folder, gains_db, tags=GAIN_TAGS, f=np.logspace(2, 4, 41)):
@@ -348,7 +349,7 @@ def gain_files(folder, gains_db, tags=GAIN_TAGS, f=np.logspace(2, 4, 41)):
                                       (0.1, 0.0, -6.0, 0.2, 0.3, 0.2, 0.1)])
 def test_gain_spread(tmp_path, capsys, gains_db):
     gain_files(tmp_path, gains_db, f=np.logspace(2, 4, 37))
-    status, figures = measure(capsys, "gain", tmp_path)
+    status, figures = measure(capsys, "gain", tmp_path, *GAIN_OPTIONS)
     assert status == 0
     for tag, gain_db in zip(GAIN_TAGS, gains_db):
         assert figures[f"gain_{tag}_db"] == pytest.approx(gain_db, abs=2e-3)
@@ -357,16 +358,16 @@ def test_gain_spread(tmp_path, capsys, gains_db):
 
 def test_gain_missing_or_short_fails(tmp_path, capsys):
     gain_files(tmp_path, [0.0] * 6, tags=GAIN_TAGS[:-1])
-    status, figures = measure(capsys, "gain", tmp_path)
+    status, figures = measure(capsys, "gain", tmp_path, *GAIN_OPTIONS)
     assert status == 2 and figures == {}
 
     gain_files(tmp_path, [0.0] * 7, f=np.logspace(3.2, 4, 41))
-    status, figures = measure(capsys, "gain", tmp_path)
+    status, figures = measure(capsys, "gain", tmp_path, *GAIN_OPTIONS)
     assert status == 2 and figures == {}
 
     gain_files(tmp_path, [0.0] * 7)
     shutil.copy(CASES / "garbled.txt", tmp_path / "gain_1u.txt")
-    status, figures = measure(capsys, "gain", tmp_path)
+    status, figures = measure(capsys, "gain", tmp_path, *GAIN_OPTIONS)
     assert status == 2 and figures == {}
 
 
@@ -532,11 +533,18 @@ def test_attack_short_file_fails(tmp_path, capsys):
     assert status == 2 and figures == {}
 
 
-def startup_file(path, ramp_end, tau, start, rng, final=1.0):
-    """ienv relaxing from start to final uA after the ramp; returns the settle time."""
-    t = uneven(25e-3, 10e-6, rng, marks=[ramp_end])
+def startup_file(path, ramp_end, tau, start, rng, final=1.0, peak=20e-6, sign=-1):
+    """ienv relaxing from start to final uA after the ramp; returns the settle time.
+
+    ivdd holds 2 uA at rest and a supply pulse 0.1 ms wide with the given
+    peak, 1 ms after the ramp. The source's own current is negative when it
+    delivers, so sign = +1 writes it the wrong way round.
+    """
+    burst = ramp_end + 1e-3
+    t = uneven(25e-3, 10e-6, rng, marks=[ramp_end, burst])
     ienv = np.where(t < ramp_end, 0.0, 1e-6 * (final + (start - final) * np.exp(-(t - ramp_end) / tau)))
-    write(path, "time", t, ienv=ienv)
+    drawn = 2e-6 + (peak - 2e-6) * np.exp(-((t - burst) / 60e-6) ** 2)
+    write(path, "time", t, ienv=ienv, ivdd=sign * drawn)
     reference = final + (start - final) * math.exp(-(20e-3 - ramp_end) / tau)
     edge = reference * (0.9 if start < final else 1.1)
     return 1e3 * tau * math.log((start - final) / (edge - final))
@@ -615,6 +623,40 @@ def test_startup_three_ramps(tmp_path, capsys, taus):
     assert figures["ratio_mid"] == pytest.approx(1.2, rel=1e-3)
 
     status, figures = measure(capsys, "startup", tmp_path, "--cases", "fast,mid,slow")
+    assert status == 2 and figures == {}
+
+
+@pytest.mark.parametrize("peaks", [(31e-6, 4e-6, 13e-6), (4e-6, 13e-6, 31e-6), (13e-6, 31e-6, 4e-6)])
+def test_startup_supply_peak(tmp_path, capsys, peaks):
+    rng = np.random.default_rng(17)
+    ramps = (10e-6, 100e-6, 1e-3)
+    for case, ramp, peak in zip(("fast", "mid", "slow"), ramps, peaks):
+        startup_file(tmp_path / f"startup_{case}.txt", ramp, 1e-3, 0.0, rng, peak=peak)
+    floor_file(tmp_path / "startup_floor.txt", rng)
+
+    status, figures = measure(capsys, "startup", tmp_path, "--cases", "fast,mid,slow",
+                              "--ramp", "10e-6,100e-6,1e-3")
+    assert status == 0
+    for case, peak in zip(("fast", "mid", "slow"), peaks):
+        assert figures[f"peak_{case}_ua"] == pytest.approx(1e6 * peak, rel=1e-4)
+    assert figures["peak_ua"] == pytest.approx(31.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "no_ivdd", "sign"])
+def test_startup_bad_supply_fails(tmp_path, capsys, damage):
+    rng = np.random.default_rng(18)
+    startup_file(tmp_path / "startup_fast.txt", 10e-6, 1e-3, 0.0, rng)
+    startup_file(tmp_path / "startup_slow.txt", 1e-3, 1e-3, 0.0, rng, sign=1 if damage == "sign" else -1)
+    floor_file(tmp_path / "startup_floor.txt", rng)
+    if damage == "missing":
+        (tmp_path / "startup_slow.txt").unlink()
+    elif damage == "garbled":
+        shutil.copy(CASES / "garbled.txt", tmp_path / "startup_slow.txt")
+    elif damage == "no_ivdd":
+        t, (ienv,) = read(tmp_path / "startup_slow.txt", ["ienv"])
+        write(tmp_path / "startup_slow.txt", "time", t, ienv=ienv)
+
+    status, figures = measure(capsys, "startup", tmp_path)
     assert status == 2 and figures == {}
 
 

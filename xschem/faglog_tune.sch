@@ -16,6 +16,7 @@ C {devices/opin.sym} -140 -220 0 0 {name=p6 lab=vrr}
 C {devices/opin.sym} -140 -180 0 0 {name=p7 lab=vcas}
 C {devices/iopin.sym} -140 -140 0 0 {name=p8 lab=lref}
 C {devices/opin.sym} -140 -100 0 0 {name=p9 lab=vrs}
+C {devices/opin.sym} -140 -60 0 0 {name=p10 lab=vcl}
 T {itune sink and pfet line pb} 140 -460 0 0 0.5 0.5 {layer=8}
 L 4 140 -428 660 -428 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -50 0 0 {name=TN
@@ -561,3 +562,405 @@ N 3380 -50 3360 -50 {lab=nc}
 C {devices/lab_pin.sym} 3360 -50 0 0 {name=lTCNUg sig_type=std_logic lab=nc}
 T {self-cascode of the nc diode, like the
 core's sinks on nc, so their ratio holds} 3340 16 0 0 0.22 0.22 {}
+T {core sources ready, lref held until then} 140 1240 0 0 0.5 0.5 {layer=8}
+L 4 140 1272 2400 1272 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1420 0 0 {name=PR
+W=24
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 220 1390 220 1370 {lab=vdd}
+C {devices/lab_pin.sym} 220 1370 0 1 {name=lPRt sig_type=std_logic lab=vdd}
+N 220 1450 220 1470 {lab=ptq}
+C {devices/lab_pin.sym} 220 1470 0 1 {name=lPRb sig_type=std_logic lab=ptq}
+N 220 1420 330 1420 {lab=vdd}
+C {devices/lab_pin.sym} 330 1420 2 0 {name=lPRw sig_type=std_logic lab=vdd}
+N 180 1420 160 1420 {lab=ptq}
+C {devices/lab_pin.sym} 160 1420 0 0 {name=lPRg sig_type=std_logic lab=ptq}
+T {replica of one core source unit
+(24/20), diode ptq} 140 1486 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1420 0 0 {name=PM
+W=24
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 520 1390 520 1370 {lab=vdd}
+C {devices/lab_pin.sym} 520 1370 0 1 {name=lPMt sig_type=std_logic lab=vdd}
+N 520 1450 520 1470 {lab=rdy}
+C {devices/lab_pin.sym} 520 1470 0 1 {name=lPMb sig_type=std_logic lab=rdy}
+N 520 1420 630 1420 {lab=vdd}
+C {devices/lab_pin.sym} 630 1420 2 0 {name=lPMw sig_type=std_logic lab=vdd}
+N 480 1420 460 1420 {lab=ptq}
+C {devices/lab_pin.sym} 460 1420 0 0 {name=lPMg sig_type=std_logic lab=ptq}
+T {sense unit, copies the replica
+current into rdy} 440 1486 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1420 0 0 {name=NR1
+W=12
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 820 1390 820 1370 {lab=ptq}
+C {devices/lab_pin.sym} 820 1370 0 1 {name=lNR1t sig_type=std_logic lab=ptq}
+N 820 1450 820 1470 {lab=nr1}
+C {devices/lab_pin.sym} 820 1470 0 1 {name=lNR1b sig_type=std_logic lab=nr1}
+N 820 1420 930 1420 {lab=vss}
+C {devices/lab_pin.sym} 930 1420 2 0 {name=lNR1w sig_type=std_logic lab=vss}
+N 780 1420 760 1420 {lab=nc}
+C {devices/lab_pin.sym} 760 1420 0 0 {name=lNR1g sig_type=std_logic lab=nc}
+T {five core sink units (12/20) in series
+on nc, a fifth of a unit. ptq carries two
+pfet units on it, pt fourteen on two sink
+units, so ptq settles 1.4 times later} 740 1486 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1670 0 0 {name=NR2
+W=12
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1120 1640 1120 1620 {lab=nr1}
+C {devices/lab_pin.sym} 1120 1620 0 1 {name=lNR2t sig_type=std_logic lab=nr1}
+N 1120 1700 1120 1720 {lab=nr2}
+C {devices/lab_pin.sym} 1120 1720 0 1 {name=lNR2b sig_type=std_logic lab=nr2}
+N 1120 1670 1230 1670 {lab=vss}
+C {devices/lab_pin.sym} 1230 1670 2 0 {name=lNR2w sig_type=std_logic lab=vss}
+N 1080 1670 1060 1670 {lab=nc}
+C {devices/lab_pin.sym} 1060 1670 0 0 {name=lNR2g sig_type=std_logic lab=nc}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1420 0 0 {name=NR3
+W=12
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1420 1390 1420 1370 {lab=nr2}
+C {devices/lab_pin.sym} 1420 1370 0 1 {name=lNR3t sig_type=std_logic lab=nr2}
+N 1420 1450 1420 1470 {lab=nr3}
+C {devices/lab_pin.sym} 1420 1470 0 1 {name=lNR3b sig_type=std_logic lab=nr3}
+N 1420 1420 1530 1420 {lab=vss}
+C {devices/lab_pin.sym} 1530 1420 2 0 {name=lNR3w sig_type=std_logic lab=vss}
+N 1380 1420 1360 1420 {lab=nc}
+C {devices/lab_pin.sym} 1360 1420 0 0 {name=lNR3g sig_type=std_logic lab=nc}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1670 0 0 {name=NR4
+W=12
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1720 1640 1720 1620 {lab=nr3}
+C {devices/lab_pin.sym} 1720 1620 0 1 {name=lNR4t sig_type=std_logic lab=nr3}
+N 1720 1700 1720 1720 {lab=nr4}
+C {devices/lab_pin.sym} 1720 1720 0 1 {name=lNR4b sig_type=std_logic lab=nr4}
+N 1720 1670 1830 1670 {lab=vss}
+C {devices/lab_pin.sym} 1830 1670 2 0 {name=lNR4w sig_type=std_logic lab=vss}
+N 1680 1670 1660 1670 {lab=nc}
+C {devices/lab_pin.sym} 1660 1670 0 0 {name=lNR4g sig_type=std_logic lab=nc}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 1420 0 0 {name=NR5
+W=12
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2020 1390 2020 1370 {lab=nr4}
+C {devices/lab_pin.sym} 2020 1370 0 1 {name=lNR5t sig_type=std_logic lab=nr4}
+N 2020 1450 2020 1470 {lab=vss}
+C {devices/lab_pin.sym} 2020 1470 0 1 {name=lNR5b sig_type=std_logic lab=vss}
+N 2020 1420 2130 1420 {lab=vss}
+C {devices/lab_pin.sym} 2130 1420 2 0 {name=lNR5w sig_type=std_logic lab=vss}
+N 1980 1420 1960 1420 {lab=nc}
+C {devices/lab_pin.sym} 1960 1420 0 0 {name=lNR5g sig_type=std_logic lab=nc}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2000 0 0 {name=ND1
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 1970 220 1950 {lab=rdy}
+C {devices/lab_pin.sym} 220 1950 0 1 {name=lND1t sig_type=std_logic lab=rdy}
+N 220 2030 220 2050 {lab=nd1}
+C {devices/lab_pin.sym} 220 2050 0 1 {name=lND1b sig_type=std_logic lab=nd1}
+N 220 2000 330 2000 {lab=vss}
+C {devices/lab_pin.sym} 330 2000 2 0 {name=lND1w sig_type=std_logic lab=vss}
+N 180 2000 160 2000 {lab=itune}
+C {devices/lab_pin.sym} 160 2000 0 0 {name=lND1g sig_type=std_logic lab=itune}
+T {two 0.5/20 units in series on itune,
+about 1 nA, a quarter of the sense current} 140 2066 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2250 0 0 {name=ND2
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 220 2220 220 2200 {lab=nd1}
+C {devices/lab_pin.sym} 220 2200 0 1 {name=lND2t sig_type=std_logic lab=nd1}
+N 220 2280 220 2300 {lab=vss}
+C {devices/lab_pin.sym} 220 2300 0 1 {name=lND2b sig_type=std_logic lab=vss}
+N 220 2250 330 2250 {lab=vss}
+C {devices/lab_pin.sym} 330 2250 2 0 {name=lND2w sig_type=std_logic lab=vss}
+N 180 2250 160 2250 {lab=itune}
+C {devices/lab_pin.sym} 160 2250 0 0 {name=lND2g sig_type=std_logic lab=itune}
+C {sky130_fd_pr/pfet_01v8.sym} 800 2000 0 0 {name=PI
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 820 1970 820 1950 {lab=vdd}
+C {devices/lab_pin.sym} 820 1950 0 1 {name=lPIt sig_type=std_logic lab=vdd}
+N 820 2030 820 2050 {lab=nrdy}
+C {devices/lab_pin.sym} 820 2050 0 1 {name=lPIb sig_type=std_logic lab=nrdy}
+N 820 2000 930 2000 {lab=vdd}
+C {devices/lab_pin.sym} 930 2000 2 0 {name=lPIw sig_type=std_logic lab=vdd}
+N 780 2000 760 2000 {lab=rdy}
+C {devices/lab_pin.sym} 760 2000 0 0 {name=lPIg sig_type=std_logic lab=rdy}
+T {inverter; nrdy stays high
+until rdy rises} 740 2066 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2000 0 0 {name=NI1
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1120 1970 1120 1950 {lab=nrdy}
+C {devices/lab_pin.sym} 1120 1950 0 1 {name=lNI1t sig_type=std_logic lab=nrdy}
+N 1120 2030 1120 2050 {lab=ni1}
+C {devices/lab_pin.sym} 1120 2050 0 1 {name=lNI1b sig_type=std_logic lab=ni1}
+N 1120 2000 1230 2000 {lab=vss}
+C {devices/lab_pin.sym} 1230 2000 2 0 {name=lNI1w sig_type=std_logic lab=vss}
+N 1080 2000 1060 2000 {lab=itune}
+C {devices/lab_pin.sym} 1060 2000 0 0 {name=lNI1g sig_type=std_logic lab=itune}
+T {1 nA pull-down, as ND1 and ND2} 1040 2066 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2250 0 0 {name=NI2
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1120 2220 1120 2200 {lab=ni1}
+C {devices/lab_pin.sym} 1120 2200 0 1 {name=lNI2t sig_type=std_logic lab=ni1}
+N 1120 2280 1120 2300 {lab=vss}
+C {devices/lab_pin.sym} 1120 2300 0 1 {name=lNI2b sig_type=std_logic lab=vss}
+N 1120 2250 1230 2250 {lab=vss}
+C {devices/lab_pin.sym} 1230 2250 2 0 {name=lNI2w sig_type=std_logic lab=vss}
+N 1080 2250 1060 2250 {lab=itune}
+C {devices/lab_pin.sym} 1060 2250 0 0 {name=lNI2g sig_type=std_logic lab=itune}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2000 0 0 {name=NH
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1520 1970 1520 1950 {lab=lref}
+C {devices/lab_pin.sym} 1520 1950 0 1 {name=lNHt sig_type=std_logic lab=lref}
+N 1520 2030 1520 2050 {lab=vss}
+C {devices/lab_pin.sym} 1520 2050 0 1 {name=lNHb sig_type=std_logic lab=vss}
+N 1520 2000 1630 2000 {lab=vss}
+C {devices/lab_pin.sym} 1630 2000 2 0 {name=lNHw sig_type=std_logic lab=vss}
+N 1480 2000 1460 2000 {lab=nrdy}
+C {devices/lab_pin.sym} 1460 2000 0 0 {name=lNHg sig_type=std_logic lab=nrdy}
+T {holds lref at vss while nrdy is high,
+so node 1 cannot rise above nodes 2
+and 3 before their sources conduct;
+2/1 sinks the compressor and expander
+currents} 1440 2066 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2000 0 0 {name=NV
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1920 1970 1920 1950 {lab=vrr}
+C {devices/lab_pin.sym} 1920 1950 0 1 {name=lNVt sig_type=std_logic lab=vrr}
+N 1920 2030 1920 2050 {lab=vcl}
+C {devices/lab_pin.sym} 1920 2050 0 1 {name=lNVb sig_type=std_logic lab=vcl}
+N 1920 2000 2030 2000 {lab=vss}
+C {devices/lab_pin.sym} 2030 2000 2 0 {name=lNVw sig_type=std_logic lab=vss}
+N 1880 2000 1860 2000 {lab=rdy}
+C {devices/lab_pin.sym} 1860 2000 0 0 {name=lNVg sig_type=std_logic lab=rdy}
+T {clamp gate switch, nfet half;
+vcl follows vrr once rdy is high} 1840 2066 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 2000 0 0 {name=PV
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 2220 1970 2220 1950 {lab=vrr}
+C {devices/lab_pin.sym} 2220 1950 0 1 {name=lPVt sig_type=std_logic lab=vrr}
+N 2220 2030 2220 2050 {lab=vcl}
+C {devices/lab_pin.sym} 2220 2050 0 1 {name=lPVb sig_type=std_logic lab=vcl}
+N 2220 2000 2330 2000 {lab=vdd}
+C {devices/lab_pin.sym} 2330 2000 2 0 {name=lPVw sig_type=std_logic lab=vdd}
+N 2180 2000 2160 2000 {lab=nrdy}
+C {devices/lab_pin.sym} 2160 2000 0 0 {name=lPVg sig_type=std_logic lab=nrdy}
+T {pfet half, passes vrr near 1 V} 2140 2066 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 2000 0 0 {name=NL1
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2520 1970 2520 1950 {lab=vcl}
+C {devices/lab_pin.sym} 2520 1950 0 1 {name=lNL1t sig_type=std_logic lab=vcl}
+N 2520 2030 2520 2050 {lab=nl1}
+C {devices/lab_pin.sym} 2520 2050 0 1 {name=lNL1b sig_type=std_logic lab=nl1}
+N 2520 2000 2630 2000 {lab=vss}
+C {devices/lab_pin.sym} 2630 2000 2 0 {name=lNL1w sig_type=std_logic lab=vss}
+N 2480 2000 2460 2000 {lab=nrdy}
+C {devices/lab_pin.sym} 2460 2000 0 0 {name=lNL1g sig_type=std_logic lab=nrdy}
+T {holds the input clamps off while
+lref is held and the pins sit low} 2440 2066 0 0 0.22 0.22 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 2250 0 0 {name=NL2
+W=0.5
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 2520 2220 2520 2200 {lab=nl1}
+C {devices/lab_pin.sym} 2520 2200 0 1 {name=lNL2t sig_type=std_logic lab=nl1}
+N 2520 2280 2520 2300 {lab=vss}
+C {devices/lab_pin.sym} 2520 2300 0 1 {name=lNL2b sig_type=std_logic lab=vss}
+N 2520 2250 2630 2250 {lab=vss}
+C {devices/lab_pin.sym} 2630 2250 2 0 {name=lNL2w sig_type=std_logic lab=vss}
+N 2480 2250 2460 2250 {lab=itune}
+C {devices/lab_pin.sym} 2460 2250 0 0 {name=lNL2g sig_type=std_logic lab=itune}
+T {0.5/20 on itune limits the pull-down
+to about 2 nA, so vrr does not sag
+while the switch closes} 2440 2316 0 0 0.22 0.22 {}

@@ -54,6 +54,7 @@ The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst
 | attack t90 (ms) | ≤ 1 | 0.24 | 0.35 | 0.21 | extracted core | met |
 | attack overshoot (%) | ≤ 20 | 1.4 | 6.9 | 1.6 | extracted core | met |
 | start-up settling, held to the quiet floor (ms) | ≤ 2 | 0.45 | 0.74 | 0.27 | extracted core | met |
+| peak supply current at power-up, three ramps (µA) | ≤ 10 | 2.79 | 2.57 | 4.59 | extracted core | met (1) |
 | quiescent current (µA) | ≤ 4 at tt | 1.79 | 1.60 | 2.06 | extracted core | met |
 | input loop phase margin, 20 nA to 4 µA (deg) | ≥ 45 | 62.8 | 64.0 | 61.8 | extracted core | met |
 | detector loop phase margin (deg) | ≥ 45 | 84.0 | 83.2 | 85.0 | extracted core | met |
@@ -65,6 +66,8 @@ The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst
 | model against transistor SNR at 10 nA (dB) | ≤ 1.5 | 0.10 | 0.07 | 0.13 | model, extracted core | met |
 | model against transistor SNR at 2 µA (dB) | ≤ 1.5 | 0.14 | 0.07 | 0.21 | model, extracted core | met |
 | predicted feedthrough, systematic + 3σ (%) | ≤ 10 | 7.6 | 8.1 | 7.2 | model | met |
+
+(1) From `signoff sim signoff/faglog.toml startup` at each corner at this revision, not yet from the clean-clone run.
 
 The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.7 % at tt, 7.1 % at ss_cold and 8.3 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration in the same CI run, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row. The planted coefficient-sink fault (one unit of the node-1 sink of half A drawn at a quarter of its length) is caught by the model's predicted feedthrough, which reads 36.3 % to 39.1 % over the corners with it, while the model and transistor SNR at 10 nA both fall by about 1.4 dB and still agree (`signoff sim` of the model bench on a patched copy at tt).
 
@@ -79,7 +82,7 @@ The schematic of the core reads about 3.5 % higher in cutoff than the extracted 
 | THD at 2 µA, 5.5 kHz (dB) | −63.0 | −61.6 | −58.7 | schematic |
 | SNR at 10 nA (dB, .noise estimate) | 43.3 | 44.5 | 42.1 | schematic |
 
-Every row also holds at the two crossings of the corners (`make crossings`, figures in `doc/crossings.rst`). Four departures from the ideal are known and not covered by a row. The response of the extracted core peaks up to 1.71 dB at tt, 1.25 dB at ss_cold and 2.03 dB at ff_hot above its level at 100 Hz, about the same at every bias from the floor to 4 µA (ac testbench, figure peaking_db, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets, and about 0.3 dB of it from the drawn wiring. With no input, out carries 4.0 nA at rest on a 21.65 nA bias at tt (3.96 nA on the extracted core, scratch transient of the startup deck powered from the start), because the two 80 nA bleed sinks of the output stage sit at drain voltages of 1.47 V and 0.90 V. About 0.1 ms after the power-up reset lets go, the supply current bursts while the ladder's first node settles (note on the power-up reset): to 64 µA for about 0.1 ms on the schematic at tt, and to 52 µA, above 3 µA from 1.04 ms to 1.26 ms, on the extracted core (scratch transient of the startup deck with a 100 µs ramp at tt). env and the start-up row are not affected. The drawn core is 0.59 mm², three times the plan's target of 0.2 mm², because its transistors are not under the capacitor array (`doc/layout.rst`).
+Every row except the peak supply current at power-up, which was not run there, also holds at the two crossings of the corners (`make crossings`, figures in `doc/crossings.rst`). Three departures from the ideal are known and not covered by a row. The response of the extracted core peaks up to 1.71 dB at tt, 1.25 dB at ss_cold and 2.03 dB at ff_hot above its level at 100 Hz, about the same at every bias from the floor to 4 µA (ac testbench, figure peaking_db, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets, and about 0.3 dB of it from the drawn wiring. With no input, out carries 4.0 nA at rest on a 21.65 nA bias at tt (3.96 nA on the extracted core, scratch transient of the startup deck powered from the start), because the two 80 nA bleed sinks of the output stage sit at drain voltages of 1.47 V and 0.90 V. The drawn core is 0.59 mm², three times the plan's target of 0.2 mm², because its transistors are not under the capacitor array (`doc/layout.rst`).
 
 The design notes in `doc/` give the cell structure, the layout, the sizing from the feedthrough contributions and the noise contributions at 10 nA, and each design failure met with its cause and fix.
 
