@@ -22,9 +22,11 @@ save i(vsenv) i(vdd)
 
 * The ramps keep a step of at most 10 us throughout, ten points on a
 * supply-current pulse 0.1 ms wide. env is needed up to 20 ms for the
-* settling time. A first step of 0.5 us keeps the ramps out of long runs of
-* rejected steps that 1 us and 5 us run into at some corners; with 5 us a
-* comparator left floating can also land low by chance.
+* settling time. Keep the first step short: with 5 us a comparator left
+* floating can land low by chance. At ff_hot the 10 us and 100 us ramps run
+* into a few thousand rejected steps while vdd passes about 1 V, whatever
+* the first step. KLU takes about 15 % off that run.
+option klu
 
 * fast ramp
 tran 0.5u 20.2m 0 10u uic

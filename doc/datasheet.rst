@@ -227,8 +227,8 @@ models. The netlist column gives the netlist as it is.
    * - Peak supply current at power-up (uA)
      - same ramps, whole transient (own row) (2)
      - <= 10
-     - 2.79
-     - 2.57
+     - 2.90
+     - 2.58
      - 4.59
      - extracted core
    * - Quiescent current (uA)
@@ -783,7 +783,7 @@ The core's node sources get their gate line from a sink on nc and come on
 0.4 to 1 ms after the sinks. Until a replica of that gate line has settled,
 the tuning cell holds lref at vss and switches the input clamps off, so the
 ladder's first node cannot sit above the other two when their sources
-arrive. The supply current peaks at 2.8 uA at tt, 2.6 uA at ss_cold and
+arrive. The supply current peaks at 2.9 uA at tt, 2.6 uA at ss_cold and
 4.6 uA at ff_hot over the three ramps (power_up_peak row), about 20 us
 after lref is released (note on the supply current at power-up).
 

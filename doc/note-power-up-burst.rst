@@ -45,8 +45,8 @@ The devices are listed below (tuning cell).
 ptq carries two pfet units on a fifth of a sink unit, so its gate charge
 over its sink current is 1.4 times that of pt (fourteen units on two sink
 units), and rdy rises after the core sources conduct at every ramp rate.
-The tuning line itself is not touched, so the cutoff is unchanged. At rest
-the added branches draw about 5 nA.
+The tuning line only gains the gates of the replica sink, and at rest the
+added branches draw about 5 nA.
 
 While lref is held, each pin sits about 0.35 V lower and the clamp on vrr
 would conduct a few nanoamperes into the detector, which took them for
@@ -61,11 +61,10 @@ instead of collapsing.
 The supply current burst once for about 0.1 ms during every power-up. The
 startup testbench now reports the peak supply current of each ramp over its
 whole transient, and the own row power_up_peak holds it to 10 uA. The
-table below gives the previous revision with that testbench
-(``signoff sim`` of the startup bench on a copy of the previous revision,
-extracted core).
+table below gives revision b4eea3f with that testbench (``signoff sim`` of
+the startup bench on a copy of that revision, extracted core).
 
-.. list-table:: Peak supply current, previous revision (uA)
+.. list-table:: Peak supply current at revision b4eea3f (uA)
    :header-rows: 1
 
    * - Corner
@@ -154,10 +153,10 @@ of the startup deck with the core nodes saved.
        so the startup row failed. The pins sit 0.35 V lower while lref is
        held, and with vrr at 1.03 V the clamps conducted a few nA into the
        detector (cla 1.19 V at a vdd of 1.62 V, against 1.48 V with the
-       clamps off).
+       clamps off, scratch at ss_cold with a 1 ms ramp).
    * - As above, with the clamp gates switched to vcl (section 1)
-     - 2.79 at tt, 2.57 at ss_cold, 4.59 at ff_hot
-     - ``signoff sim`` startup, runs r3_tt, r3_ss_cold, r3_ff_hot
+     - 2.90 at tt, 2.58 at ss_cold, 4.59 at ff_hot
+     - ``signoff sim`` startup, runs r4_tt, r4_ss_cold, r4_ff_hot
      - Met. A first version pulled vcl to vss without a current limit and
        pulled vrr to 22 mV for about 0.1 ms while the switch closed
        (scratch, ss_cold, 1 ms ramp). The limit of NL2 keeps vrr within
@@ -167,7 +166,7 @@ of the startup deck with the core nodes saved.
 =========
 
 The table below gives the startup bench after the fix (``signoff sim``
-of the startup bench, runs r3_tt, r3_ss_cold and r3_ff_hot, extracted
+of the startup bench, runs r4_tt, r4_ss_cold and r4_ff_hot, extracted
 core) and the idle bench (run r3_idle).
 
 .. list-table:: Start-up after the fix
@@ -179,12 +178,12 @@ core) and the idle bench (run r3_idle).
      - Floor (nA)
      - Quiescent current (uA)
    * - tt
-     - 2.78 / 2.77 / 2.79
+     - 2.90 / 2.77 / 2.79
      - 0.454
      - 21.65
      - 1.794
    * - ss_cold
-     - 2.57 / 2.57 / 2.56
+     - 2.58 / 2.57 / 2.56
      - 0.738
      - 18.91
      - 1.604
@@ -194,8 +193,21 @@ core) and the idle bench (run r3_idle).
      - 25.70
      - 2.067
 
-Settling, floor and quiescent current are those of the previous revision
-within 0.4 % (note on the power-up reset, datasheet). The peak now comes
+Settling, floor and quiescent current are those of revision b4eea3f
+within 0.4 % (note on the power-up reset, datasheet). At tt the channel
+gain (-0.10 dB), cutoff (5823 Hz), attack (0.24 ms, 1.4 %) and the model
+rows are unchanged as well (``signoff sim`` of the channel, ac, attack and
+model benches, runs r3_channel, r3_ac, r3_attack, r3_model). So are THD at
+ss_cold (-58.1 dB at 1 kHz, -60.3 dB at 5.5 kHz, run r3_thd), the input
+loop margin and pin headroom at every corner (61.8 deg and 215 mV at
+ff_hot, the same as revision b4eea3f in run old_pminput of its copy, run
+r3_pminput) and the feedthrough at ff_hot without mismatch (0.88 %, run
+r3_feed). The mean plus three sigma of its 20 mismatch samples moved from
+8.32 % to 8.85 % (runs old_feed and r3_feed), with sigma 1.79 % and
+1.82 %. The added devices take mismatch draws of their own, which changes
+the fixed-seed draws of the other devices, so the samples differ one by
+one (the first six read 2.7, 7.3, 1.8, 3.0, 1.2 and 4.9 % against 1.0,
+2.6, 4.0, 6.6, 3.2 and 6.4 %). The peak now comes
 when lref is released, 0.9 ms (ff_hot) to 2.0 ms (ss_cold, 1 ms ramp) after
 the start of the ramp, and lasts about 20 us. While lref is held the
 supply current stays below its quiescent value (0.57 to 0.73 uA at tt, 0.48
@@ -208,13 +220,15 @@ reference-node loop keeps its phase margin (55.2 to 55.7 deg at 20 nA,
 ============
 
 The three ramps run to 20.2 ms with a step of at most 10 us, so a pulse of
-0.1 ms is sampled at ten points or more. The first step is 0.5 us. Runs of
-several thousand rejected steps still occur during the 10 us and 100 us
+0.1 ms is sampled at ten points or more, and the first step is 0.5 us. Runs
+of several thousand rejected steps still occur during the 10 us and 100 us
 ramps at ff_hot, where the node between the last two devices of the
 detector's leak stack (lk3) chatters while vdd passes 0.8 to 1.2 V. Which
-ramps are affected depends on the first step (1 us, 2 us and 5 us were
-tried), and each such ramp costs about 2 minutes. The bench took 93 s at
-tt, 89 s at ss_cold and 400 s at ff_hot (runs r3_tt, r3_ss_cold,
-r3_ff_hot), against 106 s, 100 s and 326 s for the previous deck with a
-20 us step and no supply current, measured on the same machine under
-similar load.
+ramps are affected depends on the first step (0.25, 0.5, 1, 2 and 5 us were
+tried), and each such ramp costs about 2 minutes. KLU shortens those runs.
+The bench took 103 s at tt, 84 s at ss_cold and 341 s at ff_hot (runs
+r4_tt, r4_ss_cold, r4_ff_hot), against 106 s, 100 s and 326 s for the
+previous deck with a 20 us step and no supply current, measured on the
+same machine under similar load. With the sparse solver it took 93 s,
+89 s and 400 s (runs r3_tt, r3_ss_cold, r3_ff_hot), with the same figures
+except the peak of the 10 us ramp at tt (2.78 uA against 2.90 uA).

@@ -54,7 +54,7 @@ The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst
 | attack t90 (ms) | ≤ 1 | 0.24 | 0.35 | 0.21 | extracted core | met |
 | attack overshoot (%) | ≤ 20 | 1.4 | 6.9 | 1.6 | extracted core | met |
 | start-up settling, held to the quiet floor (ms) | ≤ 2 | 0.45 | 0.74 | 0.27 | extracted core | met |
-| peak supply current at power-up, three ramps (µA) | ≤ 10 | 2.79 | 2.57 | 4.59 | extracted core | met (1) |
+| peak supply current at power-up, three ramps (µA) | ≤ 10 | 2.90 | 2.58 | 4.59 | extracted core | met (1) |
 | quiescent current (µA) | ≤ 4 at tt | 1.79 | 1.60 | 2.06 | extracted core | met |
 | input loop phase margin, 20 nA to 4 µA (deg) | ≥ 45 | 62.8 | 64.0 | 61.8 | extracted core | met |
 | detector loop phase margin (deg) | ≥ 45 | 84.0 | 83.2 | 85.0 | extracted core | met |
