@@ -193,28 +193,32 @@ core) and the idle bench (run r3_idle).
      - 25.70
      - 2.067
 
+The peak now comes when lref is released, 0.9 ms (ff_hot) to 2.0 ms
+(ss_cold, 1 ms ramp) after the start of the ramp, and lasts about 20 us.
+While lref is held the supply current stays below its quiescent value
+(0.57 to 0.73 uA at tt, 0.48 to 0.64 uA at ss_cold, 0.68 to 0.88 uA at
+ff_hot), and the 10 us ramp itself draws up to 2.3, 1.6 and 3.6 uA into the
+capacitance on vdd. Over four mismatch samples the peak reads 2.42 to
+2.63 uA and the settling time 0.71 to 0.78 ms at ss_cold (run r4_mc).
+
 Settling, floor and quiescent current are those of revision b4eea3f
 within 0.4 % (note on the power-up reset, datasheet). At tt the channel
 gain (-0.10 dB), cutoff (5823 Hz), attack (0.24 ms, 1.4 %) and the model
 rows are unchanged as well (``signoff sim`` of the channel, ac, attack and
 model benches, runs r3_channel, r3_ac, r3_attack, r3_model). So are THD at
 ss_cold (-58.1 dB at 1 kHz, -60.3 dB at 5.5 kHz, run r3_thd), the input
-loop margin and pin headroom at every corner (61.8 deg and 215 mV at
-ff_hot, the same as revision b4eea3f in run old_pminput of its copy, run
-r3_pminput) and the feedthrough at ff_hot without mismatch (0.88 %, run
-r3_feed). The mean plus three sigma of its 20 mismatch samples moved from
-8.32 % to 8.85 % (runs old_feed and r3_feed), with sigma 1.79 % and
+loop margin at every corner (62.8, 64.0 and 61.8 deg, run r3_pminput), the
+pin headroom at ff_hot (215 mV, as in run old_pminput of revision
+b4eea3f), the reference-node loop margin (55.2 to 55.7 deg at 20 nA, run
+r3_pmref) and the feedthrough at ff_hot without mismatch (0.88 %, run
+r3_feed).
+
+The mean plus three sigma of the 20 feedthrough samples at ff_hot moved
+from 8.32 % to 8.85 % (runs old_feed and r3_feed), with sigma 1.79 % and
 1.82 %. The added devices take mismatch draws of their own, which changes
 the fixed-seed draws of the other devices, so the samples differ one by
 one (the first six read 2.7, 7.3, 1.8, 3.0, 1.2 and 4.9 % against 1.0,
-2.6, 4.0, 6.6, 3.2 and 6.4 %). The peak now comes
-when lref is released, 0.9 ms (ff_hot) to 2.0 ms (ss_cold, 1 ms ramp) after
-the start of the ramp, and lasts about 20 us. While lref is held the
-supply current stays below its quiescent value (0.57 to 0.73 uA at tt, 0.48
-to 0.64 uA at ss_cold, 0.68 to 0.88 uA at ff_hot), and the 10 us ramp
-itself draws up to 2.3, 1.6 and 3.6 uA into the capacitance on vdd. The
-reference-node loop keeps its phase margin (55.2 to 55.7 deg at 20 nA,
-``signoff sim`` of pm_ref, run r3_pmref).
+2.6, 4.0, 6.6, 3.2 and 6.4 %).
 
 6. Testbench
 ============
@@ -228,7 +232,7 @@ ramps are affected depends on the first step (0.25, 0.5, 1, 2 and 5 us were
 tried), and each such ramp costs about 2 minutes. KLU shortens those runs.
 The bench took 103 s at tt, 84 s at ss_cold and 341 s at ff_hot (runs
 r4_tt, r4_ss_cold, r4_ff_hot), against 106 s, 100 s and 326 s for the
-previous deck with a 20 us step and no supply current, measured on the
-same machine under similar load. With the sparse solver it took 93 s,
+deck of revision b4eea3f with a 20 us step and no supply current, measured
+on the same machine under similar load. With the sparse solver it took 93 s,
 89 s and 400 s (runs r3_tt, r3_ss_cold, r3_ff_hot), with the same figures
 except the peak of the 10 us ramp at tt (2.78 uA against 2.90 uA).
