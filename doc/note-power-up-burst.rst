@@ -199,7 +199,8 @@ While lref is held the supply current stays below its quiescent value
 (0.57 to 0.73 uA at tt, 0.48 to 0.64 uA at ss_cold, 0.68 to 0.88 uA at
 ff_hot), and the 10 us ramp itself draws up to 2.3, 1.6 and 3.6 uA into the
 capacitance on vdd. Over four mismatch samples the peak reads 2.42 to
-2.63 uA and the settling time 0.71 to 0.78 ms at ss_cold (run r4_mc).
+2.63 uA at ss_cold and 4.25 to 4.55 uA at ff_hot, and the settling time
+0.71 to 0.78 ms and 0.26 to 0.29 ms (runs r4_mc and r4_mc_ff).
 
 Settling, floor and quiescent current are those of revision b4eea3f
 within 0.4 % (note on the power-up reset, datasheet). At tt the channel
