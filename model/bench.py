@@ -124,7 +124,7 @@ def groups(cells, instance, cell, merge):
 # =============================================================================
 
 SUPPLY = """\
-xtune   vdd 0 itune pb nc vrr vcas lref vrs vcl             faglog_tune
+xtune   vdd 0 itune pb nc vrr vcas lref vrs vcl rdy         faglog_tune
 vdd     vdd    0      {vdd}
 emid    mid    0      vdd 0 0.5
 bitune  vdd    itune  i = 100n*(temper+273.15)/300.15
@@ -148,7 +148,7 @@ FILTER = """\
 xcore   vdd 0 inp inn la lb outa outb lref vrs nc vrr       faglog_core
 xina    vdd 0 inp la lref cpai cla vcl itune                faglog_input
 xinb    vdd 0 inn lb lref cpbi clb vcl itune                faglog_input
-xdet    vdd 0 cpa cpb cla clb det hold hold itune pb        faglog_detector
+xdet    vdd 0 cpa cpb cla clb det hold hold itune pb rdy    faglog_detector
 xbias   vdd 0 det ibias dyn bpa bpb env itune pb            faglog_biasmirror
 xout    vdd 0 oa ob out vcas                                faglog_output
 vbpa    bpa    inp    0
@@ -198,7 +198,7 @@ csb     ob     0      1p
 
 MIRROR = """\
 * bias mirror and detector; the input stages hold the pins
-xdet    vdd 0 cpa cpb cla clb det hold hold itune pb        faglog_detector
+xdet    vdd 0 cpa cpb cla clb det hold hold itune pb rdy    faglog_detector
 xbias   vdd 0 det ibias dyn pina pinb env itune pb          faglog_biasmirror
 {supply}
 vdynsrc dynsrc 0      0

@@ -17,11 +17,11 @@ xch     vdd vss inp inn out env itune ibias dyn inp hold hold vrs vrs  faglog_lo
 
 .subckt faglog_loops vdd vss inp inn out env itune ibias dyn
 + ina hold_a hold_b vrs_a vrs_b
-xtune   vdd vss itune pb nc vrr vcas lref vrs_a vcl           faglog_tune
+xtune   vdd vss itune pb nc vrr vcas lref vrs_a vcl rdy       faglog_tune
 xcore   vdd vss ina inn la lb outa outb lref vrs_b nc vrr     faglog_core
 xina    vdd vss inp la lref cpa cla vcl itune                 faglog_input
 xinb    vdd vss inn lb lref cpb clb vcl itune                 faglog_input
-xdet    vdd vss cpa cpb cla clb det hold_a hold_b itune pb    faglog_detector
+xdet    vdd vss cpa cpb cla clb det hold_a hold_b itune pb rdy faglog_detector
 xbias   vdd vss det ibias dyn inp inn env itune pb            faglog_biasmirror
 xout    vdd vss outa outb out vcas                            faglog_output
 
@@ -47,4 +47,5 @@ cw_itune itune  vss  80f
 cw_pb    pb     vss  80f
 cw_vcas  vcas   vss  20f
 cw_vcl   vcl    vss  20f
+cw_rdy   rdy    vss  20f
 .ends faglog_loops

@@ -20,6 +20,7 @@ C {devices/opin.sym} 0 -190 0 0 {name=p8 lab=hold}
 C {devices/ipin.sym} 0 -160 0 0 {name=p9 lab=holdg}
 C {devices/ipin.sym} 0 -130 0 0 {name=p10 lab=nb}
 C {devices/ipin.sym} 0 -100 0 0 {name=p11 lab=pb}
+C {devices/ipin.sym} 0 -70 0 0 {name=p12 lab=rdy}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MPA
 W=8
 L=8
@@ -966,3 +967,28 @@ T {Release sink} 160 1190 0 0 0.4 0.4 {}
 L 4 160 1218 1360 1218 {}
 T {Power-on reset} 160 1450 0 0 0.4 0.4 {}
 L 4 160 1478 1360 1478 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1760 0 0 {name=MPU
+W=1
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 220 1730 220 1710 {lab=vdd}
+C {devices/lab_pin.sym} 220 1710 0 1 {name=lMPUt sig_type=std_logic lab=vdd}
+N 220 1790 220 1810 {lab=por}
+C {devices/lab_pin.sym} 220 1810 0 1 {name=lMPUb sig_type=std_logic lab=por}
+N 220 1760 300 1760 {lab=vdd}
+C {devices/lab_pin.sym} 300 1760 2 0 {name=lMPUw sig_type=std_logic lab=vdd}
+N 180 1760 160 1760 {lab=rdy}
+C {devices/lab_pin.sym} 160 1760 0 0 {name=lMPUg sig_type=std_logic lab=rdy}
+T {holds por at vdd until the core's sources are
+ready, so that the comparators stay low while
+lref is released; por then falls as on a ramp} 100 1825 0 0 0.2 0.2 {}

@@ -45,5 +45,8 @@ T {nb} -125 44 0 0 0.2 0.2 {}
 B 5 -152.5 67.5 -147.5 72.5 {name=pb dir=in}
 L 7 -150 70 -130 70 {}
 T {pb} -125 64 0 0 0.2 0.2 {}
+B 5 -152.5 87.5 -147.5 92.5 {name=rdy dir=in}
+L 7 -150 90 -130 90 {}
+T {rdy} -125 84 0 0 0.2 0.2 {}
 T {@symname} -130 -140 0 0 0.3 0.3 {}
 T {@name} -130 115 0 0 0.2 0.2 {}

@@ -17,6 +17,7 @@ C {devices/opin.sym} -140 -180 0 0 {name=p7 lab=vcas}
 C {devices/iopin.sym} -140 -140 0 0 {name=p8 lab=lref}
 C {devices/opin.sym} -140 -100 0 0 {name=p9 lab=vrs}
 C {devices/opin.sym} -140 -60 0 0 {name=p10 lab=vcl}
+C {devices/opin.sym} -140 -20 0 0 {name=p11 lab=rdy}
 T {itune sink and pfet line pb} 140 -460 0 0 0.5 0.5 {layer=8}
 L 4 140 -428 660 -428 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -50 0 0 {name=TN

@@ -11,7 +11,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -50 100 -50 100 110 -100 110 -100 -50 {}
+P 4 5 -100 -50 100 -50 100 130 -100 130 -100 -50 {}
 B 5 -122.5 -32.5 -117.5 -27.5 {name=vdd dir=inout}
 L 7 -120 -30 -100 -30 {}
 T {vdd} -95 -36 0 0 0.2 0.2 {}
@@ -42,5 +42,8 @@ T {vrs} 95 64 0 1 0.2 0.2 {}
 B 5 117.5 87.5 122.5 92.5 {name=vcl dir=out}
 L 7 120 90 100 90 {}
 T {vcl} 95 84 0 1 0.2 0.2 {}
+B 5 117.5 107.5 122.5 112.5 {name=rdy dir=out}
+L 7 120 110 100 110 {}
+T {rdy} 95 104 0 1 0.2 0.2 {}
 T {@symname} -60 -76 0 0 0.3 0.3 {}
 T {@name} 105 -72 0 0 0.2 0.2 {}
