@@ -221,7 +221,55 @@ the fixed-seed draws of the other devices, so the samples differ one by
 one (the first six read 2.7, 7.3, 1.8, 3.0, 1.2 and 4.9 % against 1.0,
 2.6, 4.0, 6.6, 3.2 and 6.4 %).
 
-6. Testbench
+6. Release of lref with the lower detector floor
+================================================
+
+With the detector floor at a third of a pb unit (note on the detector floor
+and law at small tones), the start-up row read 1.97 ms at ff_hot against
+its limit of 2 ms (``signoff sim`` of the startup bench, run merged-all).
+When lref was released, about 0.9 ms after a 10 us ramp, env rose from its
+floor of 8.76 nA to 9.87 nA and fell back only at the release rate, so it
+stayed more than 10 % above the floor until 1.97 ms. With the former floor
+the same bench had read 0.27 ms at ff_hot (run r4_ff_hot), and that run
+was not read for a step at the release.
+
+A scratch transient of the same deck with the detector's internal nodes
+saved showed the cause. The power-on reset had let go at about 0.5 ms, so
+the peak comparators were free when lref was released. The transient of the
+copies and clamps lifted the comparator output cmpa to 0.26 V for a few
+microseconds, the followers charged the hold node by about 6 mV, and the
+bias rose by 13 %.
+
+The detector now takes the tuning cell's ready line rdy. A pfet_01v8 of
+1/1 um (MPU) holds por at vdd while rdy is low, so the comparators stay low
+until the core's sources are ready and lref is released, and por then
+falls through its nb stack as it does after a short ramp. The floor path is
+not held, so the bias still reaches the floor as before. In the scratch
+transient env then stays within 0.02 nA of its floor through the release.
+The startup bench after the change reads the figures below (``signoff sim``
+of the startup bench, run rdy, extracted core).
+
+.. list-table:: Start-up with the comparators held until rdy
+   :header-rows: 1
+
+   * - Corner
+     - Peak, 10 us / 100 us / 1 ms ramp (uA)
+     - Settling, 10 us / 100 us / 1 ms ramp (ms)
+     - Floor (nA)
+   * - tt
+     - 2.92 / 2.91 / 2.87
+     - 0.71 / 0.66 / 0.10
+     - 7.30
+   * - ss_cold
+     - 2.18 / 2.15 / 2.18
+     - 1.17 / 1.13 / 0.80
+     - 6.36
+   * - ff_hot
+     - 4.06 / 4.09 / 4.08
+     - 0.36 / 0.31 / 0.00
+     - 8.76
+
+7. Testbench
 ============
 
 The three ramps run to 20.2 ms with a step of at most 10 us, so a pulse of
