@@ -427,3 +427,167 @@ cells as schematics, at the revision that added the model.
      - Documents state the netlist of each figure as it is: the extracted
        core with the other cells as schematics.
      - README and datasheet tables.
+
+7. Review of the margins
+========================
+
+The signed-off channel was read for places where it meets a limit with
+almost nothing to spare or departs from what its name promises. The review
+read the figures of a clean CI run, the model's noise table and scratch
+transients of the startup deck. Its findings on the floor, the noise, the
+loops and the power-up are listed below with the runs that answer them.
+Findings on the cutoff, the peaking and the stopband are taken up with the
+response of the channel and are not in this table yet. Figures come from
+the extracted core with the other cells as schematics unless a row says
+otherwise.
+
+.. list-table:: Findings of the review of the margins
+   :header-rows: 1
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - P3
+     - medium
+     - The stretch row snr_5n read 37.2, 38.4 and 35.9 dB at tt, ss_cold and
+       ff_hot. 40 dB at 5 nA needs at most 35.4 pA of output noise, while
+       at ff_hot the output stage alone gave about 30 pA (its 80 nA bleed
+       sinks in weak inversion and the mirror carrying them) and the
+       detector's floor of 25.7 nA held the tone's bias, so both the
+       output stage's noise and the bias of a small tone had to fall.
+     - The bleed sinks are 20 nA sinks in strong inversion (0.5/200 um) and
+       the output mirror has half its former area, which keeps its pole
+       near 47 kHz (note on output stage noise at small signals). The
+       detector's floor is a third of a pb unit, 7.3, 6.4 and 8.8 nA, and
+       the input follower is 10/2 um, which lifts the pin so that the
+       headroom holds down to 3 nA (note on the detector floor and law at
+       small tones). snr_5n now reads 44.5, 45.8 and 43.0 dB and snr_10n
+       48.7, 49.9 and 47.6 dB. The model puts a 5 nA tone at 44.3, 45.8
+       and 42.8 dB, with the core at 23.3 pA and the output stage at
+       10.3 pA of output noise at ff_hot. A floor of a quarter of a pb
+       unit was tried and failed the cutoff row at ss_cold (4989 Hz),
+       because the input loop's bandwidth then reaches the channel's band.
+     - snr5n bench (stretch row snr_5n), model bench figure
+       snr_model_5n_db at every corner.
+   * - P4
+     - high
+     - The detector's floor is 18.9 nA at ss_cold, and with a tone the
+       trough half's compressor carries I_b - u, about I_b / 2, while
+       pm_input, the headroom and the gain spread were read from 20 nA
+       up.
+     - pm_input sweeps 32 constant biases from 3 nA to 4 uA, the gain
+       bench twelve from 3 nA, and pm_ref adds 3 nA to its 20 nA and
+       4 uA. 3 nA lies below half of the lowest floor at any corner
+       (6.4 nA at ss_cold). The lowest margin of the sweep stays near
+       40 nA (63.3, 64.5 and 62.3 deg at tt, ss_cold and ff_hot), the
+       headroom is 491, 632 and 292 mV, the gain spread 0.18, 0.12 and
+       0.34 dB, and the reference loop's margin at 3 nA 72.5, 69.3 and
+       76.8 deg (``signoff sim`` of every bench, run merged-all). With the
+       former floor and follower the sweep from 8 nA had read 215 mV of
+       headroom and 0.39 dB of spread at ff_hot. A 2 % step of the pin
+       current at 8 nA overshot the compressor current by 2.4 % at ff_hot
+       and 1.4 % at ss_cold, with one 1 % undershoot and no ringing
+       (scratch transient of the closed channel, former floor and
+       follower), as a margin near 70 deg predicts.
+     - own rows input_loop_pm, headroom and gain_spread at every corner.
+   * - P5
+     - medium
+     - About 0.1 ms after the power-on reset let go, the supply current burst
+       to 52 uA for about 0.2 ms at tt (scratch transient), 0.8 mA in a bank
+       of sixteen channels, and no testbench read it.
+     - The startup bench prints the peak supply current of each of its
+       three ramps over the whole transient with a step of at most 10 us,
+       and the own row power_up_peak holds the largest to 10 uA. It read
+       53.8, 51.3 and 7.6 uA. The cause was the core's node sources, whose
+       gate line comes on 0.4 to 1 ms after the sinks: node 1 sat above
+       nodes 2 and 3 until they arrived, and the negative coupling from
+       node 2 then pulled it down with hundreds of unit currents. The
+       tuning cell now holds lref at vss and the input clamps off until a
+       replica of that gate line has settled, and the detector holds its
+       peak comparators until the same ready line rises. The peak is 2.9,
+       2.2 and 4.1 uA and the start-up settles within 0.71, 1.17 and
+       0.36 ms (notes on the supply current at power-up and on the
+       power-up reset).
+     - startup bench figure peak_ua, own row power_up_peak.
+   * - P7
+     - low
+     - Supply rejection was shown to 10 kHz only, while ripple from a
+       switching regulator or a radio lies above the audio band.
+     - The supply bench runs to 100 kHz. At 100 kHz the out pin takes
+       296, 257 and 340 nA/V at the floor and 948, 872 and 1010 nA/V at
+       1 uA (tt, ss_cold, ff_hot). The dominant path is the tuning cell's
+       pfet gate line pb: its capacitance to vss makes it lag vdd, so every
+       pfet source biased from it, and the vcas and vrr references made from
+       them, carries ripple current. With one MIM unit from pb to vdd
+       (bench supply_pb, a test capacitor) the same figures fall to 80, 59
+       and 106 nA/V and 259, 180 and 311 nA/V (``make characterization``).
+       No decoupling is added to the channel yet, since it would slow pb
+       at power-up.
+     - supply and supply_pb benches (characterization, no row).
+   * - P8
+     - low
+     - The model leaves out the detector's noise. It enters both pins alike
+       and cancels only as far as the halves match.
+     - The model bench runs the detector closed at its floor and takes the
+       .noise of the common part of the two pin copies from the detector's
+       devices alone. It reaches out through the sum of the two pins'
+       transfers, and is bounded by that common part times the predicted
+       feedthrough (systematic + 3 sigma). At ff_hot the detector puts
+       10.9 pA rms on each pin, 0.52 pA of it reaches out through the
+       nominal halves, and the bound is 0.79 pA, against 59 pA of output
+       noise at the floor (model bench, ``signoff sim`` at ff_hot).
+     - model bench figures noise_detector_pins_pa, noise_detector_out_pa
+       and noise_detector_bound_pa at every corner.
+   * - P9
+     - low
+     - The model bench imported its measurement functions from the
+       measurement package's command line.
+     - The functions are in ``meas/benches.py``, and ``meas/__main__.py``
+       holds the command line alone.
+     - tests of the measurements and of the model.
+
+8. Review of the margins and drawn-cells plans
+==============================================
+
+The plans for the margins work and for drawing the input cell and the
+output stage were reviewed before the work began. The two findings below
+bear on the floor and the noise and are answered here. The findings on the
+output stage's own balance row (G1), the fault patches after a re-draw (G4)
+and the centring of the cutoff (G5) belong to the drawn cells and to the
+response of the channel, which are not built yet.
+
+.. list-table:: Findings of the review of the margins and drawn-cells plans
+   :header-rows: 1
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - G2
+     - high
+     - The input loop was to be shown on the input cell alone, which needs
+       ideal sources around it, and the floor was already below the 20 nA
+       where pm_input, the headroom and the gain spread started.
+     - pm_input, headroom and gain_spread sweep from 3 nA, below half the
+       lowest floor at any corner (P4). The input loop stays the channel's
+       loop opened at the pin, with no ideal source in it. The drawn input
+       cell's own row is not built yet.
+     - own rows input_loop_pm, headroom and gain_spread at every corner.
+   * - G3
+     - high
+     - 40 dB at 5 nA needs at most 35.4 pA of noise, the output stage alone
+       gave about 30 pA at ff_hot, and a lower bias squeezes the pin
+       headroom while smaller bleeds lower the output mirror's pole.
+     - The model bench takes block noise at 5 nA and tones of 5, 10 and
+       20 nA, and reads the bias of a small tone from those tone runs
+       rather than from the fitted line, so it covers the range that it is
+       asked about. It prints snr_model_5n_db beside the snr5n bench.
+       The budget was taken first at ff_hot and then built (P3). At
+       ff_hot the headroom from 3 nA is 292 mV, the feedthrough row reads
+       9.0 % (mean + 3 sigma of 20) against 8.3 % before, and the mirror
+       pole is 47 kHz against 50 kHz before (scratch .ac, note on output
+       stage noise at small signals).
+     - stretch row snr_5n, model bench, own rows headroom and feedthrough.
