@@ -54,13 +54,15 @@ The blocks are listed below.
        MIM units of 28.35 um for C1, C2 and C3 of each half. Drawn and
        extracted.
    * - faglog_input
-     - One per half. A native source follower forces the pin current into
+     - One per half. A native source follower (10/2 um) forces the pin current into
        the compressor, with a 10 pF compensation capacitor. It copies the
        compressor current to the detector and clamps the pin when the
        half's demand goes negative.
    * - faglog_detector
      - Full-wave current-mode peak detector with fast attack, slow release
-       and a floor clamp on its hold node, and a power-on reset.
+       and a floor clamp on its hold node at a third of a pb unit, and a
+       power-on reset that holds its comparators until the tuning cell's
+       ready line rises.
    * - faglog_biasmirror
      - Selects the detector or ibias, filters the ripple and copies I_b
        into both pins and to env.
@@ -70,7 +72,8 @@ The blocks are listed below.
        output.
    * - faglog_tune
      - Derives every internal bias from itune, and holds lref at vss and
-       the input clamps off until the core's node sources conduct.
+       the input clamps off until the core's node sources conduct, which it
+       signals to the detector on rdy.
 
 3. Pins
 =======
@@ -198,7 +201,7 @@ models. The netlist column gives the netlist as it is.
      - 0.88
      - extracted core
    * - Gain spread (dB)
-     - 1 kHz gain at constant 20 nA to 4 uA, largest less smallest (own row)
+     - 1 kHz gain at constant 3 nA to 4 uA, largest less smallest (own row)
      - <= 0.5
      - 0.19
      - 0.06
@@ -240,7 +243,7 @@ models. The netlist column gives the netlist as it is.
      - 2.06 (1)
      - extracted core
    * - Input loop phase margin (deg)
-     - 20 nA to 4 uA, 24 biases, crossover and in band
+     - 3 nA to 4 uA, 32 biases, crossover and in band
      - >= 45
      - 62.8
      - 64.0
@@ -254,14 +257,14 @@ models. The netlist column gives the netlist as it is.
      - 85.0
      - extracted core
    * - Reference loop phase margin (deg)
-     - 20 nA and 4 uA (own row)
+     - 3 nA, 20 nA and 4 uA (own row)
      - >= 45
      - 55.1
      - 55.6
      - 55.5
      - extracted core
    * - Pin headroom (mV)
-     - compressor drain to source, 20 nA to 4 uA (own row)
+     - compressor drain to source, 3 nA to 4 uA (own row)
      - >= 200
      - 466
      - 620
@@ -532,7 +535,8 @@ The detector makes I_b follow the envelope instead::
 
 With it, the devices carry little current and make little noise at small
 inputs.
-I_floor is about 20 nA at 27 C (PTAT), and k is close to 1, which is a
+I_floor is about 7.3 nA at 27 C (PTAT, a third of the tuning cell's pb
+unit), and k is close to 1, which is a
 margin of 2 on the half's peak u. That margin is set by the ladder: the
 first state peaks at 1.58 times its DC value near the cutoff, and the
 integral of its impulse response is 1.85 times its DC value, so a smaller
@@ -574,7 +578,7 @@ noise is counted there.
        load, the detector as the copies' load, and the bias mirror feeding
        the pins at a constant ibias
      - noise of the core, input and tuning cells and the pin sources at
-       15 nA, 40 nA, 200 nA, 1 uA and 4 uA; the pin-to-out transfer and the
+       5 nA, 15 nA, 40 nA, 200 nA, 1 uA and 4 uA; the pin-to-out transfer and the
        gain at 1 kHz; out and each half's output at 100 nA and 1 uA; the
        detector copies' ratio
    * - filter offsets
@@ -585,20 +589,24 @@ noise is counted there.
    * - output
      - tuning cell and the output stage, fed with the core's output
        currents
-     - noise of the output stage at the five biases; change of out for a
+     - noise of the output stage at the six biases; change of out for a
        1 mV offset of each device
    * - bias mirror and detector
      - tuning cell, detector and bias mirror, the pins held at the filter
        deck's pin voltage
-     - noise of the pin copies' difference at the five biases; change of
+     - noise of the pin copies' difference at the six biases; change of
        that difference for a 1 mV offset of each device; env after 10 ms
-       of a 1 kHz tone of 0, 50 nA, 200 nA, 1 uA, 2 uA and 4 uA carried by
-       the detector copies
+       of a 1 kHz tone of 0, 5 nA, 10 nA, 20 nA, 50 nA, 200 nA, 1 uA, 2 uA
+       and 4 uA carried by the detector copies; with the detector closed
+       at its floor, the noise of the detector's own devices common to both
+       pins
 
-The bias follows the detector's law above, with I_floor the bias at no
-input and k and I_0 fitted to the points at least 1.5 times the floor. Each
-block's output noise density is taken at the five biases I_j and follows a
-power of the bias between them::
+The bias of a tone is read from the tone runs of the detector deck,
+linearly in amplitude between the tones that were run, so the rounded knee
+where the law meets the floor is the detector's own. k and I_0 are fitted
+to the points at least 1.5 times the floor and are used above the largest
+tone only. Each block's output noise density is taken at the six biases
+I_j and follows a power of the bias between them::
 
     S_blk(f, I_b) = S_blk(f, I_j) (I_b / I_j)^n_j(f),
     n_j(f) = ln(S_blk(f, I_j+1) / S_blk(f, I_j)) / ln(I_j+1 / I_j).
@@ -615,6 +623,17 @@ and the other blocks are taken at out. The SNR of a tone of peak A is::
 
 with G the gain at 1 kHz. With constant bias, I_b is held at the value that
 the detector settles to for a 2 uA tone.
+
+The detector's own noise enters both pins alike and reaches out only
+through the difference of the halves. The model takes it from a .noise run
+of the detector deck with the detector closed at its floor, counting the
+detector's devices alone, and passes it through the sum of the two pins'
+transfers to out. It also bounds it by that noise times the predicted
+feedthrough, the largest static difference of the halves that the model
+allows (model bench figures noise_detector_pins_pa, noise_detector_out_pa
+and noise_detector_bound_pa). The detector's noise is left out of the SNR,
+since even the bound is below 1 pA against more than 20 pA of output noise
+at the floor (section 6.4).
 
 The static feedthrough of a bias step from 100 nA to 1 uA is::
 

@@ -516,15 +516,17 @@ otherwise.
      - Supply rejection was shown to 10 kHz only, while ripple from a
        switching regulator or a radio lies above the audio band.
      - The supply bench runs to 100 kHz. At 100 kHz the out pin takes
-       296, 257 and 340 nA/V at the floor and 948, 872 and 1010 nA/V at
-       1 uA (tt, ss_cold, ff_hot). The dominant path is the tuning cell's
-       pfet gate line pb: its capacitance to vss makes it lag vdd, so every
-       pfet source biased from it, and the vcas and vrr references made from
-       them, carries ripple current. With one MIM unit from pb to vdd
-       (bench supply_pb, a test capacitor) the same figures fall to 80, 59
-       and 106 nA/V and 259, 180 and 311 nA/V (``make characterization``).
-       No decoupling is added to the channel yet, since it would slow pb
-       at power-up.
+       38, 36 and 48 nA/V at the floor and 592, 531 and 654 nA/V at 1 uA
+       (tt, ss_cold, ff_hot). The dominant path is the tuning cell's pfet
+       gate line pb: its capacitance to vss makes it lag vdd, so every
+       pfet source biased from it, and the vcas and vrr references made
+       from them, carries ripple current. With one MIM unit from pb to vdd
+       (bench supply_pb, a test capacitor) the same figures fall to 12, 18
+       and 12 nA/V and 140, 98 and 178 nA/V (``make characterization``).
+       Before the output stage's bleeds were changed, the floor figures
+       were 296, 257 and 340 nA/V and 80, 59 and 106 nA/V with the test
+       capacitor. No decoupling is added to the channel yet, since it
+       would slow pb at power-up.
      - supply and supply_pb benches (characterization, no row).
    * - P8
      - low

@@ -400,11 +400,11 @@ def draw_supply(data):
         for (tag, label), style in zip(SUPPLY_CASES, ("-", "--")):
             f, (ipin,) = cases[tag]
             axis.loglog(f, 1e9 * np.abs(ipin), ls=style, color=COLOURS[corner], label=f"{label}, {corner}")
-    axis.set_ylim(1, 100)
-    axis.set_yticks([1, 2, 5, 10, 20, 50, 100])
+    axis.set_ylim(0.1, 1000)
+    axis.set_yticks([0.1, 1, 10, 100, 1000])
     axis.yaxis.set_major_formatter(FormatStrFormatter("%g"))
     axis.yaxis.set_minor_formatter(NullFormatter())
-    axis.set_xlim(100, 10e3)
+    axis.set_xlim(100, 100e3)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("out pin current per volt of vdd (nA/V)")
     axis.grid(True, which="both", lw=0.3)

@@ -28,9 +28,9 @@ from meas.signals import window                                   # noqa: E402
 from model.mismatch import CORNERS, header                        # noqa: E402
 
 # settled bias, integrated noise and signal of the snr10n bench (schematic, this revision)
-SETTLED = {"tt":      (21.65e-9, 4.1844e-11, 7.0964e-9),
-           "ss_cold": (18.91e-9, 3.6106e-11, 7.1148e-9),
-           "ff_hot":  (25.70e-9, 5.0305e-11, 7.2916e-9)}
+SETTLED = {"tt":      (10.673e-9, 2.5978e-11, 7.1383e-9),
+           "ss_cold": (9.5043e-9, 2.2679e-11, 7.1779e-9),
+           "ff_hot":  (11.935e-9, 3.0091e-11, 7.3641e-9)}
 
 SWEEP     = "dec 40 50 10k"
 BAND      = (100.0, 6000.0)

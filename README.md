@@ -7,7 +7,7 @@ faglog is a dynamically biased log-domain low-pass channel for hearing-aid and w
 The signal path runs along the middle row and the bias path around it.
 
 ```
-              itune ──► [tune] ──► bias lines pb, nc, vrr, vcas; gate of the reference sink
+              itune ──► [tune] ──► bias lines pb, nc, vrr, vcas, vcl; gate of the reference sink; ready line rdy
 
    inp ──► [input A] ══► [core half A] ══╗
                                           ╠══► [output] ──► out = y_A − y_B
@@ -107,7 +107,7 @@ Run every bench once at the two crossings of the corners (outside CI, on a copy 
 
     make crossings
 
-Run the characterization benches of the datasheet (release, tuning range, supply rejection; about 8 minutes on two cores), the transistor SNR sweep from 2 nA to 4 µA at tt and ff_hot (about 11 minutes on two cores), make the runs of the ac, model, thd and feedthrough benches that the curves read (about 10 minutes on two cores), and redraw the datasheet's curves from all of them (`python3 doc/plot_curves.py --help` names the folders):
+Run the characterization benches of the datasheet (release, tuning range, supply rejection to 100 kHz with and without a test capacitor from pb to vdd), the transistor SNR sweep from 2 nA to 4 µA at tt and ff_hot (about 11 minutes on two cores), make the runs of the ac, model, thd and feedthrough benches that the curves read (about 10 minutes on two cores), and redraw the datasheet's curves from all of them (`python3 doc/plot_curves.py --help` names the folders):
 
     make characterization
     make snr-sweep
