@@ -147,179 +147,175 @@ models. The netlist column gives the netlist as it is.
    * - Channel gain (dB)
      - 200 nA peak at 1 kHz, detector closed
      - -1 to 1
-     - -0.10
-     - 0.00
-     - 0.18
+     - -0.02
+     - 0.09
+     - 0.20
      - extracted core
    * - Cutoff (Hz)
      - -3 dB point furthest from 6 kHz of the floor and constant 100 nA, 300 nA, 1 uA, 2 uA and 4 uA
      - 5100 to 6900
-     - 5823
-     - 5110
-     - 6582
+     - 5850
+     - 5132
+     - 6649
      - extracted core
    * - SNR at 10 nA (dB)
      - 1 kHz tone, noise 100 Hz to 6 kHz by .noise at the settled bias (estimate)
      - >= 40
-     - 43.2
-     - 44.4
-     - 41.9
+     - 48.7
+     - 49.9
+     - 47.6
      - extracted core
    * - SNR at 2 uA (dB)
      - as above
      - >= 40
-     - 54.9
+     - 55.0
      - 55.7
      - 54.5
      - extracted core
    * - THD at 2 uA (dB)
      - 1 kHz, detector closed
      - <= -32
-     - -62.1
-     - -58.1
+     - -62.2
+     - -58.0
      - -64.5
      - extracted core
    * - THD at 2 uA, band edge (dB)
      - 5.5 kHz, detector closed (own row)
      - <= -32
-     - -62.3
-     - -60.3
-     - -58.9
+     - -63.4
+     - -60.6
+     - -58.7
      - extracted core
    * - Bias feedthrough (%)
      - 100 nA to 1 uA step, no input, peak of out in % of 1 uA, mean + 3 sigma of 20 samples
      - <= 10
-     - 7.7
-     - 7.1
-     - 8.3
+     - 7.5
+     - 7.3
+     - 7.9
      - extracted core
    * - Feedthrough with no mismatch (%)
      - as above, nominal devices (own row)
      - <= 2
-     - 0.64
-     - 0.31
-     - 0.88
+     - 0.39
+     - 0.19
+     - 0.59
      - extracted core
    * - Gain spread (dB)
      - 1 kHz gain at constant 3 nA to 4 uA, largest less smallest (own row)
      - <= 0.5
-     - 0.19
-     - 0.06
-     - 0.26
+     - 0.18
+     - 0.12
+     - 0.34
      - extracted core
    * - Attack t90 (ms)
      - 1:4 steps 50 to 200 nA and 500 nA to 2 uA, the slower
      - <= 1
      - 0.24
-     - 0.35
+     - 0.36
      - 0.21
      - extracted core
    * - Attack overshoot (%)
      - both 1:4 steps and quiet to 2 uA (own row)
      - <= 20
+     - 1.2
+     - 5.7
      - 1.4
-     - 6.9
-     - 1.6
      - extracted core
    * - Start-up (ms)
      - 10 us, 100 us and 1 ms ramps, bias within 10 % of its floor
      - <= 2
-     - 0.45
-     - 0.74
-     - 0.27
+     - 0.71
+     - 1.17
+     - 0.36
      - extracted core
    * - Peak supply current at power-up (uA)
-     - same ramps, whole transient (own row) (2)
+     - same ramps, whole transient (own row)
      - <= 10
-     - 2.90
-     - 2.58
-     - 4.59
+     - 2.92
+     - 2.18
+     - 4.09
      - extracted core
    * - Quiescent current (uA)
      - no input, itune included
      - <= 4 at tt
-     - 1.79
-     - 1.60 (1)
-     - 2.06 (1)
+     - 1.60
+     - 1.43 (1)
+     - 1.83 (1)
      - extracted core
    * - Input loop phase margin (deg)
      - 3 nA to 4 uA, 32 biases, crossover and in band
      - >= 45
-     - 62.8
-     - 64.0
-     - 61.8
+     - 63.3
+     - 64.5
+     - 62.3
      - extracted core
    * - Detector loop phase margin (deg)
      - DC inputs of +-50 nA and +-2 uA
      - >= 45
-     - 84.0
-     - 83.2
-     - 85.0
+     - 84.8
+     - 83.9
+     - 85.6
      - extracted core
    * - Reference loop phase margin (deg)
      - 3 nA, 20 nA and 4 uA (own row)
      - >= 45
-     - 55.1
+     - 55.2
+     - 55.8
      - 55.6
-     - 55.5
      - extracted core
    * - Pin headroom (mV)
      - compressor drain to source, 3 nA to 4 uA (own row)
      - >= 200
-     - 466
-     - 620
-     - 252
+     - 491
+     - 632
+     - 292
      - extracted core
    * - Lowest SNR, 10 nA to 2 uA (dB)
      - dynamic bias, 20 amplitudes a decade
      - >= 40
-     - 43.1
-     - 44.3
-     - 41.8
+     - 48.7
+     - 50.2
+     - 47.4
      - model
    * - Model against transistors at 10 nA (dB)
      - absolute difference of SNR
      - <= 1.5
-     - 0.10
-     - 0.07
-     - 0.13
+     - 0.05
+     - 0.25
+     - 0.15
      - model, extracted core
    * - Model against transistors at 2 uA (dB)
      - absolute difference of SNR (own row)
      - <= 1.5
-     - 0.14
-     - 0.07
-     - 0.21
+     - 0.10
+     - 0.04
+     - 0.15
      - model, extracted core
    * - Predicted feedthrough (%)
      - systematic + 3 sigma of the matched groups (own row)
      - <= 10
-     - 7.6
-     - 8.1
-     - 7.2
+     - 7.8
+     - 8.3
+     - 7.4
      - model
    * - THD at 2 uA, stretch (dB)
      - 1 kHz
      - <= -40
-     - -62.1
-     - -58.1
+     - -62.2
+     - -58.0
      - -64.5
      - extracted core
    * - SNR at 5 nA, stretch (dB)
-     - snr method; missed
+     - snr method
      - >= 40
-     - 37.2
-     - 38.4
-     - 35.9
+     - 44.5
+     - 45.8
+     - 43.0
      - extracted core
 
 (1) The quiescent current is judged at tt alone. The other two corners come
 from ``signoff sim signoff/faglog.toml idle --corner tt,ss_cold,ff_hot`` at
 this revision.
-
-(2) From ``signoff sim signoff/faglog.toml startup`` at each corner at this
-revision (note on the supply current at power-up), not yet from a
-clean-clone run.
 
 The drawn core's own configuration (``signoff/faglog_core.toml``) runs the
 feedthrough testbench once more and passes DRC, LVS and extraction
@@ -347,100 +343,100 @@ The characteristics below carry no row. Each names its run.
      - Run
    * - Peaking (dB)
      - largest of the six ac biases, above the 100 Hz level
-     - 1.71
-     - 1.25
-     - 2.03
+     - 1.74
+     - 1.27
+     - 2.13
      - sign-off run, ac bench
    * - Cutoff at the floor (Hz)
      - dyn = 1, no input
-     - 6016
-     - 5330
-     - 6582
+     - 5863
+     - 5144
+     - 6416
      - sign-off run, ac bench
    * - Offset at rest, nominal (nA)
      - out with no input at a constant 100 nA
-     - 4.08
-     - 2.46
-     - 6.49
+     - 0.50
+     - 0.29
+     - 1.10
      - sign-off run, feedthrough bench
    * - Offset at rest, 20 samples (nA)
      - mean and sigma
-     - 3.68, 3.42
-     - 2.11, 3.60
-     - 6.06, 3.31
+     - 1.21, 3.03
+     - 1.03, 3.22
+     - 1.77, 2.86
      - sign-off run, feedthrough bench
    * - Settled change of out, 20 samples (%)
      - 100 nA to 1 uA step, mean and sigma
-     - 0.18, 2.50
-     - 0.06, 2.72
-     - 0.31, 2.30
+     - 0.87, 2.47
+     - 0.76, 2.67
+     - 0.98, 2.28
      - sign-off run, feedthrough bench
    * - Settled change, model (%)
      - systematic part and sigma_F
-     - 0.21, 2.46
-     - 0.09, 2.67
-     - 0.37, 2.29
+     - 0.26, 2.52
+     - 0.13, 2.74
+     - 0.42, 2.33
      - sign-off run, model bench
    * - Span of SNR >= 40 dB (dB)
      - read down from 2 uA, at least
-     - 49.0
-     - 50.0
-     - 47.0
+     - 56.0
+     - 57.0
+     - 54.0
      - sign-off run, model bench
    * - SNR at 10 nA, bias held for 2 uA (dB)
      - model; transistors in brackets
-     - 8.7 (8.9)
-     - 9.6
-     - 8.2 (8.4)
+     - 8.8 (8.9)
+     - 9.7
+     - 8.4 (8.5)
      - sign-off run, model bench; make snr-sweep
    * - Attack t90, 500 nA to 2 uA (ms)
      - release bench, up step
-     - 0.24
+     - 0.25
      - 0.35
      - 0.21
      - make characterization
    * - Release to within 10 % (ms)
      - 2 uA to 500 nA
-     - 42.8
-     - 52.0
-     - 34.9
+     - 53.4
+     - 64.1
+     - 44.4
      - make characterization
    * - Release time constant (ms)
      - fit of ln env over the fall
-     - 33.4
-     - 40.5
-     - 27.5
+     - 41.7
+     - 49.9
+     - 34.9
      - make characterization
    * - Cutoff at itune 25 nA, 100 nA, 150 nA (Hz)
      - floor bias
-     - 1645, 6016, 8821
-     - 1470, 5330, 7788
-     - 1798, 6582, 9659
+     - 1601, 5863, 8615
+     - 1401, 5144, 7558
+     - 1752, 6416, 9453
      - make characterization
    * - Supply rejection at the floor (nA/V)
-     - out pin current per volt of vdd, 100 Hz, 1 kHz, largest to 10 kHz
-     - 3.4, 3.6, 13.9
-     - 3.3, 3.5, 13.6
-     - 3.4, 3.6, 13.6
+     - out pin current per volt of vdd, 100 Hz, 1 kHz, largest to 100 kHz
+     - 0.12, 0.31, 56.2
+     - 0.18, 0.97, 52.8
+     - 0.14, 0.34, 63.5
      - make characterization
    * - Supply rejection at 1 uA (nA/V)
      - as above, constant bias
-     - 5.7, 6.7, 33.8
-     - 6.3, 7.4, 29.9
-     - 5.4, 6.5, 42.9
+     - 2.5, 4.3, 592
+     - 3.3, 5.2, 531
+     - 2.4, 4.2, 654
      - make characterization
    * - Quiescent current (uA)
      - no input, itune included
-     - 1.79
      - 1.60
-     - 2.06
+     - 1.43
+     - 1.83
      - signoff sim of the idle bench
-   * - Supply current while lref is held (uA)
-     - 10 us ramp, 0.1 to 0.8 ms
-     - 0.57 to 0.73
-     - 0.48 to 0.64
-     - 0.68 to 0.88
-     - signoff sim of the startup bench
+   * - Supply rejection at 100 kHz, pb held to vdd (nA/V)
+     - floor and 1 uA, one MIM unit from pb to vdd as a test capacitor
+     - 12.3, 140
+     - 17.5, 98
+     - 12.2, 178
+     - make characterization (supply_pb)
    * - Area (mm2)
      - drawn core, 827 x 715 um
      - 0.59
@@ -449,14 +445,18 @@ The characteristics below carry no row. Each names its run.
      - sign-off run, lvs
 
 The model's sigma_F and the sigma of the 20 samples' settled change agree
-within 2 % at every corner. The row's own statistic, the peak magnitude of
+within 3 % at every corner. The row's own statistic, the peak magnitude of
 the change with its transient, is a different figure: its mean + 3 sigma
-is 7.7 %, 7.1 % and 8.3 %. The supply figures are the current into the out
+is 7.5 %, 7.3 % and 7.9 %. The supply figures are the current into the out
 pin alone. The next stage's 2 pF load follows vdd/2 and draws 63 nA/V more
 at 10 kHz, which is the next stage's own current. The noise figures of the
 snr method hold the channel at the bias read from env, and at dyn = 0 the
-bias runs 1 to 1.6 % above the ibias that it is given (snr sweep, tt and
-ff_hot), so the SNR estimates read about 0.1 dB low.
+bias ran 1 to 1.6 % above the ibias that it was given (snr sweep of the
+revision before the floor was lowered, tt and ff_hot), so the SNR estimates
+read about 0.1 dB low. The supply rejection above 10 kHz comes mostly
+through the tuning cell's pb line, which lags vdd (design review, finding
+P7): with a test capacitor from pb to vdd the current at 100 kHz falls to
+about a third at the floor and a quarter at 1 uA.
 
 5. Typical curves
 =================
@@ -658,7 +658,7 @@ The parameters below come from the model bench at each corner in the
 sign-off run of section 4.1, on the extracted core with the other cells as
 schematics. ``make curve-runs`` gives the same figures. The
 noise columns give each block's output noise from 100 Hz to 6 kHz at the
-bias that the law gives for a 10 nA tone.
+bias that the detector deck gives for a 10 nA tone.
 
 .. list-table:: Detector law and noise at the floor
    :header-rows: 1
@@ -674,38 +674,38 @@ bias that the law gives for a 10 nA tone.
      - Input (pA)
      - Tuning (pA)
    * - tt
-     - 21.65
+     - 7.30
      - 0.993
-     - 4.0
-     - 2.1
-     - 41.0
-     - 26.6
-     - 7.0
-     - 4.9
-     - 4.3
-   * - ss_cold
-     - 18.91
-     - 0.918
-     - 2.0
-     - 1.4
-     - 35.0
-     - 24.1
-     - 5.8
-     - 4.4
-     - 3.7
-   * - ff_hot
-     - 25.70
-     - 1.067
-     - 6.5
+     - 1.6
      - 2.7
-     - 49.9
-     - 29.9
-     - 8.9
-     - 5.4
+     - 23.5
+     - 9.2
      - 5.0
+     - 4.6
+     - 2.1
+   * - ss_cold
+     - 6.36
+     - 0.917
+     - 0.5
+     - 1.9
+     - 19.8
+     - 8.1
+     - 4.1
+     - 4.2
+     - 1.9
+   * - ff_hot
+     - 8.76
+     - 1.068
+     - 3.1
+     - 3.4
+     - 28.2
+     - 10.6
+     - 6.3
+     - 5.1
+     - 2.3
 
 The core and the output stage make almost all of the noise at the floor.
-At 2 uA the core gives 2.5 to 2.8 nA rms and every other block less than
+At 2 uA the core gives 2.3 to 2.7 nA rms and every other block less than
 0.1 nA. The feedthrough prediction is listed below with the halves' gains
 (out of each half over the bias copy into its pin).
 
@@ -719,29 +719,29 @@ At 2 uA the core gives 2.5 to 2.8 nA rms and every other block less than
      - sigma_F (%)
      - abs(F) + 3 sigma_F (%)
    * - tt
-     - 0.9957, 0.9953
-     - 0.9815, 0.9809
-     - 0.21
-     - 2.46
-     - 7.59
+     - 0.9991, 0.9987
+     - 0.9898, 0.9893
+     - 0.26
+     - 2.52
+     - 7.83
    * - ss_cold
-     - 0.9976, 0.9972
-     - 0.9934, 0.9931
-     - 0.09
-     - 2.67
-     - 8.10
+     - 1.0067, 1.0063
+     - 1.0022, 1.0019
+     - 0.13
+     - 2.74
+     - 8.35
    * - ff_hot
-     - 1.0353, 1.0347
-     - 1.0117, 1.0110
-     - 0.37
-     - 2.29
-     - 7.23
+     - 1.0356, 1.0350
+     - 1.0134, 1.0128
+     - 0.42
+     - 2.33
+     - 7.41
 
-The largest groups at tt are the sign-inversion mirrors of the two negative
-couplings (pfet_01v8 10/10, 0.52 % rms of feedthrough each), the input
-coupling units (16/4, 0.47 %), the output mirror (0.41 %), the node diodes
-and coupling pairs (16/4, 0.40 %) and the bias copies into the pins
-(0.38 %).
+The largest groups at tt are the output mirror (pfet_01v8_lvt, two units
+of 40/8 um a side since its area was halved, 0.53 % rms of feedthrough
+each), the sign-inversion mirrors of the two negative couplings (pfet_01v8
+10/10, 0.51 to 0.52 %), the input coupling units (16/4, 0.47 %) and the
+node diodes and coupling pairs (16/4, 0.40 %).
 The bench writes the whole list, group by group, to model_feedthrough.txt
 in its run folder.
 
@@ -794,18 +794,21 @@ an offset at rest of a few nanoamperes (section 9).
 ------------
 
 The detector's hold capacitor is referred to vss, so the bias powers up
-below the floor and the floor path charges it to the floor. A power-on
-reset holds the peak comparators low during supply ramps of up to 0.5 ms.
-The bias is within 10 % of its floor within 0.74 ms of the ramp at every
-corner for ramps of 10 us, 100 us and 1 ms (startup row).
+below the floor and the floor path charges it to the floor. The bias is
+within 10 % of its floor within 1.17 ms of the ramp at every corner for
+ramps of 10 us, 100 us and 1 ms (startup row).
 
 The core's node sources get their gate line from a sink on nc and come on
 0.4 to 1 ms after the sinks. Until a replica of that gate line has settled,
 the tuning cell holds lref at vss and switches the input clamps off, so the
 ladder's first node cannot sit above the other two when their sources
-arrive. The supply current peaks at 2.9 uA at tt, 2.6 uA at ss_cold and
-4.6 uA at ff_hot over the three ramps (power_up_peak row), about 20 us
-after lref is released (note on the supply current at power-up).
+arrive. A power-on reset holds the detector's peak comparators low during
+the supply ramp and until the tuning cell's ready line rdy rises, and lets
+them go some tenths of a millisecond later, so the release of lref is not
+taken for signal. The supply current peaks at 2.9 uA at tt, 2.2 uA at
+ss_cold and 4.1 uA at ff_hot over the three ramps (power_up_peak row),
+when lref is released (notes on the supply current at power-up and on the
+power-up reset).
 
 9. Known departures
 ===================
@@ -813,20 +816,20 @@ after lref is released (note on the supply current at power-up).
 The departures below from the ideal channel are known. None is covered by
 a row of the specification.
 
-* Peaking. The response rises up to 1.71 dB at tt, 1.25 dB at ss_cold and
-  2.03 dB at ff_hot above its 100 Hz level before the band edge, about the
+* Peaking. The response rises up to 1.74 dB at tt, 1.27 dB at ss_cold and
+  2.13 dB at ff_hot above its 100 Hz level before the band edge, about the
   same at every bias from the floor to 4 uA (ac bench, figure peaking_db).
   It comes from the lag of the sign-inversion mirrors of the two negative
   couplings, which a loss of a third of the tuning current at node 2 only
   partly offsets, and about 0.3 dB of it from the drawn wiring.
-* Offset at rest. With no input, out carries a few nanoamperes, because the
-  two 80 nA bleed sinks of the output stage sit at different drain
-  voltages (section 4).
+* Offset at rest. With no input, out carries 0.3 to 1.1 nA with nominal
+  devices and about 3 nA rms over mismatch, from the output mirror and the
+  two 20 nA bleed sinks of the output stage (section 4).
 * Onset from quiet. At ss_cold, a 500 nA tone starting from quiet
-  overshoots its settled bias by about 17 % and comes back at the release
-  rate over about 7 ms (release bench at ss_cold, first 15 ms). The
-  overshoot row covers the two 1:4 steps and the onset from quiet to 2 uA,
-  which read at most 6.9 %.
+  overshoots its settled bias by 18 % at 0.9 ms and stays more than 10 %
+  above it until 4.4 ms (release bench at ss_cold, first 15 ms,
+  ``make characterization``). The overshoot row covers the two 1:4 steps
+  and the onset from quiet to 2 uA, which read at most 5.7 %.
 * Stopband floor. Above about 30 kHz the response stops falling at 55 to
   80 dB below the passband, at every corner (ac bench), and on the
   schematic core at tt as well (a ``signoff sim`` of the ac bench on a copy
@@ -834,7 +837,6 @@ a row of the specification.
   traced to a device.
 * Area. The core is 0.59 mm2 against a target of 0.2 mm2, because its
   transistors are not under the capacitor array.
-* SNR at 5 nA. The stretch row is missed by 1.6 to 4.1 dB (section 4).
 * Schematic against layout. The core's schematic carries no wiring on the
   ladder's nodes and reads about 3.5 % higher in cutoff than the extracted
   core, which is the netlist that every figure here comes from.
@@ -862,28 +864,20 @@ those runs. The runs are listed below.
      - release, tuning range and supply rejection at the three corners
    * - ``make snr-sweep``
      - transistor SNR at 14 points at tt and ff_hot
-   * - ``make crossings`` (an earlier revision, before the hold of lref)
+   * - ``make crossings``
      - every row at the two crossings of the corners (crossings document)
-   * - ``signoff sim`` of the startup bench at each corner
-     - the power_up_peak row (section 4.1) and the supply current while
-       lref is held (section 4.2)
+   * - ``signoff sim`` of the idle bench at each corner
+     - the quiescent current at ss_cold and ff_hot
 
-The characterization benches take one core each: the release bench 3.6 to
-4.0 minutes a corner (a 150 ms record), the tuning bench 19 to 33 s and the
-supply bench 11 to 14 s. A point of the SNR sweep takes 33 to 53 s, and a
-held-bias point 61 to 68 s, because it runs two transients. The model bench
-takes about 3.3 CPU-minutes a corner, about half of it in the two
-transistor references.
+The characterization benches, the SNR sweep and the curve runs of this
+revision ran side by side on two cores each, while the clean-clone CI run
+shared the machine, and took 23 to 34 minutes of wall time.
 
-The following were not run. Since the hold of lref was added to the
-tuning cell, only the startup, idle and pm_ref benches have been run on
-this revision (``signoff sim`` at each corner). The other figures come from
-the previous revision, whose tuning line and operating point at rest this
-revision keeps. No part of the channel other than the core is
+The following were not run. No part of the channel other than the core is
 drawn, so the input, detector, bias mirror, output and tuning cells carry
 estimated wire loads and no extracted parasitics. The model bench, the SNR
 sweep and the characterization benches were not run at the crossings, and
 the SNR sweep not at ss_cold. No mismatch samples were run on the ac,
-attack, THD or SNR benches, and none on the model, which predicts the
-spread instead. Noise is a .noise estimate at a held bias, since ngspice
-has no periodic noise analysis.
+attack, THD, SNR or startup benches in the sign-off run, and none on the
+model, which predicts the spread instead. Noise is a .noise estimate at a
+held bias, since ngspice has no periodic noise analysis.

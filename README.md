@@ -38,42 +38,42 @@ The pins of the channel are listed below.
 
 ## 3. Results
 
-The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst`), and every bench of `signoff/faglog.toml` simulates its extracted netlist (Magic, capacitance only) with the other five cells as schematics and the hand-written top level. The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of this revision, with 20 mismatch samples for the feedthrough row, except the quiescent current at ss_cold and ff_hot, which comes from `signoff sim signoff/faglog.toml idle --corner tt,ss_cold,ff_hot`. The model rows come from the error-and-noise model (`model/`), whose parameters are block simulations of the same netlists at the same corner, and the rest from transistors. The datasheet, `doc/datasheet.rst`, gives every figure with its condition and run. No row is open, and `signoff/pending` is empty.
+The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst`), and every bench of `signoff/faglog.toml` simulates its extracted netlist (Magic, capacitance only) with the other five cells as schematics and the hand-written top level. The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of this revision, with 20 mismatch samples for the feedthrough row, except the quiescent current at ss_cold and ff_hot. The model rows come from the error-and-noise model (`model/`), whose parameters are block simulations of the same netlists at the same corner, and the rest from transistors. The datasheet, `doc/datasheet.rst`, gives every figure with its condition and run. No row of the channel is open. `signoff/pending` lists only the input cell and the output stage, whose own locked configurations come with their layouts.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
 |---|---|---|---|---|---|---|
-| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | −0.10 | 0.00 | 0.18 | extracted core | met |
-| cutoff, furthest of floor and 100 nA to 4 µA (Hz) | 5100 to 6900 | 5823 | 5110 | 6582 | extracted core | met |
-| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 43.2 | 44.4 | 41.9 | extracted core | met |
-| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 54.9 | 55.7 | 54.5 | extracted core | met |
-| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −62.1 | −58.1 | −64.5 | extracted core | met |
-| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −62.3 | −60.3 | −58.9 | extracted core | met |
-| feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 7.7 | 7.1 | 8.3 | extracted core | met |
-| feedthrough with no mismatch (%) | ≤ 2 | 0.64 | 0.31 | 0.88 | extracted core | met |
-| gain spread over constant biases of 20 nA to 4 µA (dB) | ≤ 0.5 | 0.19 | 0.06 | 0.26 | extracted core | met |
-| attack t90 (ms) | ≤ 1 | 0.24 | 0.35 | 0.21 | extracted core | met |
-| attack overshoot (%) | ≤ 20 | 1.4 | 6.9 | 1.6 | extracted core | met |
-| start-up settling, held to the quiet floor (ms) | ≤ 2 | 0.45 | 0.74 | 0.27 | extracted core | met |
-| peak supply current at power-up, three ramps (µA) | ≤ 10 | 2.90 | 2.58 | 4.59 | extracted core | met (1) |
-| quiescent current (µA) | ≤ 4 at tt | 1.79 | 1.60 | 2.06 | extracted core | met |
-| input loop phase margin, 20 nA to 4 µA (deg) | ≥ 45 | 62.8 | 64.0 | 61.8 | extracted core | met |
-| detector loop phase margin (deg) | ≥ 45 | 84.0 | 83.2 | 85.0 | extracted core | met |
-| reference loop phase margin (deg) | ≥ 45 | 55.1 | 55.6 | 55.5 | extracted core | met |
-| pin headroom (mV) | ≥ 200 | 466 | 620 | 252 | extracted core | met |
-| THD at 2 µA, 1 kHz (dB, stretch) | ≤ −40 | −62.1 | −58.1 | −64.5 | extracted core | stretch, met |
-| SNR at 5 nA (dB, stretch) | ≥ 40 | 37.2 | 38.4 | 35.9 | extracted core | stretch, missed |
-| lowest SNR over 10 nA to 2 µA, dynamic bias (dB) | ≥ 40 | 43.1 | 44.3 | 41.8 | model | met |
-| model against transistor SNR at 10 nA (dB) | ≤ 1.5 | 0.10 | 0.07 | 0.13 | model, extracted core | met |
-| model against transistor SNR at 2 µA (dB) | ≤ 1.5 | 0.14 | 0.07 | 0.21 | model, extracted core | met |
-| predicted feedthrough, systematic + 3σ (%) | ≤ 10 | 7.6 | 8.1 | 7.2 | model | met |
+| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | −0.02 | 0.09 | 0.20 | extracted core | met |
+| cutoff, furthest of floor and 100 nA to 4 µA (Hz) | 5100 to 6900 | 5850 | 5132 | 6649 | extracted core | met |
+| SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 48.7 | 49.9 | 47.6 | extracted core | met |
+| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 55.0 | 55.7 | 54.5 | extracted core | met |
+| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −62.2 | −58.0 | −64.5 | extracted core | met |
+| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −63.4 | −60.6 | −58.7 | extracted core | met |
+| feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 7.5 | 7.3 | 7.9 | extracted core | met |
+| feedthrough with no mismatch (%) | ≤ 2 | 0.39 | 0.19 | 0.59 | extracted core | met |
+| gain spread over constant biases of 3 nA to 4 µA (dB) | ≤ 0.5 | 0.18 | 0.12 | 0.34 | extracted core | met |
+| attack t90 (ms) | ≤ 1 | 0.24 | 0.36 | 0.21 | extracted core | met |
+| attack overshoot (%) | ≤ 20 | 1.2 | 5.7 | 1.4 | extracted core | met |
+| start-up settling, held to the quiet floor (ms) | ≤ 2 | 0.71 | 1.17 | 0.36 | extracted core | met |
+| peak supply current at power-up, three ramps (µA) | ≤ 10 | 2.92 | 2.18 | 4.09 | extracted core | met |
+| quiescent current (µA) | ≤ 4 at tt | 1.60 | 1.43 (1) | 1.83 (1) | extracted core | met |
+| input loop phase margin, 3 nA to 4 µA (deg) | ≥ 45 | 63.3 | 64.5 | 62.3 | extracted core | met |
+| detector loop phase margin (deg) | ≥ 45 | 84.8 | 83.9 | 85.6 | extracted core | met |
+| reference loop phase margin, 3 nA, 20 nA and 4 µA (deg) | ≥ 45 | 55.2 | 55.8 | 55.6 | extracted core | met |
+| pin headroom, 3 nA to 4 µA (mV) | ≥ 200 | 491 | 632 | 292 | extracted core | met |
+| THD at 2 µA, 1 kHz (dB, stretch) | ≤ −40 | −62.2 | −58.0 | −64.5 | extracted core | stretch, met |
+| SNR at 5 nA (dB, stretch) | ≥ 40 | 44.5 | 45.8 | 43.0 | extracted core | stretch, met |
+| lowest SNR over 10 nA to 2 µA, dynamic bias (dB) | ≥ 40 | 48.7 | 50.2 | 47.4 | model | met |
+| model against transistor SNR at 10 nA (dB) | ≤ 1.5 | 0.05 | 0.25 | 0.15 | model, extracted core | met |
+| model against transistor SNR at 2 µA (dB) | ≤ 1.5 | 0.10 | 0.04 | 0.15 | model, extracted core | met |
+| predicted feedthrough, systematic + 3σ (%) | ≤ 10 | 7.8 | 8.3 | 7.4 | model | met |
 
-(1) From `signoff sim signoff/faglog.toml startup` at each corner at this revision, not yet from the clean-clone run.
+(1) The quiescent current is judged at tt alone. The other two corners come from `signoff sim signoff/faglog.toml idle --corner tt,ss_cold,ff_hot` of the same circuit.
 
 The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.7 % at tt, 7.1 % at ss_cold and 8.3 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration in the same CI run, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row. The planted coefficient-sink fault (one unit of the node-1 sink of half A drawn at a quarter of its length) is caught by the model's predicted feedthrough, which reads 36.3 % to 39.1 % over the corners with it, while the model and transistor SNR at 10 nA both fall by about 1.4 dB and still agree (`signoff sim` of the model bench on a patched copy at tt).
 
-The cutoff is 0.2 % above its lower limit at ss_cold and 4 µA and 4.6 % below its upper limit at ff_hot and the floor. The model's span of SNR at or above 40 dB, read down from 2 µA, is at least 49.0 dB at tt, 50.0 dB at ss_cold and 47.0 dB at ff_hot.
+The cutoff is 0.6 % above its lower limit at ss_cold and 4 µA and 3.6 % below its upper limit at ff_hot and 4 µA. The model's span of SNR at or above 40 dB, read down from 2 µA, is at least 56.0 dB at tt, 57.0 dB at ss_cold and 54.0 dB at ff_hot, and the model puts a 5 nA tone at 44.3, 45.8 and 42.8 dB beside the transistor figures of the stretch row.
 
-The schematic of the core reads about 3.5 % higher in cutoff than the extracted core, because it holds no wiring on the ladder's nodes, and its distortion is up to 2.5 dB lower. The rows below were also run on the schematic at revision 1ff4cb8, whose circuit this revision keeps, with `signoff sim` on a copy of the configuration without the core's layout key (top level of that revision, which has no wire estimate on the core's nets).
+The schematic of the core reads about 3.5 % higher in cutoff than the extracted core, because it holds no wiring on the ladder's nodes, and its distortion is up to 2.5 dB lower. The rows below were run on the schematic at revision 1ff4cb8, before the output stage, the detector's floor and the power-up sequence were changed, and were not run again on this revision. They were run with `signoff sim` on a copy of the configuration without the core's layout key (top level of that revision, which has no wire estimate on the core's nets).
 
 | Row | tt | ss_cold | ff_hot | Netlist |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ The schematic of the core reads about 3.5 % higher in cutoff than the extracted 
 | THD at 2 µA, 5.5 kHz (dB) | −63.0 | −61.6 | −58.7 | schematic |
 | SNR at 10 nA (dB, .noise estimate) | 43.3 | 44.5 | 42.1 | schematic |
 
-Every row except the peak supply current at power-up, which was not run there, also holds at the two crossings of the corners (`make crossings`, figures in `doc/crossings.rst`). Three departures from the ideal are known and not covered by a row. The response of the extracted core peaks up to 1.71 dB at tt, 1.25 dB at ss_cold and 2.03 dB at ff_hot above its level at 100 Hz, about the same at every bias from the floor to 4 µA (ac testbench, figure peaking_db, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets, and about 0.3 dB of it from the drawn wiring. With no input, out carries 4.0 nA at rest on a 21.65 nA bias at tt (3.96 nA on the extracted core, scratch transient of the startup deck powered from the start), because the two 80 nA bleed sinks of the output stage sit at drain voltages of 1.47 V and 0.90 V. The drawn core is 0.59 mm², three times the plan's target of 0.2 mm², because its transistors are not under the capacitor array (`doc/layout.rst`).
+CROSSINGS_SENTENCE Three departures from the ideal are known and not covered by a row. The response of the extracted core peaks up to 1.74 dB at tt, 1.27 dB at ss_cold and 2.13 dB at ff_hot above its level at 100 Hz, about the same at every bias from the floor to 4 µA (ac testbench, figure peaking_db, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets, and about 0.3 dB of it from the drawn wiring. With no input, out carries 0.50, 0.29 and 1.10 nA at rest at a constant 100 nA with no mismatch, and 1.2 ± 3.0, 1.0 ± 3.2 and 1.8 ± 2.9 nA (mean and σ of the 20 samples) at tt, ss_cold and ff_hot (feedthrough bench, figure offset_rest_na, same runs), from the mismatch of the output mirror and the two 20 nA bleed sinks. The drawn core is 0.59 mm², three times the plan's target of 0.2 mm², because its transistors are not under the capacitor array (`doc/layout.rst`).
 
 The design notes in `doc/` give the cell structure, the layout, the sizing from the feedthrough contributions and the noise contributions at 10 nA, and each design failure met with its cause and fix.
 
