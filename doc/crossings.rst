@@ -36,9 +36,10 @@ run these corners.
 2. Results
 ==========
 
-The figures below come from one ``make crossings`` run of this revision,
-with the extracted netlist of the drawn core and the other cells as
-schematics, nominal devices (no mismatch samples).
+The figures below come from one run of the benches of ``make crossings``
+(``signoff sim`` of the crossing configuration with six workers) on this
+revision, with the extracted netlist of the drawn core and the other cells
+as schematics, nominal devices (no mismatch samples).
 
 .. list-table:: Figures at the crossings
    :header-rows: 1
@@ -49,58 +50,62 @@ schematics, nominal devices (no mismatch samples).
      - ff_hot_lowsupply
    * - channel gain, 200 nA at 1 kHz (dB)
      - -1 to 1
-     - 0.00
-     - 0.18
-   * - cutoff, furthest of floor, 100 nA, 2 uA (Hz)
+     - 0.08
+     - 0.22
+   * - cutoff, furthest of floor and 100 nA to 4 uA (Hz)
      - 5100 to 6900
-     - 6455
-     - 5341
+     - 6408
+     - 5203
    * - SNR at 10 nA (dB, .noise estimate)
      - >= 40
-     - 44.1
-     - 42.7
+     - 49.6
+     - 48.6
    * - SNR at 2 uA (dB, .noise estimate)
      - >= 40
      - 55.3
-     - 55.2
+     - 55.3
    * - THD at 2 uA, 1 kHz and 5.5 kHz (dB)
      - <= -32
-     - -61.4 and -61.2
-     - -60.8 and -64.1
+     - -61.2 and -62.4
+     - -61.1 and -64.7
    * - feedthrough with no mismatch (%)
      - <= 2
-     - 0.37
-     - 0.65
-   * - gain spread, 20 nA to 4 uA (dB)
+     - 0.23
+     - 0.41
+   * - gain spread, 3 nA to 4 uA (dB)
      - <= 0.5
-     - 0.06
-     - 0.22
+     - 0.13
+     - 0.27
    * - attack t90 and overshoot (ms, %)
      - <= 1, <= 20
-     - 0.35, 8.3
-     - 0.24, 1.2
+     - 0.35, 6.5
+     - 0.24, 1.1
    * - start-up settling (ms)
      - <= 2
-     - 0.63
-     - 0.35
+     - 1.03
+     - 0.46
+   * - peak supply current at power-up (uA)
+     - <= 10
+     - 2.36
+     - 3.25
    * - quiescent current (uA)
      - <= 4 at tt
-     - 1.60
-     - 2.03
-   * - input loop phase margin (deg)
+     - 1.43
+     - 1.81
+   * - input loop phase margin, 3 nA to 4 uA (deg)
      - >= 45
-     - 60.0
-     - 65.5
+     - 60.4
+     - 65.9
    * - detector and reference loop phase margins (deg)
      - >= 45
-     - 82.4 and 52.7
-     - 85.0 and 58.5
-   * - pin headroom (mV)
+     - 83.3 and 52.8
+     - 85.5 and 58.6
+   * - pin headroom, 3 nA to 4 uA (mV)
      - >= 200
-     - 620
-     - 257
+     - 632
+     - 285
 
 Every block works at both crossings, and every row is met there. The low
-supply at 70 C is the tightest case for the pin headroom (257 mV), and the
-cutoff keeps 6.4 % from its upper limit at ss_cold_caplow and 4.7 % from its
-lower limit at ff_hot_lowsupply.
+supply at 70 C is the tightest case for the pin headroom (285 mV), and the
+cutoff keeps 7.1 % from its upper limit at ss_cold_caplow and 2.0 % from its
+lower limit at ff_hot_lowsupply, where the floor gives the lowest cutoff.

@@ -82,7 +82,7 @@ The schematic of the core reads about 3.5 % higher in cutoff than the extracted 
 | THD at 2 µA, 5.5 kHz (dB) | −63.0 | −61.6 | −58.7 | schematic |
 | SNR at 10 nA (dB, .noise estimate) | 43.3 | 44.5 | 42.1 | schematic |
 
-CROSSINGS_SENTENCE Three departures from the ideal are known and not covered by a row. The response of the extracted core peaks up to 1.74 dB at tt, 1.27 dB at ss_cold and 2.13 dB at ff_hot above its level at 100 Hz, about the same at every bias from the floor to 4 µA (ac testbench, figure peaking_db, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets, and about 0.3 dB of it from the drawn wiring. With no input, out carries 0.50, 0.29 and 1.10 nA at rest at a constant 100 nA with no mismatch, and 1.2 ± 3.0, 1.0 ± 3.2 and 1.8 ± 2.9 nA (mean and σ of the 20 samples) at tt, ss_cold and ff_hot (feedthrough bench, figure offset_rest_na, same runs), from the mismatch of the output mirror and the two 20 nA bleed sinks. The drawn core is 0.59 mm², three times the plan's target of 0.2 mm², because its transistors are not under the capacitor array (`doc/layout.rst`).
+Every row also holds at the two crossings of the corners (the benches of `make crossings` run on this revision, figures in `doc/crossings.rst`). Three departures from the ideal are known and not covered by a row. The response of the extracted core peaks up to 1.74 dB at tt, 1.27 dB at ss_cold and 2.13 dB at ff_hot above its level at 100 Hz, about the same at every bias from the floor to 4 µA (ac testbench, figure peaking_db, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets, and about 0.3 dB of it from the drawn wiring. With no input, out carries 0.50, 0.29 and 1.10 nA at rest at a constant 100 nA with no mismatch, and 1.2 ± 3.0, 1.0 ± 3.2 and 1.8 ± 2.9 nA (mean and σ of the 20 samples) at tt, ss_cold and ff_hot (feedthrough bench, figure offset_rest_na, same runs), from the mismatch of the output mirror and the two 20 nA bleed sinks. The drawn core is 0.59 mm², three times the plan's target of 0.2 mm², because its transistors are not under the capacitor array (`doc/layout.rst`).
 
 The design notes in `doc/` give the cell structure, the layout, the sizing from the feedthrough contributions and the noise contributions at 10 nA, and each design failure met with its cause and fix.
 
