@@ -123,8 +123,9 @@ The pins of the channel are listed below.
 -----------------------------
 
 The rows below are judged by the sign-off run of ``signoff/faglog.toml``
-in ``bash .ci/run`` on a clean clone of this revision (both configurations
-end in SIGNOFF PASS, in 20 min 55 s on 8 cores). Every
+in ``bash .ci/run`` on a clean clone of revision 3e90bda, whose circuits,
+benches and model this revision keeps (both configurations end in SIGNOFF
+PASS). Every
 bench simulates the Magic extraction of the core (capacitance only) with
 the other five cells as schematics, at tt (1.8 V, 27 C), ss_cold (1.62 V,
 0 C, resistors and capacitors high) and ff_hot (1.98 V, 70 C, low). The
@@ -314,17 +315,17 @@ models. The netlist column gives the netlist as it is.
      - extracted core
 
 (1) The quiescent current is judged at tt alone. The other two corners come
-from ``signoff sim signoff/faglog.toml idle --corner tt,ss_cold,ff_hot`` at
-this revision.
+from ``signoff sim signoff/faglog.toml idle --corner tt,ss_cold,ff_hot`` of
+the same circuit.
 
 The drawn core's own configuration (``signoff/faglog_core.toml``) runs the
 feedthrough testbench once more and passes DRC, LVS and extraction
-(core_feedthrough 7.7 %, 7.1 % and 8.3 %, area 591,548 um2). The three
+(core_feedthrough 7.5 %, 7.3 % and 7.9 %, area 591,548 um2). The three
 planted faults are each caught in the same sign-off runs: the input cell
-without its compensation capacitor by input_loop_pm (-8 to -17 deg), one
+without its compensation capacitor by input_loop_pm (-8.5 to -17.9 deg), one
 MIM unit of half B slipped to a dummy's contact by LVS, and one unit of the
 node-1 coefficient sink of half A drawn at a quarter of its length by
-model_feedthrough (36.3 to 39.1 %).
+model_feedthrough (36.6 to 39.1 %).
 
 4.2 Other characteristics
 -------------------------

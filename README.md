@@ -38,7 +38,7 @@ The pins of the channel are listed below.
 
 ## 3. Results
 
-The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst`), and every bench of `signoff/faglog.toml` simulates its extracted netlist (Magic, capacitance only) with the other five cells as schematics and the hand-written top level. The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of this revision, with 20 mismatch samples for the feedthrough row, except the quiescent current at ss_cold and ff_hot. The model rows come from the error-and-noise model (`model/`), whose parameters are block simulations of the same netlists at the same corner, and the rest from transistors. The datasheet, `doc/datasheet.rst`, gives every figure with its condition and run. No row of the channel is open. `signoff/pending` lists only the input cell and the output stage, whose own locked configurations come with their layouts.
+The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst`), and every bench of `signoff/faglog.toml` simulates its extracted netlist (Magic, capacitance only) with the other five cells as schematics and the hand-written top level. The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of revision 3e90bda, whose circuits, benches and model this revision keeps, with 20 mismatch samples for the feedthrough row, except the quiescent current at ss_cold and ff_hot. The model rows come from the error-and-noise model (`model/`), whose parameters are block simulations of the same netlists at the same corner, and the rest from transistors. The datasheet, `doc/datasheet.rst`, gives every figure with its condition and run. No row of the channel is open. `signoff/pending` lists only the input cell and the output stage, whose own locked configurations come with their layouts.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
 |---|---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst
 
 (1) The quiescent current is judged at tt alone. The other two corners come from `signoff sim signoff/faglog.toml idle --corner tt,ss_cold,ff_hot` of the same circuit.
 
-The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.7 % at tt, 7.1 % at ss_cold and 8.3 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration in the same CI run, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row. The planted coefficient-sink fault (one unit of the node-1 sink of half A drawn at a quarter of its length) is caught by the model's predicted feedthrough, which reads 36.3 % to 39.1 % over the corners with it, while the model and transistor SNR at 10 nA both fall by about 1.4 dB and still agree (`signoff sim` of the model bench on a patched copy at tt).
+The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.5 % at tt, 7.3 % at ss_cold and 7.9 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration in the same CI run, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row (−14.0, −8.5 and −17.9 deg). The planted coefficient-sink fault (one unit of the node-1 sink of half A drawn at a quarter of its length) is caught by the model's predicted feedthrough, which reads 36.6 % to 39.1 % over the corners with it, while the model and transistor SNR at 10 nA both fall by about 1 dB and still agree within 0.34 dB (fault runs of the same CI run).
 
 The cutoff is 0.6 % above its lower limit at ss_cold and 4 µA and 3.6 % below its upper limit at ff_hot and 4 µA. The model's span of SNR at or above 40 dB, read down from 2 µA, is at least 56.0 dB at tt, 57.0 dB at ss_cold and 54.0 dB at ff_hot, and the model puts a 5 nA tone at 44.3, 45.8 and 42.8 dB beside the transistor figures of the stretch row.
 
