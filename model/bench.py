@@ -403,8 +403,8 @@ def run_mirror(work, ops, devices, ratio):
                     f"tran 2u {SETTLE[1]:g} 0 5u", "let ienv = i(vsenv)",
                     f"wrdata env_{index}.txt ienv", "destroy all"]
 
-    # detector closed at its floor with no tone: the noise that it and the
-    # mirror's shared path put on both pins alike
+    # detector closed at its floor with no tone, for the noise that it puts
+    # on both pins alike
     control += [f"alterparam ratio = {ratio(QUIET):.9g}", f"alterparam bias = {QUIET:g}",
                 "alterparam amp = 0", "reset", f"alter vdynsrc dc = {os.environ['SIGNOFF_VDD']}",
                 "alter iibias dc = 0", f"alter vpin dc = {ops[tag(QUIET)][5]:.9g}", "op",
