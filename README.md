@@ -119,7 +119,7 @@ Draw the core into `build/layout/faglog_core.gds`, and redraw the picture of it 
     make layout
     make layout-png
 
-The test command alone is `make test`. The whole of `.ci/run` took 20 min 55 s on 8 cores on a clean clone with an empty HOME, most of it the two sign-off runs: the benches of the channel took 12.5 min and its two planted faults 4.5 min. It used 121 CPU-minutes, so a machine of 2 cores needs about an hour. Earlier runs of the same circuit, benches and model took 18 min 21 s to 20 min 26 s. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
+The test command alone is `make test`. The whole of `.ci/run` on a clean clone of 3e90bda with an empty HOME took 58 min 24 s on 8 cores and 231 user CPU-minutes, while the characterization, SNR-sweep, curve and crossing runs of this revision shared the machine, so both figures are high. The benches of the channel took 22 min of it and its two planted faults 18 min; the compensation-capacitor fault, which reruns the 32-bias input loop bench at every corner, is the longest part. A run of the same revision alone on the machine was started but had not finished when these figures were written. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
 
 ## 5. Layout of the repository
 
