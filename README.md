@@ -119,7 +119,7 @@ Draw the core into `build/layout/faglog_core.gds`, and redraw the picture of it 
     make layout
     make layout-png
 
-The test command alone is `make test`. The whole of `.ci/run` on a clean clone of 3e90bda with an empty HOME took 58 min 24 s on 8 cores and 231 user CPU-minutes, while the characterization, SNR-sweep, curve and crossing runs of this revision shared the machine, so both figures are high. The benches of the channel took 35 min of it and its two planted faults 18 min; the compensation-capacitor fault, which reruns the 32-bias input loop bench at every corner, is the longest part. A run of the same revision alone on the machine was started but had not finished when these figures were written. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
+The test command alone is `make test`. The whole of `.ci/run` on a clean clone of 3e90bda with an empty HOME, run alone on the machine, took 43 min 17 s on 8 cores and 222 user CPU-minutes; the benches of the channel took 22 min of it and its two planted faults 16 min. The compensation-capacitor fault, which reruns the 32-bias input loop bench at every corner, is the longest single part. The 222 user CPU-minutes are above the 200 that CI may use, so on a machine of 2 cores the run would take close to two hours; shortening pm_input's operating points without changing what it measures is the open item. An earlier clean-clone run of the same revision, which shared the machine with the characterization, SNR-sweep, curve and crossing runs, took 58 min 24 s and 231 user CPU-minutes. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
 
 ## 5. Layout of the repository
 
