@@ -9,9 +9,11 @@
 emid    mid    0      vdd 0 0.5
 
 * ------------------------------------------------------------ tuning and bias sources
-* Both hang from vdd, so their currents count in the supply current.
+* Both hang from vdd, so their currents count in the supply current. The
+* itune source delivers the pin table's PTAT current exactly at the pin: the
+* cutoff follows itune, so it carries no resistor that would add to it, only
+* its 1 pF.
 bitune  vdd    itune  i = 100n*(temper+273.15)/300.15
-ritune  vdd    itune  1g
 citune  vdd    itune  1p
 ribias  vdd    ibias  1g
 cibias  vdd    ibias  1p

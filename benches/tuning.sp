@@ -5,9 +5,8 @@
 
 xdut    vdd 0 inp inn out env itune ibias dyn faglog
 
-* A second PTAT source beside bitune makes the source current tune times
-* (T + 273.15)/300.15 K, so the pin keeps the source impedance of env.inc.
-* Its 1 GOhm adds about 1.3 nA at 1.8 V, 5 % of the lowest point.
+* A second PTAT source beside bitune makes the pin current tune times
+* (T + 273.15)/300.15 K, with the 1 pF of env.inc beside it.
 .param tune=100n
 bitrim  vdd    itune  i = (tune/100n - 1)*100n*(temper+273.15)/300.15
 

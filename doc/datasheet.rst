@@ -778,10 +778,9 @@ voltage of the translinear cells. The cutoff follows itune about as
 itune^0.94 (section 4), and the channel meets its pin headroom and gain
 at every corner for itune from 75 nA to 150 nA. Below about 57 nA at
 ff_hot the pin headroom falls under 200 mV, and at 25 nA the passband gain
-there is 1.3 dB low, so the channel is not specified below 75 nA. Part of
-the rise of fc/itune at 25 nA comes from the testbench's 1 GOhm across the
-itune source, which adds about 1.3 nA. A source impedance of 1 GOhm in
-parallel with 1 pF was used in every testbench.
+there is 1.3 dB low, so the channel is not specified below 75 nA. Every
+testbench delivers itune exactly, from a PTAT current source with 1 pF
+beside it, and drives inp and inn through 1 GOhm in parallel with 1 pF.
 
 8.2 Next stage
 --------------

@@ -593,3 +593,22 @@ response of the channel, which are not built yet.
        pole is 47 kHz against 50 kHz before (scratch .ac, note on output
        stage noise at small signals).
      - stretch row snr_5n, model bench, own rows headroom and feedthrough.
+
+9. Review of the testbench sources
+==================================
+
+.. list-table:: Findings on the testbench sources
+   :header-rows: 1
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - medium
+     - With the exact PTAT itune the cutoff read 5076 Hz at ss_cold; the
+       benches' 1 GOhm across itune had added 1.2 %.
+     - itune source exact; four series units on pn add a quarter unit to
+       nc (note on the cutoff centred on its window).
+     - row cutoff

@@ -110,10 +110,13 @@ A single nfet unit on itune (TNC) sinks 20 nA from a pfet diode of twelve
 units (TPC, line pn) through a cascode on vrr (TNCK), which holds the copy's
 drain near r1 (0.36 V at tt). Thirteen units on pn (TCP) copy 13/12 of that current
 into the nc diode through a pfet_01v8_lvt cascode on pb (TCPK), which holds
-the copy's drain 0.36 to 0.49 V below vdd over the corners. Both copies then
-see fixed terminal voltages at any supply. The nc current follows itune
-within 0.05 % from 1.62 to 1.98 V, and the rest of its change is the
-testbench's own 1 GOhm across the itune source.
+the copy's drain 0.36 to 0.49 V below vdd over the corners. Four units in
+series on pn (TCPF1 to TCPF4) now add about a quarter of a unit to that copy,
+which centres the cutoff in its window (note on the cutoff centred on its
+window). Both copies then see fixed terminal voltages at any supply. The nc
+current follows itune within 0.05 % from 1.62 to 1.98 V; the rest of its
+change in that scan came from a 1 GOhm that the testbench then placed
+across the itune source.
 
 The temperature trim subtracts a small current from nc. Six units on pn
 (TLP, with a cascode like TCP's) feed 10 nA into one nfet_01v8_lvt unit (TL,

@@ -47,7 +47,7 @@ WORKERS      = 3
 
 # blocks counted in each deck; the others are there as loads
 FILTER_BLOCKS = {"xcore": "core", "xina": "input", "xinb": "input", "xtune": "tune",
-                 "rinp": "source", "rinn": "source", "ritune": "source"}
+                 "rinp": "source", "rinn": "source"}
 OUTPUT_BLOCKS = {"xout": "output"}
 MIRROR_BLOCKS = {"xbias": "biasmirror", "ribias": "source"}
 
@@ -128,7 +128,6 @@ xtune   vdd 0 itune pb nc vrr vcas lref vrs vcl rdy         faglog_tune
 vdd     vdd    0      {vdd}
 emid    mid    0      vdd 0 0.5
 bitune  vdd    itune  i = 100n*(temper+273.15)/300.15
-ritune  vdd    itune  1g
 citune  vdd    itune  1p
 cw_itune itune 0      80f
 cw_pb   pb     0      80f

@@ -419,7 +419,7 @@ C {devices/lab_pin.sym} 630 620 2 0 {name=l415 sig_type=std_logic lab=vdd}
 N 480 620 460 620 {lab=pn}
 C {devices/lab_pin.sym} 460 620 0 0 {name=l416 sig_type=std_logic lab=pn}
 T {13 units against 12
-into nc} 440 686 0 0 0.22 0.22 {}
+into nc, with TCPF} 440 686 0 0 0.22 0.22 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 820 0 0 {name=TCPK
 W=2
 L=8
@@ -539,6 +539,98 @@ C {devices/lab_pin.sym} 1060 1020 0 0 {name=l436 sig_type=std_logic lab=nl}
 T {one regular unit on nl draws
 0.8 nA from nc at 27 C, steeper
 than PTAT, so nc falls below it} 1040 1086 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 620 0 0 {name=TCPF1
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1420 590 1420 570 {lab=vdd}
+C {devices/lab_pin.sym} 1420 570 0 1 {name=lF0a sig_type=std_logic lab=vdd}
+N 1420 650 1420 670 {lab=pf1}
+C {devices/lab_pin.sym} 1420 670 0 1 {name=lF0b sig_type=std_logic lab=pf1}
+N 1420 620 1530 620 {lab=vdd}
+C {devices/lab_pin.sym} 1530 620 2 0 {name=lF0c sig_type=std_logic lab=vdd}
+N 1380 620 1360 620 {lab=pn}
+C {devices/lab_pin.sym} 1360 620 0 0 {name=lF0d sig_type=std_logic lab=pn}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 820 0 0 {name=TCPF2
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1420 790 1420 770 {lab=pf1}
+C {devices/lab_pin.sym} 1420 770 0 1 {name=lF1a sig_type=std_logic lab=pf1}
+N 1420 850 1420 870 {lab=pf2}
+C {devices/lab_pin.sym} 1420 870 0 1 {name=lF1b sig_type=std_logic lab=pf2}
+N 1420 820 1530 820 {lab=vdd}
+C {devices/lab_pin.sym} 1530 820 2 0 {name=lF1c sig_type=std_logic lab=vdd}
+N 1380 820 1360 820 {lab=pn}
+C {devices/lab_pin.sym} 1360 820 0 0 {name=lF1d sig_type=std_logic lab=pn}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 620 0 0 {name=TCPF3
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1720 590 1720 570 {lab=pf2}
+C {devices/lab_pin.sym} 1720 570 0 1 {name=lF2a sig_type=std_logic lab=pf2}
+N 1720 650 1720 670 {lab=pf3}
+C {devices/lab_pin.sym} 1720 670 0 1 {name=lF2b sig_type=std_logic lab=pf3}
+N 1720 620 1830 620 {lab=vdd}
+C {devices/lab_pin.sym} 1830 620 2 0 {name=lF2c sig_type=std_logic lab=vdd}
+N 1680 620 1660 620 {lab=pn}
+C {devices/lab_pin.sym} 1660 620 0 0 {name=lF2d sig_type=std_logic lab=pn}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 820 0 0 {name=TCPF4
+W=2
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 1720 790 1720 770 {lab=pf3}
+C {devices/lab_pin.sym} 1720 770 0 1 {name=lF3a sig_type=std_logic lab=pf3}
+N 1720 850 1720 870 {lab=p1}
+C {devices/lab_pin.sym} 1720 870 0 1 {name=lF3b sig_type=std_logic lab=p1}
+N 1720 820 1830 820 {lab=vdd}
+C {devices/lab_pin.sym} 1830 820 2 0 {name=lF3c sig_type=std_logic lab=vdd}
+N 1680 820 1660 820 {lab=pn}
+C {devices/lab_pin.sym} 1660 820 0 0 {name=lF3d sig_type=std_logic lab=pn}
+T {four units in series on pn (TCPF1 to 4),
+about a quarter of a unit into p1 beside TCP:
+nc takes about 13 1/4 units against 12, which
+centres the cutoff between its limits} 1340 936 0 0 0.22 0.22 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -50 0 0 {name=TCNU
 W=12
 L=1.25
