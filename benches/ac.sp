@@ -17,7 +17,6 @@ set wr_singlescale
 set wr_vecnames
 
 * floor, detector closed
-op
 ac dec 40 100 100k
 let iout = i(vsout)
 wrdata ac_floor.txt iout
@@ -25,31 +24,26 @@ wrdata ac_floor.txt iout
 * constant bias
 alter vdynsrc dc = 0
 alter iibias dc = 100n
-op
 ac dec 40 100 100k
 let iout = i(vsout)
 wrdata ac_100n.txt iout
 
 alter iibias dc = 300n
-op
 ac dec 40 100 100k
 let iout = i(vsout)
 wrdata ac_300n.txt iout
 
 alter iibias dc = 1u
-op
 ac dec 40 100 100k
 let iout = i(vsout)
 wrdata ac_1u.txt iout
 
 alter iibias dc = 2u
-op
 ac dec 40 100 100k
 let iout = i(vsout)
 wrdata ac_2u.txt iout
 
 alter iibias dc = 4u
-op
 ac dec 40 100 100k
 let iout = i(vsout)
 wrdata ac_4u.txt iout

@@ -17,6 +17,9 @@ binn    mid    inn    i = -(time < tstep ? a1 : a2)*0.5*sin(2*pi*1k*time)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* KLU solves the transient in about 15 % less time, to the same points; a
+* reset drops the option, so it is set again after each.
+option klu
 save i(vsenv)
 
 * 1:4 at the low end
@@ -28,6 +31,7 @@ wrdata attack_1.txt ienv
 alterparam a1 = 500n
 alterparam a2 = 2u
 reset
+option klu
 tran 2u 7m 0 5u
 let ienv = i(vsenv)
 wrdata attack_2.txt ienv
@@ -36,6 +40,7 @@ wrdata attack_2.txt ienv
 alterparam a1 = 0
 alterparam a2 = 2u
 reset
+option klu
 tran 2u 7m 0 5u
 let ienv = i(vsenv)
 wrdata attack_3.txt ienv

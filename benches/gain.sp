@@ -17,7 +17,6 @@ set wr_singlescale
 set wr_vecnames
 foreach tag 3n 4n 6n 8n 13n 20n 50n 100n 300n 1u 2u 4u
   alter iibias dc = $tag
-  op
   ac dec 20 100 10k
   let iout = i(vsout)
   wrdata gain_{$tag}.txt iout

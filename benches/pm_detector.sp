@@ -41,7 +41,6 @@ foreach tag p50n n50n p2u n2u
   end
   alter vprobe acmag = 1
   alter iprobe acmag = 0
-  op
   ac dec 40 0.01 100meg
   let va = v(hold_a)
   let vb = v(hold_b)

@@ -22,7 +22,6 @@ foreach tag 3n 20n 4u
   alter iibias dc = $tag
   alter vprobe acmag = 1
   alter iprobe acmag = 0
-  op
   ac dec 40 100 1g
   let va = v(vrs_a)
   let vb = v(vrs_b)

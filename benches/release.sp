@@ -21,6 +21,8 @@ binn    mid    inn    i = -(time >= tup && time < tdown ? ahigh : alow)*0.5*sin(
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* KLU solves the transient in about 15 % less time, to the same points.
+option klu
 save i(vsenv) i(vsout)
 
 * The 10 us step keeps a 150 ms record to about four minutes. It moves the

@@ -23,6 +23,9 @@ hsense  sense  0      vsout  1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* KLU solves the transients in about 15 % less time; .noise does not run
+* with it, so the sparse solver is set again before the noise analysis.
+option klu
 
 * settle with the detector closed
 tran 2u 12m 0 5u
@@ -36,6 +39,7 @@ if ibset > 0
   echo "ib_settled_a = $&ibset"
   alter vdynsrc dc = 0
   alter iibias dc = $&ibset
+  option sparse
   noise v(sense) iinp dec 40 50 10k
   setplot noise1
   wrdata snr_noise.txt onoise_spectrum

@@ -25,6 +25,9 @@ hsense  sense  0      vsout  1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* KLU solves the transients in about 15 % less time; .noise does not run
+* with it, so the sparse solver is set again before the noise analysis.
+option klu
 
 * settle the detector on the held peak
 tran 2u 12m 0 5u
@@ -56,6 +59,7 @@ if ibset > 0
 
   * The two transients shift the numbering of the noise plots, so the
   * spectrum is taken as the plot made just before the integrated noise.
+  option sparse
   noise v(sense) iinp dec 40 50 10k
   setplot previous
   wrdata snr_noise.txt onoise_spectrum

@@ -25,7 +25,8 @@ save i(vsenv) i(vdd)
 * settling time. Keep the first step short: with 5 us a comparator left
 * floating can land low by chance. At ff_hot the 10 us and 100 us ramps run
 * into a few thousand rejected steps while vdd passes about 1 V, whatever
-* the first step. KLU takes about 15 % off that run.
+* the first step. KLU takes about 15 % off each run; a reset drops the
+* option, so it is set again after each.
 option klu
 
 * fast ramp
@@ -37,6 +38,7 @@ wrdata startup_fast.txt ienv ivdd
 * 100 us ramp, too slow for a short reset pulse to cover
 alterparam tramp = 100u
 reset
+option klu
 tran 0.5u 20.2m 0 10u uic
 let ienv = i(vsenv)
 let ivdd = i(vdd)
@@ -45,6 +47,7 @@ wrdata startup_mid.txt ienv ivdd
 * slow ramp
 alterparam tramp = 1m
 reset
+option klu
 tran 0.5u 20.2m 0 10u uic
 let ienv = i(vsenv)
 let ivdd = i(vdd)
@@ -53,6 +56,7 @@ wrdata startup_slow.txt ienv ivdd
 * floor at the quiet operating point
 alterparam powered = 1
 reset
+option klu
 tran 5u 6m 0 20u
 let ienv = i(vsenv)
 wrdata startup_floor.txt ienv

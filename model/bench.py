@@ -13,6 +13,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -322,6 +323,8 @@ def node_voltages(path):
 
 # ------------------------------------------------------------ filter
 def run_filter(work):
+    """Operating points at every bias, then the transfers and noise of each
+    noise bias in a deck of its own that starts from that bias's nodes."""
     points = sorted(set(NOISE_BIASES) | set(STEP))
     control = []
     for bias in points:
@@ -329,25 +332,33 @@ def run_filter(work):
                     *echo(f"op {tag(bias)}", [("o", "i(vsout)"), ("ya", "i(vsa)"), ("yb", "i(vsb)"),
                                                ("ca", "i(vcpa)"), ("cb", "i(vcpb)"),
                                                ("va", "v(inp)"), ("vb", "v(inn)"),
-                                               ("ia", "i(vbpa)"), ("ib", "i(vbpb)")])]
-        if bias in STEP:
-            control.append(f"print all > nodes_{tag(bias)}.txt")
-    for bias in NOISE_BIASES:
-        name = tag(bias)
-        control += [f"alter iibias dc = {bias:g}",
-                    "alter iinp acmag = 1", "alter iinn acmag = 0",
-                    f"ac {NOISE_SWEEP}", "let h = i(vsout)", f"wrdata pin_a_{name}.txt h",
-                    "alter iinp acmag = 0", "alter iinn acmag = 1",
-                    f"ac {NOISE_SWEEP}", "let h = i(vsout)", f"wrdata pin_b_{name}.txt h",
-                    "alter iinp acmag = 1", "alter iinn acmag = 0",
-                    "destroy all", f"noise v(sense) iinp {NOISE_SWEEP} 1",
-                    "setplot noise1", f"wrdata noise_{name}.txt all", "destroy all"]
+                                               ("ia", "i(vbpa)"), ("ib", "i(vbpb)")]),
+                    f"print all > nodes_{tag(bias)}.txt"]
     circuit = FILTER.format(supply=SUPPLY, sense=SENSE)
     lines = simulate(work, deck("filter at constant biases", circuit, control))
     ops = printed(lines, "op", 9)
     missing = [tag(bias) for bias in points if tag(bias) not in ops]
     if missing:
         raise MeasError(f"filter: no operating point at {', '.join(missing)}")
+
+    # The nodesets only start each analysis's own operating point near the
+    # one found above; every ac and noise run still solves it to the usual
+    # tolerances.
+    for bias in NOISE_BIASES:
+        name = tag(bias)
+        control = [f"alter iibias dc = {bias:g}",
+                   "alter iinp acmag = 1", "alter iinn acmag = 0",
+                   f"ac {NOISE_SWEEP}", "let h = i(vsout)", f"wrdata pin_a_{name}.txt h",
+                   "alter iinp acmag = 0", "alter iinn acmag = 1",
+                   f"ac {NOISE_SWEEP}", "let h = i(vsout)", f"wrdata pin_b_{name}.txt h",
+                   "alter iinp acmag = 1", "alter iinn acmag = 0",
+                   "destroy all", f"noise v(sense) iinp {NOISE_SWEEP} 1",
+                   "setplot noise1", f"wrdata noise_{name}.txt all", "destroy all"]
+        folder = work / f"at_{name}"
+        simulate(folder, deck(f"filter transfers and noise at {name}", circuit, control,
+                              node_voltages(work / f"nodes_{name}.txt")))
+        for stem in ("pin_a", "pin_b", "noise"):
+            shutil.copyfile(folder / f"{stem}_{name}.txt", work / f"{stem}_{name}.txt")
     return ops
 
 
