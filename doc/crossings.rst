@@ -37,7 +37,7 @@ run these corners.
 ==========
 
 The figures below come from one run of the benches of ``make crossings``
-(``signoff sim`` of the crossing configuration with six workers) on this
+(``signoff sim`` of the crossing configuration) on this
 revision, with the extracted netlist of the drawn core and the other cells
 as schematics, nominal devices (no mismatch samples).
 
@@ -54,20 +54,20 @@ as schematics, nominal devices (no mismatch samples).
      - 0.22
    * - cutoff, furthest of floor and 100 nA to 4 uA (Hz)
      - 5100 to 6900
-     - 6408
-     - 5203
+     - 6503
+     - 5275
    * - SNR at 10 nA (dB, .noise estimate)
      - >= 40
      - 49.6
      - 48.6
    * - SNR at 2 uA (dB, .noise estimate)
      - >= 40
-     - 55.3
-     - 55.3
+     - 55.4
+     - 55.4
    * - THD at 2 uA, 1 kHz and 5.5 kHz (dB)
      - <= -32
-     - -61.2 and -62.4
-     - -61.1 and -64.7
+     - -61.6 and -62.1
+     - -61.4 and -64.9
    * - feedthrough with no mismatch (%)
      - <= 2
      - 0.23
@@ -75,37 +75,37 @@ as schematics, nominal devices (no mismatch samples).
    * - gain spread, 3 nA to 4 uA (dB)
      - <= 0.5
      - 0.13
-     - 0.27
+     - 0.28
    * - attack t90 and overshoot (ms, %)
      - <= 1, <= 20
-     - 0.35, 6.5
+     - 0.35, 6.4
      - 0.24, 1.1
    * - start-up settling (ms)
      - <= 2
-     - 1.03
+     - 1.04
      - 0.46
    * - peak supply current at power-up (uA)
      - <= 10
-     - 2.36
-     - 3.25
+     - 2.39
+     - 3.28
    * - quiescent current (uA)
      - <= 4 at tt
-     - 1.43
-     - 1.81
+     - 1.44
+     - 1.83
    * - input loop phase margin, 3 nA to 4 uA (deg)
      - >= 45
      - 60.4
-     - 65.9
+     - 66.0
    * - detector and reference loop phase margins (deg)
      - >= 45
-     - 83.3 and 52.8
-     - 85.5 and 58.6
+     - 83.4 and 52.9
+     - 85.6 and 58.7
    * - pin headroom, 3 nA to 4 uA (mV)
      - >= 200
-     - 632
-     - 285
+     - 631
+     - 284
 
 Every block works at both crossings, and every row is met there. The low
-supply at 70 C is the tightest case for the pin headroom (285 mV), and the
-cutoff keeps 7.1 % from its upper limit at ss_cold_caplow and 2.0 % from its
+supply at 70 C is the tightest case for the pin headroom (284 mV), and the
+cutoff keeps 5.8 % from its upper limit at ss_cold_caplow and 3.4 % from its
 lower limit at ff_hot_lowsupply, where the floor gives the lowest cutoff.

@@ -123,7 +123,7 @@ The pins of the channel are listed below.
 -----------------------------
 
 The rows below are judged by the sign-off run of ``signoff/faglog.toml``
-in ``bash .ci/run`` on a clean clone of revision 3e90bda, whose circuits,
+in ``bash .ci/run`` on a clean clone of revision 66e2484, whose circuits,
 benches and model this revision keeps (both configurations end in SIGNOFF
 PASS). Every
 bench simulates the Magic extraction of the core (capacitance only) with
@@ -148,16 +148,16 @@ models. The netlist column gives the netlist as it is.
    * - Channel gain (dB)
      - 200 nA peak at 1 kHz, detector closed
      - -1 to 1
-     - -0.02
-     - 0.09
+     - -0.03
+     - 0.08
      - 0.20
      - extracted core
    * - Cutoff (Hz)
      - -3 dB point furthest from 6 kHz of the floor and constant 100 nA, 300 nA, 1 uA, 2 uA and 4 uA
      - 5100 to 6900
-     - 5850
-     - 5132
-     - 6649
+     - 6104
+     - 5209
+     - 6732
      - extracted core
    * - SNR at 10 nA (dB)
      - 1 kHz tone, noise 100 Hz to 6 kHz by .noise at the settled bias (estimate)
@@ -170,34 +170,34 @@ models. The netlist column gives the netlist as it is.
      - as above
      - >= 40
      - 55.0
-     - 55.7
-     - 54.5
+     - 55.8
+     - 54.6
      - extracted core
    * - THD at 2 uA (dB)
      - 1 kHz, detector closed
      - <= -32
-     - -62.2
-     - -58.0
-     - -64.5
+     - -62.5
+     - -58.4
+     - -64.8
      - extracted core
    * - THD at 2 uA, band edge (dB)
      - 5.5 kHz, detector closed (own row)
      - <= -32
-     - -63.4
-     - -60.6
-     - -58.7
+     - -63.5
+     - -60.8
+     - -58.1
      - extracted core
    * - Bias feedthrough (%)
      - 100 nA to 1 uA step, no input, peak of out in % of 1 uA, mean + 3 sigma of 20 samples
      - <= 10
      - 7.5
-     - 7.3
+     - 7.2
      - 7.9
      - extracted core
    * - Feedthrough with no mismatch (%)
      - as above, nominal devices (own row)
      - <= 2
-     - 0.39
+     - 0.40
      - 0.19
      - 0.59
      - extracted core
@@ -219,29 +219,29 @@ models. The netlist column gives the netlist as it is.
      - both 1:4 steps and quiet to 2 uA (own row)
      - <= 20
      - 1.2
-     - 5.7
+     - 5.6
      - 1.4
      - extracted core
    * - Start-up (ms)
      - 10 us, 100 us and 1 ms ramps, bias within 10 % of its floor
      - <= 2
-     - 0.71
-     - 1.17
-     - 0.36
+     - 0.72
+     - 1.18
+     - 0.37
      - extracted core
    * - Peak supply current at power-up (uA)
      - same ramps, whole transient (own row)
      - <= 10
-     - 2.92
-     - 2.18
-     - 4.09
+     - 2.94
+     - 2.27
+     - 4.11
      - extracted core
    * - Quiescent current (uA)
      - no input, itune included
      - <= 4 at tt
-     - 1.60
-     - 1.43 (1)
-     - 1.83 (1)
+     - 1.61
+     - 1.44 (1)
+     - 1.84 (1)
      - extracted core
    * - Input loop phase margin (deg)
      - 3 nA to 4 uA, 32 biases, crossover and in band
@@ -254,13 +254,13 @@ models. The netlist column gives the netlist as it is.
      - DC inputs of +-50 nA and +-2 uA
      - >= 45
      - 84.8
-     - 83.9
-     - 85.6
+     - 84.0
+     - 85.7
      - extracted core
    * - Reference loop phase margin (deg)
      - 3 nA, 20 nA and 4 uA (own row)
      - >= 45
-     - 55.2
+     - 55.3
      - 55.8
      - 55.6
      - extracted core
@@ -268,15 +268,15 @@ models. The netlist column gives the netlist as it is.
      - compressor drain to source, 3 nA to 4 uA (own row)
      - >= 200
      - 491
-     - 632
-     - 292
+     - 631
+     - 291
      - extracted core
    * - Lowest SNR, 10 nA to 2 uA (dB)
      - dynamic bias, 20 amplitudes a decade
      - >= 40
      - 48.7
      - 50.2
-     - 47.4
+     - 47.5
      - model
    * - Model against transistors at 10 nA (dB)
      - absolute difference of SNR
@@ -302,16 +302,16 @@ models. The netlist column gives the netlist as it is.
    * - THD at 2 uA, stretch (dB)
      - 1 kHz
      - <= -40
-     - -62.2
-     - -58.0
-     - -64.5
+     - -62.5
+     - -58.4
+     - -64.8
      - extracted core
    * - SNR at 5 nA, stretch (dB)
      - snr method
      - >= 40
      - 44.5
-     - 45.8
-     - 43.0
+     - 45.9
+     - 43.1
      - extracted core
 
 (1) The quiescent current is judged at tt alone. The other two corners come
@@ -320,9 +320,9 @@ the same circuit.
 
 The drawn core's own configuration (``signoff/faglog_core.toml``) runs the
 feedthrough testbench once more and passes DRC, LVS and extraction
-(core_feedthrough 7.5 %, 7.3 % and 7.9 %, area 591,548 um2). The three
+(core_feedthrough 7.5 %, 7.2 % and 7.9 %, area 591,548 um2). The three
 planted faults are each caught in the same sign-off runs: the input cell
-without its compensation capacitor by input_loop_pm (-8.5 to -17.9 deg), one
+without its compensation capacitor by input_loop_pm (-8.4 to -18.1 deg), one
 MIM unit of half B slipped to a dummy's contact by LVS, and one unit of the
 node-1 coefficient sink of half A drawn at a quarter of its length by
 model_feedthrough (36.6 to 39.1 %).
@@ -344,15 +344,15 @@ The characteristics below carry no row. Each names its run.
      - Run
    * - Peaking (dB)
      - largest of the six ac biases, above the 100 Hz level
-     - 1.74
+     - 1.76
      - 1.27
      - 2.13
      - sign-off run, ac bench
    * - Cutoff at the floor (Hz)
      - dyn = 1, no input
-     - 5863
-     - 5144
-     - 6416
+     - 5935
+     - 5210
+     - 6482
      - sign-off run, ac bench
    * - Offset at rest, nominal (nA)
      - out with no input at a constant 100 nA
@@ -362,15 +362,15 @@ The characteristics below carry no row. Each names its run.
      - sign-off run, feedthrough bench
    * - Offset at rest, 20 samples (nA)
      - mean and sigma
-     - 1.21, 3.03
-     - 1.03, 3.22
-     - 1.77, 2.86
+     - -0.25, 3.45
+     - -0.54, 3.65
+     - 0.44, 3.30
      - sign-off run, feedthrough bench
    * - Settled change of out, 20 samples (%)
      - 100 nA to 1 uA step, mean and sigma
-     - 0.87, 2.47
-     - 0.76, 2.67
-     - 0.98, 2.28
+     - -0.46, 2.74
+     - -0.66, 2.95
+     - -0.23, 2.56
      - sign-off run, feedthrough bench
    * - Settled change, model (%)
      - systematic part and sigma_F
@@ -386,9 +386,9 @@ The characteristics below carry no row. Each names its run.
      - sign-off run, model bench
    * - SNR at 10 nA, bias held for 2 uA (dB)
      - model; transistors in brackets
-     - 8.8 (8.9)
+     - 8.9 (9.0)
      - 9.7
-     - 8.4 (8.5)
+     - 8.4 (8.6)
      - sign-off run, model bench; make snr-sweep
    * - Attack t90, 500 nA to 2 uA (ms)
      - release bench, up step
@@ -398,45 +398,45 @@ The characteristics below carry no row. Each names its run.
      - make characterization
    * - Release to within 10 % (ms)
      - 2 uA to 500 nA
-     - 53.4
-     - 64.1
-     - 44.4
+     - 53.9
+     - 64.9
+     - 44.9
      - make characterization
    * - Release time constant (ms)
      - fit of ln env over the fall
-     - 41.7
-     - 49.9
-     - 34.9
+     - 42.1
+     - 50.4
+     - 35.3
      - make characterization
    * - Cutoff at itune 25 nA, 100 nA, 150 nA (Hz)
      - floor bias
-     - 1601, 5863, 8615
-     - 1401, 5144, 7558
-     - 1752, 6416, 9453
+     - 1556, 5935, 8755
+     - 1367, 5210, 7680
+     - 1701, 6482, 9593
      - make characterization
    * - Supply rejection at the floor (nA/V)
      - out pin current per volt of vdd, 100 Hz, 1 kHz, largest to 100 kHz
-     - 0.12, 0.31, 56.2
-     - 0.18, 0.97, 52.8
-     - 0.14, 0.34, 63.5
+     - 0.11, 0.31, 55.7
+     - 0.18, 0.93, 52.3
+     - 0.13, 0.34, 62.9
      - make characterization
    * - Supply rejection at 1 uA (nA/V)
      - as above, constant bias
-     - 2.5, 4.3, 592
-     - 3.3, 5.2, 531
-     - 2.4, 4.2, 654
+     - 2.5, 4.3, 596
+     - 3.3, 5.1, 533
+     - 2.4, 4.2, 658
      - make characterization
    * - Quiescent current (uA)
      - no input, itune included
-     - 1.60
-     - 1.43
-     - 1.83
+     - 1.61
+     - 1.44
+     - 1.84
      - signoff sim of the idle bench
    * - Supply rejection at 100 kHz, pb held to vdd (nA/V)
      - floor and 1 uA, one MIM unit from pb to vdd as a test capacitor
-     - 12.3, 140
-     - 17.5, 98
-     - 12.2, 178
+     - 12.4, 140
+     - 17.6, 98
+     - 11.9, 178
      - make characterization (supply_pb)
    * - Area (mm2)
      - drawn core, 827 x 715 um
@@ -445,10 +445,11 @@ The characteristics below carry no row. Each names its run.
      -
      - sign-off run, lvs
 
-The model's sigma_F and the sigma of the 20 samples' settled change agree
-within 3 % at every corner. The row's own statistic, the peak magnitude of
+The model's sigma_F lies 7 to 9 % below the sigma of the 20 samples'
+settled change at every corner, inside the scatter of a sigma taken from 20
+samples (about 16 %). The row's own statistic, the peak magnitude of
 the change with its transient, is a different figure: its mean + 3 sigma
-is 7.5 %, 7.3 % and 7.9 %. The supply figures are the current into the out
+is 7.5 %, 7.2 % and 7.9 %. The supply figures are the current into the out
 pin alone. The next stage's 2 pF load follows vdd/2 and draws 63 nA/V more
 at 10 kHz, which is the next stage's own current. The noise figures of the
 snr method hold the channel at the bias read from env, and at dyn = 0 the
@@ -536,7 +537,7 @@ The detector makes I_b follow the envelope instead::
 
 With it, the devices carry little current and make little noise at small
 inputs.
-I_floor is about 7.3 nA at 27 C (PTAT, a third of the tuning cell's pb
+I_floor is about 7.2 nA at 27 C (PTAT, a third of the tuning cell's pb
 unit), and k is close to 1, which is a
 margin of 2 on the half's peak u. That margin is set by the ladder: the
 first state peaks at 1.58 times its DC value near the cutoff, and the
@@ -675,17 +676,17 @@ bias that the detector deck gives for a 10 nA tone.
      - Input (pA)
      - Tuning (pA)
    * - tt
-     - 7.30
+     - 7.21
      - 0.993
      - 1.6
      - 2.7
-     - 23.5
+     - 23.4
      - 9.2
-     - 5.0
-     - 4.6
+     - 5.1
+     - 4.7
      - 2.1
    * - ss_cold
-     - 6.36
+     - 6.29
      - 0.917
      - 0.5
      - 1.9
@@ -695,14 +696,14 @@ bias that the detector deck gives for a 10 nA tone.
      - 4.2
      - 1.9
    * - ff_hot
-     - 8.76
+     - 8.64
      - 1.068
      - 3.1
      - 3.4
-     - 28.2
+     - 28.1
      - 10.6
      - 6.3
-     - 5.1
+     - 5.2
      - 2.3
 
 The core and the output stage make almost all of the noise at the floor.
@@ -720,20 +721,20 @@ At 2 uA the core gives 2.3 to 2.7 nA rms and every other block less than
      - sigma_F (%)
      - abs(F) + 3 sigma_F (%)
    * - tt
-     - 0.9991, 0.9987
-     - 0.9898, 0.9893
+     - 0.9989, 0.9985
+     - 0.9896, 0.9891
      - 0.26
      - 2.52
      - 7.83
    * - ss_cold
-     - 1.0067, 1.0063
-     - 1.0022, 1.0019
+     - 1.0064, 1.0061
+     - 1.0020, 1.0017
      - 0.13
      - 2.74
      - 8.35
    * - ff_hot
-     - 1.0356, 1.0350
-     - 1.0134, 1.0128
+     - 1.0355, 1.0349
+     - 1.0132, 1.0126
      - 0.42
      - 2.33
      - 7.41
@@ -775,10 +776,10 @@ The cutoff is set by itune, which the channel sinks from a PTAT source of
 100 nA at 27 C. Every coefficient current of the core is a copy of it, and
 a PTAT itune keeps the cutoff flat over temperature against the thermal
 voltage of the translinear cells. The cutoff follows itune about as
-itune^0.94 (section 4), and the channel meets its pin headroom and gain
-at every corner for itune from 75 nA to 150 nA. Below about 57 nA at
+itune^0.96 (section 4), and the channel meets its pin headroom and gain
+at every corner for itune from 75 nA to 150 nA. Below about 31 nA at
 ff_hot the pin headroom falls under 200 mV, and at 25 nA the passband gain
-there is 1.3 dB low, so the channel is not specified below 75 nA. Every
+there is 0.7 dB low, so the channel is not specified below 75 nA. Every
 testbench delivers itune exactly, from a PTAT current source with 1 pF
 beside it, and drives inp and inn through 1 GOhm in parallel with 1 pF.
 
@@ -795,7 +796,7 @@ an offset at rest of a few nanoamperes (section 9).
 
 The detector's hold capacitor is referred to vss, so the bias powers up
 below the floor and the floor path charges it to the floor. The bias is
-within 10 % of its floor within 1.17 ms of the ramp at every corner for
+within 10 % of its floor within 1.18 ms of the ramp at every corner for
 ramps of 10 us, 100 us and 1 ms (startup row).
 
 The core's node sources get their gate line from a sink on nc and come on
@@ -805,7 +806,7 @@ ladder's first node cannot sit above the other two when their sources
 arrive. A power-on reset holds the detector's peak comparators low during
 the supply ramp and until the tuning cell's ready line rdy rises, and lets
 them go some tenths of a millisecond later, so the release of lref is not
-taken for signal. The supply current peaks at 2.9 uA at tt, 2.2 uA at
+taken for signal. The supply current peaks at 2.9 uA at tt, 2.3 uA at
 ss_cold and 4.1 uA at ff_hot over the three ramps (power_up_peak row),
 when lref is released (notes on the supply current at power-up and on the
 power-up reset).
@@ -816,20 +817,20 @@ power-up reset).
 The departures below from the ideal channel are known. None is covered by
 a row of the specification.
 
-* Peaking. The response rises up to 1.74 dB at tt, 1.27 dB at ss_cold and
+* Peaking. The response rises up to 1.76 dB at tt, 1.27 dB at ss_cold and
   2.13 dB at ff_hot above its 100 Hz level before the band edge, about the
   same at every bias from the floor to 4 uA (ac bench, figure peaking_db).
   It comes from the lag of the sign-inversion mirrors of the two negative
   couplings, which a loss of a third of the tuning current at node 2 only
   partly offsets, and about 0.3 dB of it from the drawn wiring.
 * Offset at rest. With no input, out carries 0.3 to 1.1 nA with nominal
-  devices and about 3 nA rms over mismatch, from the output mirror and the
+  devices and about 3.5 nA rms over mismatch, from the output mirror and the
   two 20 nA bleed sinks of the output stage (section 4).
 * Onset from quiet. At ss_cold, a 500 nA tone starting from quiet
   overshoots its settled bias by 18 % at 0.9 ms and stays more than 10 %
   above it until 4.4 ms (release bench at ss_cold, first 15 ms,
   ``make characterization``). The overshoot row covers the two 1:4 steps
-  and the onset from quiet to 2 uA, which read at most 5.7 %.
+  and the onset from quiet to 2 uA, which read at most 5.6 %.
 * Stopband floor. Above about 30 kHz the response stops falling at 55 to
   80 dB below the passband, at every corner (ac bench), and on the
   schematic core at tt as well (a ``signoff sim`` of the ac bench on a copy
@@ -870,8 +871,8 @@ those runs. The runs are listed below.
      - the quiescent current at ss_cold and ff_hot
 
 The characterization benches, the SNR sweep and the curve runs of this
-revision ran side by side on two cores each, while the clean-clone CI run
-shared the machine, and took 23 to 34 minutes of wall time.
+revision ran side by side on two cores each, beside the crossing runs and
+after the clean-clone CI run, and took 10 to 15 minutes of wall time.
 
 The following were not run. No part of the channel other than the core is
 drawn, so the input, detector, bias mirror, output and tuning cells carry

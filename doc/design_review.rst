@@ -597,6 +597,9 @@ response of the channel, which are not built yet.
 9. Review of the testbench sources
 ==================================
 
+The findings below concern the sources that the testbenches place around
+the channel.
+
 .. list-table:: Findings on the testbench sources
    :header-rows: 1
 

@@ -28,9 +28,9 @@ from meas.signals import window                                   # noqa: E402
 from model.mismatch import CORNERS, header                        # noqa: E402
 
 # settled bias, integrated noise and signal of the snr10n bench (schematic, this revision)
-SETTLED = {"tt":      (10.673e-9, 2.5978e-11, 7.1383e-9),
-           "ss_cold": (9.5043e-9, 2.2679e-11, 7.1779e-9),
-           "ff_hot":  (11.935e-9, 3.0091e-11, 7.3641e-9)}
+SETTLED = {"tt":      (10.668e-9, 2.6343e-11, 7.1452e-9),
+           "ss_cold": (9.4963e-9, 2.2894e-11, 7.1859e-9),
+           "ff_hot":  (11.932e-9, 3.0667e-11, 7.3704e-9)}
 
 SWEEP     = "dec 40 50 10k"
 BAND      = (100.0, 6000.0)

@@ -38,40 +38,40 @@ The pins of the channel are listed below.
 
 ## 3. Results
 
-The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst`), and every bench of `signoff/faglog.toml` simulates its extracted netlist (Magic, capacitance only) with the other five cells as schematics and the hand-written top level. The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of revision 3e90bda, whose circuits, benches and model this revision keeps, with 20 mismatch samples for the feedthrough row, except the quiescent current at ss_cold and ff_hot. The model rows come from the error-and-noise model (`model/`), whose parameters are block simulations of the same netlists at the same corner, and the rest from transistors. The datasheet, `doc/datasheet.rst`, gives every figure with its condition and run. No row of the channel is open. `signoff/pending` lists only the input cell and the output stage, whose own locked configurations come with their layouts.
+The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst`), and every bench of `signoff/faglog.toml` simulates its extracted netlist (Magic, capacitance only) with the other five cells as schematics and the hand-written top level. The figures below come from the `signoff run` of `bash .ci/run` on a clean clone of revision 66e2484, whose circuits, benches and model this revision keeps, with 20 mismatch samples for the feedthrough row, except the quiescent current at ss_cold and ff_hot. The model rows come from the error-and-noise model (`model/`), whose parameters are block simulations of the same netlists at the same corner, and the rest from transistors. The datasheet, `doc/datasheet.rst`, gives every figure with its condition and run. No row of the channel is open. `signoff/pending` lists only the input cell and the output stage, whose own locked configurations come with their layouts.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | State |
 |---|---|---|---|---|---|---|
-| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | −0.02 | 0.09 | 0.20 | extracted core | met |
-| cutoff, furthest of floor and 100 nA to 4 µA (Hz) | 5100 to 6900 | 5850 | 5132 | 6649 | extracted core | met |
+| channel gain, 200 nA at 1 kHz (dB) | −1 to 1 | −0.03 | 0.08 | 0.20 | extracted core | met |
+| cutoff, furthest of floor and 100 nA to 4 µA (Hz) | 5100 to 6900 | 6104 | 5209 | 6732 | extracted core | met |
 | SNR at 10 nA (dB, .noise estimate) | ≥ 40 | 48.7 | 49.9 | 47.6 | extracted core | met |
-| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 55.0 | 55.7 | 54.5 | extracted core | met |
-| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −62.2 | −58.0 | −64.5 | extracted core | met |
-| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −63.4 | −60.6 | −58.7 | extracted core | met |
-| feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 7.5 | 7.3 | 7.9 | extracted core | met |
-| feedthrough with no mismatch (%) | ≤ 2 | 0.39 | 0.19 | 0.59 | extracted core | met |
+| SNR at 2 µA (dB, .noise estimate) | ≥ 40 | 55.0 | 55.8 | 54.6 | extracted core | met |
+| THD at 2 µA, 1 kHz (dB) | ≤ −32 | −62.5 | −58.4 | −64.8 | extracted core | met |
+| THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −63.5 | −60.8 | −58.1 | extracted core | met |
+| feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 7.5 | 7.2 | 7.9 | extracted core | met |
+| feedthrough with no mismatch (%) | ≤ 2 | 0.40 | 0.19 | 0.59 | extracted core | met |
 | gain spread over constant biases of 3 nA to 4 µA (dB) | ≤ 0.5 | 0.18 | 0.12 | 0.34 | extracted core | met |
 | attack t90 (ms) | ≤ 1 | 0.24 | 0.36 | 0.21 | extracted core | met |
-| attack overshoot (%) | ≤ 20 | 1.2 | 5.7 | 1.4 | extracted core | met |
-| start-up settling, held to the quiet floor (ms) | ≤ 2 | 0.71 | 1.17 | 0.36 | extracted core | met |
-| peak supply current at power-up, three ramps (µA) | ≤ 10 | 2.92 | 2.18 | 4.09 | extracted core | met |
-| quiescent current (µA) | ≤ 4 at tt | 1.60 | 1.43 (1) | 1.83 (1) | extracted core | met |
+| attack overshoot (%) | ≤ 20 | 1.2 | 5.6 | 1.4 | extracted core | met |
+| start-up settling, held to the quiet floor (ms) | ≤ 2 | 0.72 | 1.18 | 0.37 | extracted core | met |
+| peak supply current at power-up, three ramps (µA) | ≤ 10 | 2.94 | 2.27 | 4.11 | extracted core | met |
+| quiescent current (µA) | ≤ 4 at tt | 1.61 | 1.44 (1) | 1.84 (1) | extracted core | met |
 | input loop phase margin, 3 nA to 4 µA (deg) | ≥ 45 | 63.3 | 64.5 | 62.3 | extracted core | met |
-| detector loop phase margin (deg) | ≥ 45 | 84.8 | 83.9 | 85.6 | extracted core | met |
-| reference loop phase margin, 3 nA, 20 nA and 4 µA (deg) | ≥ 45 | 55.2 | 55.8 | 55.6 | extracted core | met |
-| pin headroom, 3 nA to 4 µA (mV) | ≥ 200 | 491 | 632 | 292 | extracted core | met |
-| THD at 2 µA, 1 kHz (dB, stretch) | ≤ −40 | −62.2 | −58.0 | −64.5 | extracted core | stretch, met |
-| SNR at 5 nA (dB, stretch) | ≥ 40 | 44.5 | 45.8 | 43.0 | extracted core | stretch, met |
-| lowest SNR over 10 nA to 2 µA, dynamic bias (dB) | ≥ 40 | 48.7 | 50.2 | 47.4 | model | met |
+| detector loop phase margin (deg) | ≥ 45 | 84.8 | 84.0 | 85.7 | extracted core | met |
+| reference loop phase margin, 3 nA, 20 nA and 4 µA (deg) | ≥ 45 | 55.3 | 55.8 | 55.6 | extracted core | met |
+| pin headroom, 3 nA to 4 µA (mV) | ≥ 200 | 491 | 631 | 291 | extracted core | met |
+| THD at 2 µA, 1 kHz (dB, stretch) | ≤ −40 | −62.5 | −58.4 | −64.8 | extracted core | stretch, met |
+| SNR at 5 nA (dB, stretch) | ≥ 40 | 44.5 | 45.9 | 43.1 | extracted core | stretch, met |
+| lowest SNR over 10 nA to 2 µA, dynamic bias (dB) | ≥ 40 | 48.7 | 50.2 | 47.5 | model | met |
 | model against transistor SNR at 10 nA (dB) | ≤ 1.5 | 0.05 | 0.25 | 0.15 | model, extracted core | met |
 | model against transistor SNR at 2 µA (dB) | ≤ 1.5 | 0.10 | 0.04 | 0.15 | model, extracted core | met |
 | predicted feedthrough, systematic + 3σ (%) | ≤ 10 | 7.8 | 8.3 | 7.4 | model | met |
 
 (1) The quiescent current is judged at tt alone. The other two corners come from `signoff sim signoff/faglog.toml idle --corner tt,ss_cold,ff_hot` of the same circuit.
 
-The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.5 % at tt, 7.3 % at ss_cold and 7.9 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration in the same CI run, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row (−14.0, −8.5 and −17.9 deg). The planted coefficient-sink fault (one unit of the node-1 sink of half A drawn at a quarter of its length) is caught by the model's predicted feedthrough, which reads 36.6 % to 39.1 % over the corners with it, while the model and transistor SNR at 10 nA both fall by about 1 dB and still agree within 0.34 dB (fault runs of the same CI run).
+The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.5 % at tt, 7.2 % at ss_cold and 7.9 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration in the same CI run, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row (−13.9, −8.4 and −18.1 deg). The planted coefficient-sink fault (one unit of the node-1 sink of half A drawn at a quarter of its length) is caught by the model's predicted feedthrough, which reads 36.6 % to 39.1 % over the corners with it, while the model and transistor SNR at 10 nA both fall by about 1 dB and still agree within 0.35 dB (fault runs of the same CI run).
 
-The cutoff is 0.6 % above its lower limit at ss_cold and 4 µA and 3.6 % below its upper limit at ff_hot and 4 µA. The model's span of SNR at or above 40 dB, read down from 2 µA, is at least 56.0 dB at tt, 57.0 dB at ss_cold and 54.0 dB at ff_hot, and the model puts a 5 nA tone at 44.3, 45.8 and 42.8 dB beside the transistor figures of the stretch row.
+With itune at exactly the pin table's current, the cutoff is 2.1 % above its lower limit at ss_cold and 4 µA and 2.4 % below its upper limit at ff_hot and 100 nA, which centres it on its window (note on the cutoff centred on its window). The model's span of SNR at or above 40 dB, read down from 2 µA, is at least 56.0 dB at tt, 57.0 dB at ss_cold and 54.0 dB at ff_hot, and the model puts a 5 nA tone at 44.4, 45.8 and 42.9 dB beside the transistor figures of the stretch row.
 
 The schematic of the core reads about 3.5 % higher in cutoff than the extracted core, because it holds no wiring on the ladder's nodes, and its distortion is up to 2.5 dB lower. The rows below were run on the schematic at revision 1ff4cb8, before the output stage, the detector's floor and the power-up sequence were changed, and were not run again on this revision. They were run with `signoff sim` on a copy of the configuration without the core's layout key (top level of that revision, which has no wire estimate on the core's nets).
 
@@ -82,7 +82,7 @@ The schematic of the core reads about 3.5 % higher in cutoff than the extracted 
 | THD at 2 µA, 5.5 kHz (dB) | −63.0 | −61.6 | −58.7 | schematic |
 | SNR at 10 nA (dB, .noise estimate) | 43.3 | 44.5 | 42.1 | schematic |
 
-Every row also holds at the two crossings of the corners (the benches of `make crossings` run on this revision, figures in `doc/crossings.rst`). Three departures from the ideal are known and not covered by a row. The response of the extracted core peaks up to 1.74 dB at tt, 1.27 dB at ss_cold and 2.13 dB at ff_hot above its level at 100 Hz, about the same at every bias from the floor to 4 µA (ac testbench, figure peaking_db, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets, and about 0.3 dB of it from the drawn wiring. With no input, out carries 0.50, 0.29 and 1.10 nA at rest at a constant 100 nA with no mismatch, and 1.2 ± 3.0, 1.0 ± 3.2 and 1.8 ± 2.9 nA (mean and σ of the 20 samples) at tt, ss_cold and ff_hot (feedthrough bench, figure offset_rest_na, same runs), from the mismatch of the output mirror and the two 20 nA bleed sinks. The drawn core is 0.59 mm², three times the plan's target of 0.2 mm², because its transistors are not under the capacitor array (`doc/layout.rst`).
+Every row also holds at the two crossings of the corners (the benches of `make crossings` run on this revision, figures in `doc/crossings.rst`). Three departures from the ideal are known and not covered by a row. The response of the extracted core peaks up to 1.76 dB at tt, 1.27 dB at ss_cold and 2.13 dB at ff_hot above its level at 100 Hz, about the same at every bias from the floor to 4 µA (ac testbench, figure peaking_db, same runs), from the lag of the sign-inversion mirrors that a loss at node 2 only partly offsets, and about 0.3 dB of it from the drawn wiring. With no input, out carries 0.50, 0.29 and 1.10 nA at rest at a constant 100 nA with no mismatch, and −0.2 ± 3.5, −0.5 ± 3.7 and 0.4 ± 3.3 nA (mean and σ of the 20 samples) at tt, ss_cold and ff_hot (feedthrough bench, figure offset_rest_na, same runs), from the mismatch of the output mirror and the two 20 nA bleed sinks. The drawn core is 0.59 mm², three times the plan's target of 0.2 mm², because its transistors are not under the capacitor array (`doc/layout.rst`).
 
 The design notes in `doc/` give the cell structure, the layout, the sizing from the feedthrough contributions and the noise contributions at 10 nA, and each design failure met with its cause and fix.
 
@@ -107,7 +107,7 @@ Run every bench once at the two crossings of the corners (outside CI, on a copy 
 
     make crossings
 
-Run the characterization benches of the datasheet (release, tuning range, supply rejection to 100 kHz with and without a test capacitor from pb to vdd), the transistor SNR sweep from 2 nA to 4 µA at tt and ff_hot (about 11 minutes on two cores), make the runs of the ac, model, thd and feedthrough benches that the curves read (about 10 minutes on two cores), and redraw the datasheet's curves from all of them (`python3 doc/plot_curves.py --help` names the folders):
+Run the characterization benches of the datasheet (release, tuning range, supply rejection to 100 kHz with and without a test capacitor from pb to vdd), the transistor SNR sweep from 2 nA to 4 µA at tt and ff_hot (about 13 minutes on two cores), make the runs of the ac, model, thd and feedthrough benches that the curves read (about 15 minutes on two cores), and redraw the datasheet's curves from all of them (`python3 doc/plot_curves.py --help` names the folders):
 
     make characterization
     make snr-sweep
@@ -119,7 +119,7 @@ Draw the core into `build/layout/faglog_core.gds`, and redraw the picture of it 
     make layout
     make layout-png
 
-The test command alone is `make test`. The whole of `.ci/run` on a clean clone of 3e90bda with an empty HOME, run alone on the machine, took 43 min 17 s on 8 cores and 222 user CPU-minutes; the benches of the channel took 22 min of it and its two planted faults 16 min. The compensation-capacitor fault, which reruns the 32-bias input loop bench at every corner, is the longest single part. The 222 user CPU-minutes are above the 200 that CI may use, so on a machine of 2 cores the run would take close to two hours; shortening pm_input's operating points without changing what it measures is the open item. An earlier clean-clone run of the same revision, which shared the machine with the characterization, SNR-sweep, curve and crossing runs, took 58 min 24 s and 231 user CPU-minutes. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
+The test command alone is `make test`. The whole of `.ci/run` on a clean clone of 66e2484 with an empty HOME, run alone on the machine, took 27 min 39 s on 8 cores and 180 user CPU-minutes, within the 200 that CI may use, so on a machine of 2 cores it needs at least 90 minutes. The benches of the channel took 17 min of the wall time, its two planted faults 8 min and the drawn core's configuration 4 min. Any bench runs at any corner with `make sim BENCH=... CORNER=...`.
 
 ## 5. Layout of the repository
 
