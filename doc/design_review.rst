@@ -610,8 +610,8 @@ the channel.
      - Covered by
    * - T1
      - medium
-     - With the exact PTAT itune the cutoff read 5076 Hz at ss_cold; the
-       benches' 1 GOhm across itune had added 1.2 %.
-     - itune source exact; four series units on pn add a quarter unit to
-       nc (note on the cutoff centred on its window).
+     - With exact PTAT itune the cutoff read 5076 Hz at ss_cold. The
+       benches' 1 GOhm had added 1.2 % to itune.
+     - Exact itune source, and four series units on pn add a quarter unit
+       to nc.
      - row cutoff

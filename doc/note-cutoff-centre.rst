@@ -13,7 +13,8 @@ core, the other cells as schematics).
 
 The testbenches had hidden this. ``benches/env.inc`` placed the source's
 1 GOhm from vdd to itune, which added (vdd - V(itune)) / 1 GOhm to the
-tuning current: 1.09 nA at ss_cold, where itune sits at 0.53 V. Every bench
+tuning current: 1.09 nA at ss_cold, where itune sits at 0.53 V (scratch
+operating point of the ac testbench at the floor). Every bench
 therefore tuned the channel 1.2 % above the PTAT value, and the cutoff
 follows itune. The itune source now carries only its 1 pF, so every bench
 tunes the channel with the pin table's current.
@@ -21,10 +22,10 @@ tunes the channel with the pin table's current.
 2. Cause
 ========
 
-The cutoff was centred low. Its spread over the corners and biases (a
-ratio of about 1.31) fits inside the window's 1.35, but its geometric
-centre sat about 2 % below the window's, 5932 Hz, so the slow corner with
-high capacitance fell out first.
+The cutoff was centred low. Its spread over the corners, the crossings
+and the biases (a ratio of 1.31 in the runs of section 4) fits inside the
+window's 1.35, but its geometric centre sat about 2 % below the window's
+(5932 Hz), so the slow corner with high capacitance fell out first.
 
 3. Fix
 ======
@@ -33,9 +34,9 @@ The nc line of faglog_tune copies 13/12 of the pn current into the core's
 tuning diode (TCP against TPC). Four pfet units in series on pn (TCPF1 to
 TCPF4), with their drain on TCP's drain p1, add about a quarter of a unit
 to that copy, a step of about 2 % in nc, finer than one capacitor unit of
-the core (5 %). The core, its layout and its matching are unchanged, and
-so are the fault patches, which touch the core's layout and the input
-cell only; each still applies to this revision.
+the core (5 %). The core, its layout and its matching are unchanged. The
+fault patches touch the core's layout and the input cell only, and each
+still applies to this revision.
 
 4. Attempts
 ===========
@@ -81,14 +82,14 @@ configuration with their corners added, as ``make crossings`` does.
      - not run
      - 6576 to 6800
 
-A third of a unit raised the cutoff at ss_cold by 3.3 %, which put the
-centre of the three corners 0.5 % above the window's, and scaled to the
-crossing of
-ff, 1.98 V, 0 C with low passives (the highest case with a quarter unit)
-it would have left that crossing about 0.8 % under 6900 Hz. A quarter of a
-unit raised it at ss_cold by 2.6 %. Over the three corners and the four crossings the
-cutoff then spans 5209 to 6800 Hz, whose geometric centre is 0.3 % above
-the window's: 2.1 % inside the lower limit and 1.5 % inside the upper.
+A third of a unit raised the cutoff at ss_cold by 3.3 % and put the
+centre of the three corners 0.5 % above the window's. Scaled to the
+crossing of ff, 1.98 V, 0 C with low passives (the highest case with a
+quarter unit), it would have left that crossing about 0.8 % under
+6900 Hz. A quarter of a unit raised the cutoff at ss_cold by 2.6 %. Over
+the three corners and the four crossings the cutoff then spans 5209 to
+6800 Hz, 2.1 % inside the lower limit and 1.5 % inside the upper, and its
+geometric centre lies 0.3 % above the window's.
 
-The rows that the change touches, with every other row, come from the
-sign-off run of this revision; the datasheet lists them.
+Every row at the three corners comes from the sign-off run of this
+revision, and the datasheet lists them.
