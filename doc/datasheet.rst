@@ -315,7 +315,7 @@ models. The netlist column gives the netlist as it is.
      - extracted core
 
 (1) The quiescent current is judged at tt alone. The other two corners come
-from ``signoff sim signoff/faglog.toml idle --corner tt,ss_cold,ff_hot`` of
+from ``signoff sim signoff/faglog.toml idle --corner ss_cold,ff_hot`` of
 the same circuit.
 
 The drawn core's own configuration (``signoff/faglog_core.toml``) runs the

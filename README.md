@@ -67,7 +67,7 @@ The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst
 | model against transistor SNR at 2 µA (dB) | ≤ 1.5 | 0.10 | 0.04 | 0.15 | model, extracted core | met |
 | predicted feedthrough, systematic + 3σ (%) | ≤ 10 | 7.8 | 8.3 | 7.4 | model | met |
 
-(1) The quiescent current is judged at tt alone. The other two corners come from `signoff sim signoff/faglog.toml idle --corner tt,ss_cold,ff_hot` of the same circuit.
+(1) The quiescent current is judged at tt alone. The other two corners come from `signoff sim signoff/faglog.toml idle --corner ss_cold,ff_hot` of the same circuit.
 
 The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.5 % at tt, 7.2 % at ss_cold and 7.9 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration in the same CI run, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row (−13.9, −8.4 and −18.1 deg). The planted coefficient-sink fault (one unit of the node-1 sink of half A drawn at a quarter of its length) is caught by the model's predicted feedthrough, which reads 36.6 % to 39.1 % over the corners with it, while the model and transistor SNR at 10 nA both fall by about 1 dB and still agree within 0.35 dB (fault runs of the same CI run).
 
