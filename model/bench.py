@@ -13,7 +13,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -328,12 +327,12 @@ def run_filter(work):
     points = sorted(set(NOISE_BIASES) | set(STEP))
     control = []
     for bias in points:
-        control += [f"alter iibias dc = {bias:g}", "op",
+        # nodes first, before echo adds vectors that are not nodes
+        control += [f"alter iibias dc = {bias:g}", "op", f"print all > nodes_{tag(bias)}.txt",
                     *echo(f"op {tag(bias)}", [("o", "i(vsout)"), ("ya", "i(vsa)"), ("yb", "i(vsb)"),
                                                ("ca", "i(vcpa)"), ("cb", "i(vcpb)"),
                                                ("va", "v(inp)"), ("vb", "v(inn)"),
-                                               ("ia", "i(vbpa)"), ("ib", "i(vbpb)")]),
-                    f"print all > nodes_{tag(bias)}.txt"]
+                                               ("ia", "i(vbpa)"), ("ib", "i(vbpb)")])]
     circuit = FILTER.format(supply=SUPPLY, sense=SENSE)
     lines = simulate(work, deck("filter at constant biases", circuit, control))
     ops = printed(lines, "op", 9)
@@ -343,22 +342,20 @@ def run_filter(work):
 
     # The nodesets only start each analysis's own operating point near the
     # one found above; every ac and noise run still solves it to the usual
-    # tolerances.
+    # tolerances. Each deck runs in a folder of its own and writes its
+    # results beside the operating points.
     for bias in NOISE_BIASES:
         name = tag(bias)
         control = [f"alter iibias dc = {bias:g}",
                    "alter iinp acmag = 1", "alter iinn acmag = 0",
-                   f"ac {NOISE_SWEEP}", "let h = i(vsout)", f"wrdata pin_a_{name}.txt h",
+                   f"ac {NOISE_SWEEP}", "let h = i(vsout)", f"wrdata ../pin_a_{name}.txt h",
                    "alter iinp acmag = 0", "alter iinn acmag = 1",
-                   f"ac {NOISE_SWEEP}", "let h = i(vsout)", f"wrdata pin_b_{name}.txt h",
+                   f"ac {NOISE_SWEEP}", "let h = i(vsout)", f"wrdata ../pin_b_{name}.txt h",
                    "alter iinp acmag = 1", "alter iinn acmag = 0",
                    "destroy all", f"noise v(sense) iinp {NOISE_SWEEP} 1",
-                   "setplot noise1", f"wrdata noise_{name}.txt all", "destroy all"]
-        folder = work / f"at_{name}"
-        simulate(folder, deck(f"filter transfers and noise at {name}", circuit, control,
-                              node_voltages(work / f"nodes_{name}.txt")))
-        for stem in ("pin_a", "pin_b", "noise"):
-            shutil.copyfile(folder / f"{stem}_{name}.txt", work / f"{stem}_{name}.txt")
+                   "setplot noise1", f"wrdata ../noise_{name}.txt all", "destroy all"]
+        simulate(work / f"at_{name}", deck(f"filter transfers and noise at {name}", circuit, control,
+                                           node_voltages(work / f"nodes_{name}.txt")))
     return ops
 
 
