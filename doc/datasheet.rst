@@ -779,7 +779,8 @@ voltage of the translinear cells. The cutoff follows itune about as
 itune^0.96 (section 4), and the channel meets its pin headroom and gain
 at every corner for itune from 75 nA to 150 nA. Below about 31 nA at
 ff_hot the pin headroom falls under 200 mV, and at 25 nA the passband gain
-there is 0.7 dB low, so the channel is not specified below 75 nA. Every
+there is 0.7 dB low (tuning bench, ``make characterization``, extracted
+core), so the channel is not specified below 75 nA. Every
 testbench delivers itune exactly, from a PTAT current source with 1 pF
 beside it, and drives inp and inn through 1 GOhm in parallel with 1 pF.
 
