@@ -109,3 +109,9 @@ Every block works at both crossings, and every row is met there. The low
 supply at 70 C is the tightest case for the pin headroom (284 mV), and the
 cutoff keeps 5.8 % from its upper limit at ss_cold_caplow and 3.4 % from its
 lower limit at ff_hot_lowsupply, where the floor gives the lowest cutoff.
+The gain spread's lowest point runs above 3 nA, because the gain testbench
+sets ibias from a current source with 1 GOhm from vdd beside it, whose
+current adds to the set current (datasheet, section 4.1). With exactly 3 nA
+delivered at ibias the row fails at ff_hot_lowsupply, 0.66 dB, and holds at
+ss_cold_caplow, 0.17 dB (``signoff sim`` of the gain bench at the crossings
+on a scratch copy of this revision without that resistor).

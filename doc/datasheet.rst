@@ -93,8 +93,9 @@ The pins of the channel are listed below.
      -
    * - inp, inn
      - current in
-     - 0.5 to 1.25 V
-     - plus and minus half of the differential input A
+     - 0.5 to 1.25 V, rising above 1.25 V at ss_cold near 4 uA of bias
+     - plus and minus half of the differential input A, from the source of
+       section 8.2
    * - out
      - current out
      - held at vdd/2 by the next stage
@@ -160,7 +161,7 @@ models. The netlist column gives the netlist as it is.
      - 6732
      - extracted core
    * - SNR at 10 nA (dB)
-     - 1 kHz tone, noise 100 Hz to 6 kHz by .noise at the settled bias (estimate)
+     - 1 kHz tone, noise 100 Hz to 6 kHz by .noise with ibias set to the settled bias (estimate, section 4.2)
      - >= 40
      - 48.7
      - 49.9
@@ -318,6 +319,14 @@ models. The netlist column gives the netlist as it is.
 from ``signoff sim signoff/faglog.toml idle --corner ss_cold,ff_hot`` of
 the same circuit.
 
+The gain testbench sets ibias from a current source with 1 GOhm from vdd
+beside it, whose current adds to the set current, so the lowest point of
+the gain spread runs above 3 nA. With exactly 3 nA delivered at ibias the
+gain spread fails at ff_hot: 0.51 dB, with the gain at 3 nA 0.14 dB below
+unity. It holds at tt and ss_cold, 0.18 and 0.23 dB (``signoff sim`` of the
+gain bench on a scratch copy of this revision without that resistor,
+extracted core). No requirement of the specification sets this row.
+
 The drawn core's own configuration (``signoff/faglog_core.toml``) runs the
 feedthrough testbench once more and passes DRC, LVS and extraction
 (core_feedthrough 7.5 %, 7.2 % and 7.9 %, area 591,548 um2). The three
@@ -452,13 +461,20 @@ the change with its transient, is a different figure: its mean + 3 sigma
 is 7.5 %, 7.2 % and 7.9 %. The supply figures are the current into the out
 pin alone. The next stage's 2 pF load follows vdd/2 and draws 63 nA/V more
 at 10 kHz, which is the next stage's own current. The noise figures of the
-snr method hold the channel at the bias read from env, and at dyn = 0 the
-bias ran 1 to 1.6 % above the ibias that it was given (snr sweep of the
-revision before the floor was lowered, tt and ff_hot), so the SNR estimates
-read about 0.1 dB low. The supply rejection above 10 kHz comes mostly
-through the tuning cell's pb line, which lags vdd (design review, finding
-P7): with a test capacitor from pb to vdd the current at 100 kHz falls to
-about a third at the floor and a quarter at 1 uA.
+snr method hold the channel at dyn = 0 with ibias set to the settled bias
+read from env. The testbench's 1 GOhm from vdd to ibias adds its current to
+that, so the noise is taken above the settled bias and the SNR estimates
+read low. Without that resistor snr_10n reads 49.4 dB at tt and 48.3 dB at
+ff_hot, 0.7 dB above the rows (``signoff sim`` of the snr10n bench at tt
+and ff_hot on a scratch copy of this revision, extracted core). The model's
+noise decks carry the same resistor, so its agreement at 10 nA (0.05 to
+0.25 dB) is agreement with the rows' figures, which read low. Against the
+figures without the resistor the model reads 0.65 dB low at tt and 0.87 dB
+low at ff_hot, inside the specification's 1.5 dB. The supply rejection
+above 10 kHz comes mostly through the tuning cell's pb line, which lags vdd
+(design review, finding P7): with a test capacitor from pb to vdd the
+current at 100 kHz falls to about a third at the floor and a quarter at
+1 uA.
 
 5. Typical curves
 =================
@@ -782,9 +798,27 @@ ff_hot the pin headroom falls under 200 mV, and at 25 nA the passband gain
 there is 0.7 dB low (tuning bench, ``make characterization``, extracted
 core), so the channel is not specified below 75 nA. Every
 testbench delivers itune exactly, from a PTAT current source with 1 pF
-beside it, and drives inp and inn through 1 GOhm in parallel with 1 pF.
+beside it.
 
-8.2 Next stage
+8.2 Signal source
+-----------------
+
+The rows of section 4 hold with inp and inn driven from a source of at
+least 1 GOhm, returned to vdd/2, in parallel with at most 1 pF per pin,
+which is the source of every testbench. The pins sit at 0.5 to 1.25 V,
+rising above 1.25 V at ss_cold near 4 uA of bias, and the source must keep
+its current up to that level. At the floor the input loop's crossover comes
+down to the channel's band (design note Detector floor and law at small
+tones, section 3.4), so more capacitance at the pins lowers the cutoff
+there below its limit: with 5 pF per pin the cutoff at the floor is 5041 Hz
+at tt and 4337 Hz at ss_cold, and the cutoff row fails at both. A source
+resistance returned to vss also lowers the cutoff at the floor: with 1 GOhm
+to vss in place of vdd/2 it falls to 5858 Hz at tt and 5129 Hz at ss_cold,
+0.6 % above the limit. (``signoff sim`` of the ac bench at tt and ss_cold
+on scratch copies of this revision with the testbench's source changed,
+extracted core.)
+
+8.3 Next stage
 --------------
 
 out and env are current outputs. The next stage must hold both near vdd/2
@@ -792,7 +826,7 @@ out and env are current outputs. The next stage must hold both near vdd/2
 the output stage's pfet mirror works from vdd. out carries y_A - y_B plus
 an offset at rest of a few nanoamperes (section 9).
 
-8.3 Power-up
+8.4 Power-up
 ------------
 
 The detector's hold capacitor is referred to vss, so the bias powers up
@@ -866,6 +900,11 @@ those runs. The runs are listed below.
      - release, tuning range and supply rejection at the three corners
    * - ``make snr-sweep``
      - transistor SNR at 14 points at tt and ff_hot
+   * - ``signoff sim`` of the gain, snr10n and ac benches on scratch copies
+       of this revision with one testbench source changed
+     - the gain spread at exactly 3 nA and the SNR at 10 nA without the
+       1 GOhm on ibias (section 4), the cutoff with other signal sources
+       (section 8.2)
    * - ``make crossings``
      - every row at the two crossings of the corners (crossings document)
    * - ``signoff sim`` of the idle bench at each corner

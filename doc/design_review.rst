@@ -615,3 +615,9 @@ the channel.
      - Exact itune source, and four series units on pn add a quarter unit
        to nc.
      - row cutoff
+   * - T2
+     - low
+     - The 1 GOhm on ibias lifts the gain spread's 3 nA point and the held
+       noise bias; pin level and source were unstated.
+     - The datasheet states them; exact 3 nA fails at ff_hot.
+     - datasheet sections 4 and 8.2

@@ -29,12 +29,14 @@ The pins of the channel are listed below.
 | Pin | Kind | Level | Function |
 |---|---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V | |
-| inp, inn | current in | 0.5 to 1.25 V | ±A/2 from the source |
+| inp, inn | current in | 0.5 to 1.25 V, rising above 1.25 V at ss_cold near 4 µA of bias | ±A/2 from the source |
 | out | current out | held at vdd/2 by the next stage | y_A − y_B |
 | env | current out | held at vdd/2 by the next stage | copy of I_b |
 | itune | current in | sunk by the channel | 100 nA at 27 °C, proportional to absolute temperature |
 | ibias | current in | sunk by the channel | constant bias when dyn = 0 |
 | dyn | logic in | 0 or vdd | 1: the detector sets I_b; 0: ibias sets I_b |
+
+The rows hold with inp and inn driven from a source of at least 1 GΩ, returned to vdd/2, in parallel with at most 1 pF per pin, as in every testbench. More capacitance at the pins lowers the cutoff at the floor below its limit (datasheet, section 8.2).
 
 ## 3. Results
 
@@ -50,7 +52,7 @@ The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst
 | THD at 2 µA, 5.5 kHz (dB) | ≤ −32 | −63.5 | −60.8 | −58.1 | extracted core | met |
 | feedthrough, mean + 3σ of 20 (%) | ≤ 10 | 7.5 | 7.2 | 7.9 | extracted core | met |
 | feedthrough with no mismatch (%) | ≤ 2 | 0.40 | 0.19 | 0.59 | extracted core | met |
-| gain spread over constant biases of 3 nA to 4 µA (dB) | ≤ 0.5 | 0.18 | 0.12 | 0.34 | extracted core | met |
+| gain spread over constant biases of 3 nA to 4 µA (dB) (2) | ≤ 0.5 | 0.18 | 0.12 | 0.34 | extracted core | met |
 | attack t90 (ms) | ≤ 1 | 0.24 | 0.36 | 0.21 | extracted core | met |
 | attack overshoot (%) | ≤ 20 | 1.2 | 5.6 | 1.4 | extracted core | met |
 | start-up settling, held to the quiet floor (ms) | ≤ 2 | 0.72 | 1.18 | 0.37 | extracted core | met |
@@ -68,6 +70,8 @@ The filter core is drawn (`layout/faglog_core.tcl`, described in `doc/layout.rst
 | predicted feedthrough, systematic + 3σ (%) | ≤ 10 | 7.8 | 8.3 | 7.4 | model | met |
 
 (1) The quiescent current is judged at tt alone. The other two corners come from `signoff sim signoff/faglog.toml idle --corner ss_cold,ff_hot` of the same circuit.
+
+(2) The gain testbench sets ibias from a current source with 1 GΩ from vdd beside it, whose current adds to the set current, so the lowest point runs above 3 nA. With exactly 3 nA delivered at ibias the row fails at ff_hot, 0.51 dB, and holds at tt and ss_cold, 0.18 and 0.23 dB (`signoff sim` of the gain bench on a scratch copy of this revision without that resistor, extracted core). No requirement of the specification sets this row.
 
 The drawn core's own configuration (`signoff/faglog_core.toml`) runs the feedthrough testbench on the extracted core alone with the other cells as schematics. Its row, core_feedthrough, reads 7.5 % at tt, 7.2 % at ss_cold and 7.9 % at ff_hot (mean + 3σ of 20) against at most 10 % in the `signoff run` of that configuration in the same CI run, which also passes drc, lvs and pex and ends in SIGNOFF PASS. The planted layout slip of one MIM unit of half B is caught by lvs, and the input cell without its compensation capacitor is caught by the input loop row (−13.9, −8.4 and −18.1 deg). The planted coefficient-sink fault (one unit of the node-1 sink of half A drawn at a quarter of its length) is caught by the model's predicted feedthrough, which reads 36.6 % to 39.1 % over the corners with it, while the model and transistor SNR at 10 nA both fall by about 1 dB and still agree within 0.35 dB (fault runs of the same CI run).
 
