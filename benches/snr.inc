@@ -34,7 +34,8 @@ let ienv = i(vsenv)
 wrdata snr_tran.txt iout ienv
 meas tran ibset avg ienv from=10m to=12m
 
-* hold the settled bias and run the noise analysis there
+* set ibias to the settled bias and run the noise analysis there; the 1 GOhm
+* of env.inc adds its current to ibias, so the noise is taken a little above it
 if ibset > 0
   echo "ib_settled_a = $&ibset"
   alter vdynsrc dc = 0

@@ -27,7 +27,9 @@ from meas import MeasError, read                                  # noqa: E402
 from meas.signals import window                                   # noqa: E402
 from model.mismatch import CORNERS, header                        # noqa: E402
 
-# settled bias, integrated noise and signal of the snr10n bench (schematic, this revision)
+# settled bias, integrated noise and signal of the snr10n bench in the sign-off run of
+# this revision (extracted core); the devices of the schematic core here add up to
+# within TOLERANCE of that noise
 SETTLED = {"tt":      (10.668e-9, 2.6343e-11, 7.1452e-9),
            "ss_cold": (9.4963e-9, 2.2894e-11, 7.1859e-9),
            "ff_hot":  (11.932e-9, 3.0667e-11, 7.3704e-9)}
